@@ -1,0 +1,76 @@
+# SKRIL: every view from source into build/, then `make views` copies the
+# views that are committed. `make test` runs the unit tests and signoff.
+
+CELLS := srdr_and2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CDL := $(CELLS:%=build/cdl/%.cdl)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.txt))
+LIB := $(CORNERS:%=build/lib/skril__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+LAYOUT_LIBRARY := $(wildcard scripts/layout/*.py) tech/template.tcl
+CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
+
+HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+
+.PHONY: all views compare test unit signoff clean
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+
+all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG)
+
+build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
+	tclsh scripts/xschem/netlist.tcl $* $@
+
+build/gds/%.gds: cells/$$*/$$*_layout.py $(LAYOUT_LIBRARY)
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) cells/$*/$*_layout.py $@
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym tech/template.tcl scripts/magic/lef.tcl
+	@mkdir -p $(@D) build/magic/$*
+	cd build/magic/$* && CELL=$* GDS=../../gds/$*.gds LEF=../../lef/$*.lef $(MAGIC) ../../../scripts/magic/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+
+# signoff extract matches the layout to the committed CDL and writes the
+# netlist that signoff itself simulates, which is the one we characterise.
+build/extracted/%.spice: build/gds/%.gds views/cdl/%.cdl signoff/skril.toml
+	signoff extract signoff/skril.toml $*
+
+define characterise
+build/char/$(1)/$(2)/results.txt: build/extracted/$(1).spice $(CHAR)
+	tclsh char/run.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2)
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+
+build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results.txt) $(LEF) char/liberty.tcl $(CHAR)
+	tclsh char/liberty.tcl $* $@ build/char $(CELLS)
+
+build/verilog/%.v: build/lib/skril__$(TYPICAL).lib char/verilog.tcl
+	tclsh char/verilog.tcl $< build/verilog $*
+
+views: all
+	mkdir -p views/cdl views/lef views/lib views/verilog
+	cp $(CDL) views/cdl/
+	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
+
+compare: views
+	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) reports/hs_comparison.md
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/skril.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+# What the characteriser needs to know of each cell.
+
+namespace eval cells {
+    variable cells [dict create]
+
+    # Input slew (20 to 80%) in ns and output load in pF, for every arc table.
+    variable slews {0.01 0.025 0.06 0.15 0.35}
+    variable loads {0.0005 0.002 0.005 0.012 0.03}
+
+    # An output pulse counts as full once it passes this share of vdd.
+    variable full_pulse 0.9
+
+    # Input pulse widths at half swing, ps, scanned for the narrowest that fires.
+    variable pulse_widths {}
+    for {set width 40} {$width <= 200} {incr width 5} {
+        lappend pulse_widths $width
+    }
+}
+
+# Each arc is {related output when}. A rising related pin raises the output
+# (every SRDR arc is positive unate), and the falling arc is the self-reset
+# after the input falls. The when holds the complement rails of the side
+# inputs low, so no arc starts with rstb already low.
+dict set cells::cells srdr_and2_1 {
+    inputs {A A_N B B_N}
+    outputs {X X_N}
+    pairs {{A A_N} {B B_N}}
+    functions {X {A & B} X_N {A_N | B_N}}
+    arcs {
+        {A X {B & !A_N & !B_N}}
+        {B X {A & !A_N & !B_N}}
+        {A_N X_N {!A & !B_N}}
+        {B_N X_N {!B & !A_N}}
+    }
+}
+
+proc cells::get {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "cells: no characterisation entry for $cell"
+    }
+    return [dict get $cells $cell]
+}
+
+proc cells::names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+# Every input vector that keeps each rail pair off its illegal 1-1 code.
+proc cells::legal_vectors {cell} {
+    set info [get $cell]
+    set inputs [dict get $info inputs]
+    set vectors {{}}
+    foreach pin $inputs {
+        set grown {}
+        foreach vector $vectors {
+            lappend grown [dict merge $vector [list $pin 0]] [dict merge $vector [list $pin 1]]
+        }
+        set vectors $grown
+    }
+    set legal {}
+    foreach vector $vectors {
+        if {[legal $cell $vector]} {
+            lappend legal $vector
+        }
+    }
+    return $legal
+}
+
+proc cells::legal {cell vector} {
+    foreach pair [dict get [get $cell] pairs] {
+        lassign $pair true complement
+        if {[dict get $vector $true] && [dict get $vector $complement]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Evaluate a Liberty expression (!, &, |, parentheses) on a vector of 0 and 1.
+proc cells::evaluate {expression vector} {
+    set text $expression
+    if {[regexp {[^A-Za-z0-9_!&|() \t]} $text]} {
+        error "cells: cannot read the expression '$expression'"
+    }
+    set text [string map {& && | ||} $text]
+    set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
+    foreach name [lsort -unique $names] {
+        if {![dict exists $vector $name]} {
+            error "cells: the expression '$expression' names $name, which the vector lacks"
+        }
+    }
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {[dict get $vector &]}]
+    return [expr [subst -nobackslashes $text]]
+}
+
+# The side states of an arc: every legal vector of the other inputs that meets
+# the when with the related pin both low and high.
+proc cells::side_states {cell arc} {
+    lassign $arc related output when
+    set states {}
+    foreach vector [legal_vectors $cell] {
+        if {[dict get $vector $related]} {
+            continue
+        }
+        set high [dict replace $vector $related 1]
+        if {![legal $cell $high] || ![evaluate $when $vector] || ![evaluate $when $high]} {
+            continue
+        }
+        lappend states [dict remove $vector $related]
+    }
+    if {![llength $states]} {
+        error "cells: the arc $related to $output of $cell has no legal side state for '$when'"
+    }
+    return $states
+}

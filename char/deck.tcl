@@ -1,0 +1,316 @@
+# One ngspice deck for a cell at a corner: every arc, capacitance, leakage and
+# pulse-width run in one session, so that the models load once. Each run
+# alters the input sources and the loads, simulates, measures, and echoes one
+# RESULT line that results.tcl reads back.
+
+source [file join [file dirname [info script]] cells.tcl]
+
+namespace eval deck {
+    # Time from the start of a run to the start of the moving edge, and the
+    # time left after the edge for the cell to settle, in ns. The standing
+    # current at the end of a run is taken out of its energy over the whole
+    # run, so the run must end well after rstb has returned high, which at ss
+    # into 30 fF takes over a nanosecond.
+    variable lead 0.1
+    variable settle 4.0
+
+    # How long before the end the supply current is read a second time, to
+    # show that it has settled.
+    variable recheck 0.5
+
+    # The spec's input edge, 10 to 90% in ns, used for pulse and capacitance runs.
+    variable pulse_edge 0.03
+
+    variable quick_slew 0.05
+    variable light_load 0.0005
+}
+
+proc deck::node {pin} {
+    return [string tolower $pin]
+}
+
+proc deck::driver {pin} {
+    return v[node $pin]
+}
+
+# Full ramp of a straight edge whose 20 to 80% time is slew.
+proc deck::ramp_of_slew {slew} {
+    return [expr {$slew / 0.6}]
+}
+
+proc deck::ramp_of_edge {edge} {
+    return [expr {$edge / 0.8}]
+}
+
+proc deck::number {value} {
+    return [format %.6g $value]
+}
+
+# The .subckt port order of the netlist, which the instance line must follow.
+proc deck::ports {cell netlist} {
+    if {![file readable $netlist]} {
+        error "deck: no netlist for $cell at $netlist"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set text [string map {"\n+" " "} $text]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [string trim $line] -> rest]} {
+            set ports {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    error "deck: $netlist has no subcircuit $cell"
+}
+
+# PWL points, in ns and V, of an input that may step once or pulse.
+proc deck::steady {volts} {
+    return [list 0 $volts 100 $volts]
+}
+
+proc deck::step {from to start ramp} {
+    return [list 0 $from $start $from [expr {$start + $ramp}] $to]
+}
+
+proc deck::pulse {high start ramp width} {
+    set flat [expr {$width - $ramp}]
+    set fall [expr {$start + $ramp + $flat}]
+    return [list 0 0 $start 0 [expr {$start + $ramp}] $high $fall $high [expr {$fall + $ramp}] 0]
+}
+
+proc deck::alter {pin points} {
+    set pairs {}
+    foreach {time volts} $points {
+        lappend pairs "[number [expr {$time * 1e-9}]] [number $volts]"
+    }
+    return "alter @[driver $pin]\[pwl\] = \[ [join $pairs { }] \]"
+}
+
+proc deck::vector_text {vector} {
+    if {![dict size $vector]} {
+        return -
+    }
+    set words {}
+    dict for {pin level} $vector {
+        lappend words $pin=$level
+    }
+    return [join $words /]
+}
+
+# The lines of one transient run, ending in its RESULT line.
+proc deck::transient {id waves loads stop measures} {
+    set lines [list "* run $id"]
+    dict for {pin points} $waves {
+        lappend lines [alter $pin $points]
+    }
+    dict for {pin load} $loads {
+        lappend lines "alter cload_[node $pin] = [number [expr {$load * 1e-12}]]"
+    }
+    set stop [expr {$stop * 1e-9}]
+    lappend lines "tran 0.5p [number $stop] 0 5p"
+    set echo "echo RESULT $id"
+    foreach {name text} $measures {
+        if {[string index $text 0] eq "="} {
+            append echo " $name$text"
+            continue
+        }
+        lappend lines "meas tran $name $text"
+        append echo " $name=\$&$name"
+    }
+    lappend lines $echo "destroy all"
+    return $lines
+}
+
+# The window ends a picosecond short of the run, where the last point is sure to lie.
+proc deck::energy_measures {from to} {
+    variable recheck
+    set early [number [expr {($to - $recheck) * 1e-9}]]
+    set from [number [expr {$from * 1e-9}]]
+    set to [number [expr {$to * 1e-9 - 1e-12}]]
+    return [list \
+        qpwr "integ i(vvpwr) from=$from to=$to" ipwr "find i(vvpwr) at=$to" \
+        qpb "integ i(vvpb) from=$from to=$to" ipb "find i(vvpb) at=$to" \
+        ipwr_early "find i(vvpwr) at=$early" ipb_early "find i(vvpb) at=$early" \
+        window "=[number [expr {$to - $from}]]"]
+}
+
+proc deck::levels {cell vector vdd} {
+    set waves [dict create]
+    foreach pin [dict get [cells::get $cell] inputs] {
+        dict set waves $pin [steady [expr {[dict get $vector $pin] * $vdd}]]
+    }
+    return $waves
+}
+
+proc deck::write {cell corner netlist path} {
+    variable lead
+    variable settle
+    variable pulse_edge
+    variable quick_slew
+    variable light_load
+
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set ports [ports $cell $netlist]
+    set outputs [dict get $info outputs]
+
+    set lines [list \
+        "* $cell at [dict get $corner name]: characterisation deck written by char/deck.tcl" \
+        ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]" \
+        ".include \"[file normalize $netlist]\"" \
+        ".temp [dict get $corner temp]" \
+        ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"]
+
+    foreach port $ports {
+        switch -regexp -- $port {
+            {^(VPWR|VPB)$} { lappend lines "v[node $port] [node $port] 0 $vdd" }
+            {^(VGND|VNB)$} { lappend lines "v[node $port] [node $port] 0 0" }
+        }
+    }
+    foreach pin [dict get $info inputs] {
+        lappend lines "[driver $pin] [node $pin] 0 pwl(0 0 100n 0)"
+    }
+    lappend lines "xdut [join [lmap port $ports {node $port}]] $cell"
+    foreach pin $outputs {
+        lappend lines "cload_[node $pin] [node $pin] 0 2f"
+    }
+    lappend lines .control "set num_threads=1"
+
+    set count 0
+    set quiet_loads [dict create]
+    foreach pin $outputs {
+        dict set quiet_loads $pin $light_load
+    }
+
+    # Delay, slew and energy of every arc, side state and grid point
+    foreach arc [dict get $info arcs] {
+        lassign $arc related output when
+        foreach side [cells::side_states $cell $arc] {
+            foreach edge {rise fall} {
+                set from [expr {$edge eq "rise" ? 0 : 1}]
+                foreach slew $cells::slews {
+                    set ramp [ramp_of_slew $slew]
+                    set start [expr {$lead + $ramp}]
+                    set event [expr {$start + $ramp / 2}]
+                    set stop [expr {$event + $ramp / 2 + $settle}]
+                    set waves [levels $cell [dict replace $side $related $from] $vdd]
+                    dict set waves $related [step [expr {$from * $vdd}] [expr {(1 - $from) * $vdd}] $start $ramp]
+                    foreach load $cells::loads {
+                        set loads $quiet_loads
+                        dict set loads $output $load
+                        set way [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
+                        set measures [list \
+                            delay "trig v([node $related]) val=$half $way targ v([node $output]) val=$half $way" \
+                            t20 "when v([node $output])=[number [expr {0.2 * $vdd}]] $way" \
+                            t80 "when v([node $output])=[number [expr {0.8 * $vdd}]] $way"]
+                        lappend measures {*}[energy_measures [expr {$start - $lead / 2}] $stop]
+                        set id "arc $related $output $edge [vector_text $side] $slew $load"
+                        lappend lines {*}[transient $id $waves $loads $stop $measures]
+                        incr count
+                    }
+                }
+            }
+        }
+    }
+
+    # Input charge, with and without an output switching
+    set ramp [ramp_of_slew $quick_slew]
+    set start [expr {$lead + $ramp}]
+    set stop [expr {$start + $ramp + $settle}]
+    foreach pin [dict get $info inputs] {
+        set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
+        set states [list switching [lindex [cells::side_states $cell $arc] 0]]
+        set quiet [quiet_state $cell $pin]
+        if {$quiet ne "none"} {
+            lappend states quiet $quiet
+        }
+        foreach {kind side} $states {
+            foreach edge {rise fall} {
+                set from [expr {$edge eq "rise" ? 0 : 1}]
+                set waves [levels $cell [dict replace $side $pin $from] $vdd]
+                dict set waves $pin [step [expr {$from * $vdd}] [expr {(1 - $from) * $vdd}] $start $ramp]
+                set from_time [expr {($start - $lead / 2) * 1e-9}]
+                set to_time [expr {$stop * 1e-9 - 1e-12}]
+                set measures [list \
+                    qin "integ i([driver $pin]) from=[number $from_time] to=[number $to_time]" \
+                    iin "find i([driver $pin]) at=[number $to_time]" \
+                    window "=[number [expr {$to_time - $from_time}]]"]
+                set id "capacitance $pin $edge $kind [vector_text $side] $quick_slew $light_load"
+                lappend lines {*}[transient $id $waves $quiet_loads $stop $measures]
+                incr count
+            }
+        }
+    }
+
+    # Leakage in every legal state, from the supplies at the operating point
+    foreach vector [cells::legal_vectors $cell] {
+        set id "leakage [vector_text $vector]"
+        lappend lines "* $id"
+        dict for {pin points} [levels $cell $vector $vdd] {
+            lappend lines [alter $pin $points]
+        }
+        lappend lines op "let power = -$vdd * (i(vvpwr) + i(vvpb))"
+        set echo "echo RESULT $id power=\$&power"
+        foreach pin $outputs {
+            lappend lines "let out_[node $pin] = v([node $pin])"
+            append echo " $pin=\$&out_[node $pin]"
+        }
+        lappend lines $echo "destroy all"
+        incr count
+    }
+
+    # Narrowest input pulse that still gives a full output pulse
+    set ramp [ramp_of_edge $pulse_edge]
+    foreach arc [dict get $info arcs] {
+        lassign $arc related output
+        set side [lindex [cells::side_states $cell $arc] 0]
+        foreach width $cells::pulse_widths {
+            set width_ns [expr {$width * 1e-3}]
+            set waves [levels $cell [dict replace $side $related 0] $vdd]
+            dict set waves $related [pulse $vdd $lead $ramp $width_ns]
+            set stop [expr {$lead + $width_ns + $ramp + $settle}]
+            set measures [list peak "max v([node $output]) from=0 to=[number [expr {$stop * 1e-9}]]"]
+            set id "pulse $related $output [vector_text $side] $width"
+            lappend lines {*}[transient $id $waves $quiet_loads $stop $measures]
+            incr count
+        }
+    }
+
+    lappend lines "echo RESULT end $count" quit .endc .end
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $count
+}
+
+# A legal state of the other inputs in which the pin moves no output, or none.
+proc deck::quiet_state {cell pin} {
+    set info [cells::get $cell]
+    foreach vector [cells::legal_vectors $cell] {
+        if {[dict get $vector $pin]} {
+            continue
+        }
+        set high [dict replace $vector $pin 1]
+        if {![cells::legal $cell $high]} {
+            continue
+        }
+        set moved 0
+        dict for {output function} [dict get $info functions] {
+            if {[cells::evaluate $function $vector] != [cells::evaluate $function $high]} {
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            return [dict remove $vector $pin]
+        }
+    }
+    return none
+}

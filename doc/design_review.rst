@@ -1,0 +1,154 @@
+Design review
+=============
+
+This is the project's record of the faults found in the plan and how each is
+handled. The first table is the design review of the architecture (findings
+DR1 to DR13), the second the cases of the second review of the plan (R1 to R3).
+A row says *covered* only where the test or run it names exists and has been
+run; every other row says what is still missing, and the missing part stands
+in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - DR1
+     - An arc of srdr_and2_1 without a ``when`` may be re-simulated in the side
+       state A_N = 1, where rstb is already low and the precharge fights the
+       stack (142 ps against 82 ps at tt).
+     - high
+     - ``legal`` admits the spacer and partial codes, and every arc carries a
+       ``when`` that holds the complement rails of its side inputs low. The
+       characteriser runs every side state that the ``when`` allows and keeps
+       the slowest.
+     - signoff arcs on srdr_and2_1 at both corners. STATUS_DR1
+   * - DR2
+     - signoff's routed check wants every row cell in the block, so a part-2
+       cell listed before the block uses it fails routed.
+     - high
+     - The block grows with the library.
+     - Not built yet: the block comes with its own issue
+       (``library:block:srdr_cla4``).
+   * - DR3
+     - One p2 stretcher pair released by c3 loses sum bit 2 for
+       a = b = 0100, ci = 0.
+     - high
+     - One stretcher pair for each late consumer, ten pairs in all.
+     - Not built yet (``library:block:srdr_cla4``).
+   * - DR4
+     - A stretcher released while A is still high sets again and oscillates.
+     - high
+     - An arming latch lets the stretcher set once per A pulse.
+     - Not built yet (``library:cell:srdr_stretch_1``).
+   * - DR5
+     - Both stretcher latches of a pair power up set.
+     - high
+     - RESET_B on srdr_stretch_1 and srdr_cap_1.
+     - Not built yet (``library:cell:srdr_stretch_1``).
+   * - DR6
+     - The reset NOR replaced by an inverter keeps X_N high between codes,
+       and no window shows two rails.
+     - medium
+     - Rails are counted as rising at any time in a window, and the fault
+       names rest_pct and rails_min.
+     - Not built yet: the benches and faults come with the next issue
+       (``skril:spec:srdr_and2_1_*``, ``library:fault:reset_nor_as_inverter``).
+   * - DR7
+     - The stretcher loop-cut fault with the Q to Qb wire opened leaves
+       hold_pct passing.
+     - medium
+     - The patch opens the feedback into the set side and ties it to VGND.
+     - Not built yet (``library:fault:stretch_loop_cut``).
+   * - DR8
+     - 512 block codes take 45 minutes to 2.7 hours a corner.
+     - high
+     - CI runs about 40 codes in parallel decks; all 512 run outside CI.
+     - Not built yet (``library:block:srdr_cla4``).
+   * - DR9
+     - A 0.42/0.15 keeper on the two-high stack stops the cell firing on a
+       150 ps pulse at ss.
+     - high
+     - The true-rail keeper is 0.42/0.75. The stack is 0.84 um wide.
+     - STATUS_DR9
+   * - DR10
+     - A vdd/3 glitch of 500 ps does not show a missing keeper.
+     - high
+     - The glitch is vdd/2 for 200 ps after a reset, and the hold test holds
+       the inputs at 10% of vdd.
+     - Not built yet: the locked glitch and hold rows and the keeper fault come
+       with the next issue (``skril:spec:srdr_and2_1_*``,
+       ``library:fault:keeper_removed``).
+   * - DR11
+     - The held-state fight current makes signoff's energy depend on the
+       integration window.
+     - medium
+     - Our characterisation subtracts the standing current at the end of the
+       run exactly as signoff does, so the rise and fall energies of an arc
+       carry equal and opposite window terms that cancel in their sum, which
+       is the figure signoff compares.
+     - signoff arcs energy items on srdr_and2_1 at both corners. STATUS_DR11
+   * - DR12
+     - The plan's budget comes to 55 minutes on 2 cores before the block bench.
+     - high
+     - Each stage is measured here and projected to 2 cores.
+     - ``reports/runtime.md``. STATUS_DR12
+   * - DR13
+     - The block listed with logic has no DC function.
+     - high
+     - The block's bench stands in for logic and arcs.
+     - Not built yet (``library:block:srdr_cla4``).
+
+Second review
+-------------
+
+The second review of the plan was done on paper. We ran the shortest
+simulation for each case, first on the planning sizes and then on the cell as
+built, with the deck ``benches/srdr_and2_1_cases.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - what we ran and found
+     - fix and status
+   * - R1
+     - The noise glitch goes only on the deepest path, A with B. X_N is pulled
+       down by A_N or B_N through one device each, so a keeper sized for the
+       stack can let df fall and X_N pulse.
+     - Held for the plan. With the complement keeper at 0.42/0.75, a vdd/2
+       glitch of 200 ps on A_N and B_N together pulled df to 30% of vdd and X_N
+       to 73% of vdd at tt.
+     - The complement keeper is 0.42/0.15, which its single-device pull-downs
+       still overpower. The project's bench applies the glitch to A with B, to
+       A_N, to B_N and to A_N with B_N, and the rows
+       ``srdr_and2_1_glitch_all_node_pct`` and ``srdr_and2_1_glitch_all_out_pct``
+       hold the worst of them to the locked glitch limits. STATUS_R1
+   * - R2
+     - A bottom input that is still high after rstb returns high empties st1,
+       and nothing refills it, so the next code's top input shares dt with an
+       empty node.
+     - Held for the plan. With B held 1.2 ns into a code and the next code
+       250 ps after B falls, st1 started that evaluation at -18% of vdd and
+       dt fell to 88% at ss.
+     - st1 has a keeper of its own, 0.42/0.35 gated by X, beside its secondary
+       precharge. The rows ``srdr_and2_1_late_internal_pct``,
+       ``srdr_and2_1_late_node_pct`` and ``srdr_and2_1_late_out_pct`` keep the
+       case. The keeper holds st1 against B in the partial code B alone, where
+       the cell draws about 27 uA at tt. STATUS_R2
+   * - R3
+     - srdr_entry_1 has no setup or hold between D and P, so a D edge inside P
+       fires both rails.
+     - Not simulated: srdr_entry_1 is not built.
+     - D must be stable while P is high. Its Liberty and Verilog views will
+       carry setup of D to P rising and hold of D after P falling. The rule
+       stands in the pending row ``library:cell:srdr_entry_1``.

@@ -1,0 +1,1 @@
+"""Generators for SKRIL cell layouts, drawn with klayout.db."""

@@ -1,0 +1,1 @@
+set template::gds_li1_label 67/20

@@ -1,0 +1,1 @@
+set template::li1_rail_width 0.14

@@ -1,0 +1,1 @@
+set template::nsdm_top 1.70

@@ -1,0 +1,1 @@
+set template::nwell_bottom 1.70

@@ -1,0 +1,1 @@
+set template::gds_nwell 64/21

@@ -1,0 +1,1 @@
+set template::nwell_overhang 0.18

@@ -1,0 +1,1 @@
+set template::psdm_bottom 1.70

@@ -1,0 +1,1 @@
+set template::met1_rail_width 0.48

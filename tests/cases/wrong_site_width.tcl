@@ -1,0 +1,1 @@
+set template::site_width 0.46

@@ -1,0 +1,1 @@
+set template::track_x_offset 0

@@ -1,0 +1,1 @@
+set template::track_x_pitch 0.46

@@ -1,0 +1,253 @@
+# Characterisation: corners, cell expressions, the deck, the results reader and one energy against a hand calculation.
+
+package require tcltest 2
+namespace import ::tcltest::*
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file dirname $tests_dir]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests] {*}$argv
+
+set cases [file join $tests_dir cases]
+set fixtures [file join $tests_dir fixtures]
+set argv0 none
+source [file join $root char deck.tcl]
+source [file join $root char corners.tcl]
+source [file join $root char results.tcl]
+source [file join $root char run.tcl]
+
+set limits [file join $root signoff skril.limits.toml]
+set good [file join $fixtures srdr_and2_1_tt_025C_1v80.results]
+
+proc scratch {name} {
+    set folder [file join [temporaryDirectory] char_tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# A results file made from the good one by a list of line edits.
+proc edited {name edits} {
+    set handle [open $::good]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    foreach {index text} $edits {
+        if {$text eq "drop"} {
+            set lines [lreplace $lines $index $index]
+        } else {
+            lset lines $index $text
+        }
+    }
+    set path [file join [scratch $name] results.txt]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return [string match $pattern $message]
+}
+
+# Corners
+
+test corners-1.1 {both locked corners are read with their supply and temperature} -body {
+    set corners [corners::read $limits]
+    list [dict keys $corners] [dict get $corners ss_100C_1v60 vdd] [dict get $corners ss_100C_1v60 temp] \
+        [dict get $corners tt_025C_1v80 process]
+} -result {{tt_025C_1v80 ss_100C_1v60} 1.6 100 tt}
+
+test corners-1.2 {a missing limits file fails and names it} -body {
+    fails {corners::read /nonexistent/nokit.limits.toml} {*cannot read /nonexistent/nokit.limits.toml*}
+} -result 1
+
+test corners-1.3 {a corner without vdd fails} -body {
+    fails {corners::read [file join $cases corner_without_vdd.toml]} {*has no vdd*}
+} -result 1
+
+test corners-1.4 {an unknown corner fails} -body {
+    fails {corners::get $limits nokit_025C_1v80} {*no corner nokit_025C_1v80*}
+} -result 1
+
+# Expressions and side states
+
+test cells-1.1 {expressions follow Liberty's operators} -body {
+    set vector {A 1 A_N 0 B 0 B_N 1}
+    list [cells::evaluate {A & B} $vector] [cells::evaluate {A_N | B_N} $vector] \
+        [cells::evaluate {!(A & A_N) & !(B & B_N)} $vector]
+} -result {0 1 1}
+
+test cells-1.2 {a garbled expression fails} -body {
+    fails {cells::evaluate {A + B} {A 1 B 1}} {*cannot read the expression*}
+} -result 1
+
+test cells-1.3 {an expression naming an unknown pin fails} -body {
+    fails {cells::evaluate {A & C} {A 1 B 1}} {*names C*}
+} -result 1
+
+test cells-1.4 {nine legal states of srdr_and2_1} -body {
+    llength [cells::legal_vectors srdr_and2_1]
+} -result 9
+
+test cells-1.5 {the true-rail arc has one side state, the complement arc two} -body {
+    list [cells::side_states srdr_and2_1 {A X {B & !A_N & !B_N}}] \
+        [lsort [cells::side_states srdr_and2_1 {A_N X_N {!A & !B_N}}]]
+} -result {{{A_N 0 B 1 B_N 0}} {{A 0 B 0 B_N 0} {A 0 B 1 B_N 0}}}
+
+test cells-1.6 {an arc whose when no legal state meets fails} -body {
+    fails {cells::side_states srdr_and2_1 {A X {A_N & B}}} {*no legal side state*}
+} -result 1
+
+# Deck
+
+test deck-1.1 {a missing netlist fails and names the cell and the file} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    fails {deck::write srdr_and2_1 $corner /nonexistent/srdr_and2_1.spice [file join [scratch deck] deck.spice]} \
+        {*srdr_and2_1*/nonexistent/srdr_and2_1.spice*}
+} -result 1
+
+test deck-1.2 {a netlist without the cell fails} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    fails {deck::write srdr_and2_1 $corner [file join $cases capcell.spice] [file join [scratch deck] deck.spice]} \
+        {*has no subcircuit srdr_and2_1*}
+} -result 1
+
+test deck-1.3 {the instance follows the netlist's port order and every run echoes a result} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    set deck [file join [scratch deck] deck.spice]
+    set count [deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck]
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^xdut x_n x vpwr vpb vnb vgnd b_n b a_n a srdr_and2_1$} $text] \
+        [regexp -all -line {^echo RESULT } $text] [expr {$count + 1}]
+} -result {1 458 458}
+
+test deck-1.4 {a pulse is as wide as asked at half swing} -body {
+    lassign [deck::pulse 1.8 0.1 0.0375 0.15] - - t0 - t1 - t2 - t3 -
+    format %.4f [expr {($t2 + $t3) / 2 - ($t0 + $t1) / 2}]
+} -result 0.1500
+
+# Results reader
+
+test results-1.1 {the good file reads whole} -body {
+    set figures [results::read $good srdr_and2_1 1.8]
+    list [dict get $figures corner] [dict size [dict get $figures arcs]] [dict size [dict get $figures leakage]] \
+        [dict size [dict get $figures capacitance]] [dict size [dict get $figures pulses]]
+} -result {tt_025C_1v80 300 9 16 132}
+
+test results-1.2 {a missing file fails and names the file and the cell} -body {
+    fails {results::read /nonexistent/results.txt srdr_and2_1 1.8} {results of srdr_and2_1 in /nonexistent/results.txt: the file is missing}
+} -result 1
+
+test results-1.3 {a garbled number fails and names the file, the cell and the line} -body {
+    set path [edited garbled {5 {arc A X rise A_N=0/B=1/B_N=0 0.01 0.03 delay=3.4413E-10 t20=2.81987E-10 t80=7.34839E-10 qpwr=-1.85031E-13 ipwr=$&ipwr qpb=-1.01229E-16 ipb=4.10661E-08 window=1.56566e-09}}]
+    fails {results::read $path srdr_and2_1 1.8} "results of srdr_and2_1 in $path: line 6:*"
+} -result 1
+
+test results-1.4 {a truncated file fails} -body {
+    set path [edited truncated {458 drop}]
+    fails {results::read $path srdr_and2_1 1.8} "*$path: the file is truncated*"
+} -result 1
+
+test results-1.5 {a file cut in the middle of a line fails} -body {
+    set path [edited cut {100 {arc A_N X_N rise A=0/B=0/B_N=0 0.06 0.005 delay=1.1E-10 t20=}}]
+    fails {results::read $path srdr_and2_1 1.8} "*$path: line 101:*"
+} -result 1
+
+test results-1.6 {an end line that miscounts fails} -body {
+    set path [edited miscount {458 {end 456}}]
+    fails {results::read $path srdr_and2_1 1.8} "*end line counts 456 results, the file holds 457*"
+} -result 1
+
+test results-1.7 {a file of another cell fails} -body {
+    fails {results::read $good srdr_xor2_1 1.8} "*does not name the cell*"
+} -result 1
+
+test results-1.8 {an output edge that ngspice never measured fails rather than giving a zero} -body {
+    set path [edited stuck {1 {arc A X rise A_N=0/B=1/B_N=0 0.01 0.0005 delay= t20=1.77155E-10 t80= qpwr=-1.62612E-13 ipwr=-0.000108689 qpb=-9.34995E-17 ipb=-6.28872E-09 ipwr_early=-0.000108689 ipb_early=-6.28872E-09 window=1.56566e-09}}]
+    fails {results::read $path srdr_and2_1 1.8} "*line 2: '' is no number*"
+} -result 1
+
+test results-2.1 {energy is what the supplies give beyond their standing current, less half CV2 of the load} -body {
+    set path [edited energy {2 {arc A X rise A_N=0/B=1/B_N=0 0.01 0.002 delay=1E-10 t20=1E-10 t80=2E-10 qpwr=-3E-14 ipwr=-1E-5 qpb=0 ipb=0 ipwr_early=-1E-5 ipb_early=0 window=1E-9}}]
+    set figures [results::read $path srdr_and2_1 1.8]
+    # 1.8 V times (30 fC less 10 fC of standing current) is 36 fJ; the 2 fF load takes 3.24 fJ of it.
+    format %.3f [expr {[dict get $figures arcs {A X rise {A_N 0 B 1 B_N 0} 0.01 0.002} energy] * 1e15}]
+} -result 32.760
+
+# A current that still moves by 278 nA at 1.8 V over a 1 ns window misstates 0.5 fJ.
+test results-2.3 {a supply current still moving at the end fails just past the limit and passes just short of it} -body {
+    set verdicts {}
+    foreach early {-1.0283E-5 -1.0272E-5} {
+        set path [edited settle [list 2 "arc A X rise A_N=0/B=1/B_N=0 0.01 0.002 delay=1E-10 t20=1E-10 t80=2E-10 qpwr=-3E-14 ipwr=-1E-5 qpb=0 ipb=0 ipwr_early=$early ipb_early=0 window=1E-9"]]
+        lappend verdicts [catch {results::read $path srdr_and2_1 1.8} message] [string match "*line 3: the supply current has not settled*" $message]
+    }
+    set verdicts
+} -result {1 1 0 0}
+
+test results-2.2 {the slowest side state sets the arc, whichever comes first} -body {
+    set lines {
+        {arc A_N X_N rise A=0/B=0/B_N=0 0.01 0.0005 delay=9E-11 t20=1E-10 t80=2E-10 qpwr=-1E-14 ipwr=0 qpb=0 ipb=0 ipwr_early=0 ipb_early=0 window=1E-9}
+        {arc A_N X_N rise A=0/B=1/B_N=0 0.01 0.0005 delay=8E-11 t20=1E-10 t80=3E-10 qpwr=-1E-14 ipwr=0 qpb=0 ipb=0 ipwr_early=0 ipb_early=0 window=1E-9}
+    }
+    set picked {}
+    foreach order [list $lines [lreverse $lines]] {
+        set path [file join [scratch order] results.txt]
+        set handle [open $path w]
+        puts $handle "# srdr_and2_1 tt_025C_1v80 test"
+        puts $handle [join $order \n]
+        puts $handle "end 2"
+        close $handle
+        set figures [results::read $path srdr_and2_1 1.8]
+        set worst [results::arc $figures A_N X_N rise 0.01 0.0005]
+        lappend picked [format %.0f [expr {[dict get $worst delay] * 1e12}]] [format %.0f [expr {[dict get $worst transition] * 1e12}]]
+    }
+    set picked
+} -result {90 100 90 100}
+
+test results-3.1 {the pulse width is the narrowest from which every wider pulse fires} -body {
+    set figures [dict create pulses [dict create {A X 40} 0.2 {A X 45} 1.62 {A X 50} 1.5 {A X 55} 1.7 {A X 60} 1.8]]
+    results::pulse_width $figures A X 1.62
+} -result 55
+
+test results-3.2 {a peak just short of the threshold does not count, one on it does} -body {
+    set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 1.619 {A X 50} 1.62 {A X 55} 1.8]]
+    results::pulse_width $figures A X 1.62
+} -result 50
+
+test results-3.3 {a scan in which nothing fires fails} -body {
+    set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 0.2]]
+    fails {results::pulse_width $figures A X 1.62} {*even the widest pulse*}
+} -result 1
+
+test results-3.4 {a scan in which everything fires fails, since it does not find the limit} -body {
+    set figures [dict create pulses [dict create {A X 40} 1.7 {A X 45} 1.8]]
+    fails {results::pulse_width $figures A X 1.62} {*narrowest scanned pulse*}
+} -result 1
+
+test results-3.5 {the good file gives the narrowest firing pulse of each input} -body {
+    set figures [results::read $good srdr_and2_1 1.8]
+    lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.62}
+} -result {45 55 50 50}
+
+# Energy against a hand calculation
+
+# capcell raises X through ideal switches and charges a 10 fF inner node on
+# the same edge, so the supply gives (10 fF + load) V2 on the rise and nothing
+# on the fall.
+test energy-1.1 {rise plus fall energy of a known capacitor is C V2 within 5%} -body {
+    dict set cells::cells capcell {inputs {A} outputs {X} pairs {} functions {X {A}} arcs {{A X {1}}}}
+    set folder [scratch capcell]
+    characterise capcell tt_025C_1v80 [file join $cases capcell.spice] $folder
+    set figures [results::read [file join $folder results.txt] capcell 1.8]
+    set rise [dict get [results::arc $figures A X rise 0.025 0.002] energy]
+    set fall [dict get [results::arc $figures A X fall 0.025 0.002] energy]
+    set hand [expr {10e-15 * 1.8 * 1.8}]
+    list [expr {abs(($rise + $fall) / $hand - 1) < 0.05}] [expr {abs($rise / ($hand + 0.5 * 2e-15 * 1.8 * 1.8) - 1) < 0.05}]
+} -result {1 1}
+
+file delete -force [file join [temporaryDirectory] char_tests]
+cleanupTests

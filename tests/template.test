@@ -1,0 +1,244 @@
+# Row template against the sky130hs platform files.
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file dirname $tests_dir]
+set cases [file join $tests_dir cases]
+source [file join $root tech template_check.tcl]
+
+if {[info exists env(FLOW_HOME)]} {
+    set platform [file join $env(FLOW_HOME) platforms sky130hs]
+} else {
+    set platform {$FLOW_HOME/platforms/sky130hs}
+}
+set tlef [file join $platform lef sky130_fd_sc_hs.tlef]
+set lef [file join $platform lef sky130_fd_sc_hs_merged.lef]
+set gds [file join $platform gds sky130_fd_sc_hs.gds]
+set missing_platform /nonexistent/nokit/platforms/nokit
+
+set template_file [file join $root tech template.tcl]
+set values [template_check::read_template $template_file]
+
+proc wrong {case} {
+    return [template_check::read_template $::template_file [file join $::cases $case.tcl]]
+}
+
+set tap sky130_fd_sc_hs__tapvpwrvgnd_1
+set fill sky130_fd_sc_hs__fill_1
+set conb sky130_fd_sc_hs__conb_1
+set and2 sky130_fd_sc_hs__and2_1
+
+# Template file
+
+test template-1.1 {template values read back in um} -body {
+    list [dict get $values height] [dict get $values site_width] [dict get $values site_name] \
+        [dict get $values gds_standardc]
+} -result {3.33 0.48 unit 81/4}
+
+test template-1.2 {template::get returns a value and refuses unknown names} -setup {
+    interp create reader
+    reader eval [list source $template_file]
+} -body {
+    list [reader eval {template::get met1_rail_width}] \
+        [catch {reader eval {template::get rail}} message] $message
+} -cleanup {
+    interp delete reader
+} -result {0.49 1 {no template value rail}}
+
+test template-1.3 {a case file overrides one value only} -body {
+    set changed {}
+    dict for {name value} [wrong wrong_rail_width] {
+        if {$value ne [dict get $values $name]} {
+            lappend changed $name $value
+        }
+    }
+    set changed
+} -result {met1_rail_width 0.48}
+
+test template-1.4 {implants meet on the n-well edge and hvtp follows psdm} -body {
+    set edge [dict get $values nwell_bottom]
+    list [expr {[dict get $values nsdm_top] == $edge}] \
+        [expr {[dict get $values psdm_bottom] == $edge}] \
+        [expr {[dict get $values hvtp_bottom] == [dict get $values psdm_bottom]}] \
+        [expr {[dict get $values hvtp_top] == [dict get $values psdm_top]}]
+} -result {1 1 1 1}
+
+test template-1.5 {missing template file is an error naming it} -body {
+    template_check::read_template $template_file [file join $cases absent.tcl]
+} -returnCodes error -match glob -result "cannot read template file *cases/absent.tcl"
+
+# Site from the technology LEF
+
+test tlef-1.1 {site unit is 0.48 x 3.33 and li1 pitch matches the x tracks} -body {
+    template_check::check_tlef $values $tlef
+} -result {}
+
+test tlef-1.2 {wrong site width is reported} -body {
+    template_check::check_tlef [wrong wrong_site_width] $tlef
+} -result [list "$tlef: site unit is 0.480 x 3.330, template 0.460 x 3.330"]
+
+test tlef-1.3 {wrong x track pitch disagrees with the li1 pitch} -body {
+    template_check::check_tlef [wrong wrong_track_pitch] $tlef
+} -result [list "$tlef: li1 pitch is 0.480, template track pitch 0.460"]
+
+test tlef-1.4 {missing technology LEF fails naming the file} -body {
+    template_check::check_tlef $values [file join $missing_platform lef nokit.tlef]
+} -returnCodes error -result "cannot read LEF file $missing_platform/lef/nokit.tlef"
+
+# Cell sizes and rails from the merged LEF
+
+foreach cell [list $tap $fill $conb $and2] {
+    test lef-1.$cell "$cell size and rails agree" -body {
+        template_check::check_lef_cell $values $lef $cell
+    } -result {}
+}
+
+test lef-2.1 {met1 rail width 0.48 is reported} -body {
+    join [template_check::check_lef_cell [wrong wrong_rail_width] $lef $and2] \n
+} -result [join [list \
+    "$and2: met1 VGND rail runs from y = -0.245 to 0.245, template 0.480 wide centred on y = 0.000" \
+    "$and2: met1 VPWR rail runs from y = 3.085 to 3.575, template 0.480 wide centred on y = 3.330"] \n]
+
+test lef-2.2 {li1 rail width 0.14 is reported} -body {
+    llength [template_check::check_lef_cell [wrong wrong_li1_rail_width] $lef $conb]
+} -result 2
+
+test lef-2.3 {site width 0.46 leaves cells off the site grid} -body {
+    template_check::check_lef_cell [wrong wrong_site_width] $lef $conb
+} -result [list "$conb: LEF width 1.440 is not a whole number of 0.460 sites"]
+
+test lef-3.1 {every signal pin covers an li1 track crossing} -body {
+    concat [template_check::check_lef_pins $values $lef $and2] \
+        [template_check::check_lef_pins $values $lef $conb]
+} -result {}
+
+test lef-3.2 {tracks on the site edges miss pin B of and2_1} -body {
+    template_check::check_lef_pins [wrong wrong_track_phase] $lef $and2
+} -result [list "$and2: pin B covers no li1 track crossing"]
+
+test lef-4.1 {missing merged LEF fails naming the file} -body {
+    template_check::check_lef_cell $values [file join $missing_platform lef nokit_merged.lef] $and2
+} -returnCodes error -result "cannot read LEF file $missing_platform/lef/nokit_merged.lef"
+
+test lef-4.2 {cell missing from the LEF fails naming the file} -body {
+    template_check::check_lef_pins $values $lef sky130_fd_sc_hs__absent_1
+} -returnCodes error -result "LEF file $lef has no MACRO sky130_fd_sc_hs__absent_1"
+
+# Rails, well and implants from the GDS
+
+# The tap cell swaps the implants around its taps, and conb_1 has no PMOS,
+# so neither shows the implant edge that every other cell abuts to.
+set features [dict create \
+    $tap {met1_rail li1_rail nwell} \
+    $fill {met1_rail li1_rail nwell} \
+    $conb {met1_rail li1_rail nwell nsdm} \
+    $and2 {met1_rail li1_rail nwell nsdm psdm}]
+
+dict for {cell cell_features} $features {
+    test gds-1.$cell "$cell GDS agrees on $cell_features" -body {
+        template_check::check_gds_cell $values $gds $cell $cell_features
+    } -result {}
+}
+
+test gds-1.2 {fill_1 puts its implant edge 5 nm low, at 1.655} -body {
+    template_check::check_gds_cell $values $gds $fill {nsdm psdm}
+} -result [list \
+    "$fill: nsdm y runs from -0.190 to 1.655, template -0.190 to 1.660" \
+    "$fill: psdm y runs from 1.655 to 3.520, template 1.660 to 3.520"]
+
+test gds-2.1 {met1 rail width 0.48 is reported} -body {
+    join [template_check::check_gds_cell [wrong wrong_rail_width] $gds $and2 met1_rail] \n
+} -result [join [list \
+    "$and2: met1 VGND rail runs from y = -0.245 to 0.245, template 0.480 wide centred on y = 0.000" \
+    "$and2: met1 VPWR rail runs from y = 3.085 to 3.575, template 0.480 wide centred on y = 3.330"] \n]
+
+test gds-2.2 {n-well bottom 1.70 is reported} -body {
+    template_check::check_gds_cell [wrong wrong_nwell_bottom] $gds $fill nwell
+} -result [list "$fill: nwell y runs from 1.660 to 3.520, template 1.700 to 3.520"]
+
+test gds-2.3 {n-well overhang 0.18 is reported} -body {
+    template_check::check_gds_cell [wrong wrong_nwell_overhang] $gds $and2 nwell
+} -result [list "$and2: nwell x runs from -0.190 to 2.590, template -0.180 to 2.580"]
+
+test gds-2.4 {nsdm top 1.70 is reported} -body {
+    template_check::check_gds_cell [wrong wrong_nsdm_top] $gds $conb nsdm
+} -result [list "$conb: nsdm y runs from -0.190 to 1.660, template -0.190 to 1.700"]
+
+test gds-2.5 {psdm bottom 1.70 is reported} -body {
+    template_check::check_gds_cell [wrong wrong_psdm_bottom] $gds $and2 psdm
+} -result [list "$and2: psdm y runs from 1.660 to 3.520, template 1.700 to 3.520"]
+
+test gds-2.6 {li1 rail width 0.14 is reported} -body {
+    join [template_check::check_gds_cell [wrong wrong_li1_rail_width] $gds $tap li1_rail] \n
+} -match glob -result "$tap: li1 VGND rail runs from y = -0.085 to 0.085, template 0.140 wide*\n$tap: li1 VPWR rail*"
+
+test gds-2.7 {wrong n-well layer finds no n-well} -body {
+    template_check::check_gds_cell [wrong wrong_nwell_layer] $gds $and2 nwell
+} -result [list "$and2: no nwell on 64/21"]
+
+test gds-2.8 {site width 0.46 leaves cells off the site grid} -body {
+    template_check::check_gds_cell [wrong wrong_site_width] $gds $and2 {}
+} -result [list "$and2: width 2.400 is not a whole number of 0.460 sites"]
+
+# Pin labels on li1 tracks
+
+test labels-1.1 {and2_1 and conb_1 li1 labels sit on pin tracks} -body {
+    concat [template_check::check_gds_labels $values $gds $and2] \
+        [template_check::check_gds_labels $values $gds $conb]
+} -result {}
+
+test labels-1.2 {track offset 0.25 puts every label off track} -body {
+    template_check::check_gds_labels [wrong wrong_track_offset] $gds $and2
+} -match glob -result [list \
+    "$and2: label A at (0.240, 0.555) is off the li1 tracks" * \
+    "$and2: label X at (2.160, 2.775) is off the li1 tracks"]
+
+test labels-1.3 {track offset 0.25 reports all six labels of and2_1} -body {
+    llength [template_check::check_gds_labels [wrong wrong_track_offset] $gds $and2]
+} -result 6
+
+test labels-1.4 {wrong li1 label layer finds no labels} -body {
+    template_check::check_gds_labels [wrong wrong_li1_label_layer] $gds $conb
+} -result [list "$conb: no li1 pin labels on 67/20"]
+
+# Layer numbers
+
+# The hs cells draw no hvtp and keep their outline on 236/0, so those two
+# template layers have nothing to compare with here.
+test layers-1.1 {template layers carry shapes in the hs cells} -body {
+    template_check::check_gds_layers $values $gds [list $tap $fill $conb $and2] {
+        nwell diff tap poly licon li1 li1_label li1_pin mcon met1 met1_label met1_pin
+        nsdm psdm npc standardc pwell_label nwell_label
+    }
+} -result {}
+
+test layers-1.2 {a layer number the hs cells never use is reported} -body {
+    template_check::check_gds_layers [wrong wrong_nwell_layer] $gds [list $fill $and2] {nwell}
+} -result [list "nothing on nwell layer 64/21 in $fill $and2"]
+
+# Missing GDS and cells
+
+test missing-1.1 {missing GDS fails naming the file} -body {
+    template_check::check_gds_cell $values [file join $missing_platform gds nokit.gds] $and2 nwell
+} -returnCodes error -result "cannot read GDS file $missing_platform/gds/nokit.gds"
+
+test missing-1.2 {missing GDS fails the label check too} -body {
+    template_check::check_gds_labels $values [file join $missing_platform gds nokit.gds] $and2
+} -returnCodes error -result "cannot read GDS file $missing_platform/gds/nokit.gds"
+
+test missing-1.3 {cell missing from the GDS fails naming the file} -body {
+    template_check::check_gds_cell $values $gds sky130_fd_sc_hs__absent_1 nwell
+} -returnCodes error -match glob -result "*GDS file $gds has no cell sky130_fd_sc_hs__absent_1*"
+
+test missing-1.4 {unreadable GDS is caught by the helper as well} -body {
+    template_check::check_gds_labels $values [file join $cases broken.gds] $and2
+} -returnCodes error -match glob -result "reading GDS file $cases/broken.gds failed:*"
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {[info script] eq $::argv0} {
+    exit [expr {$failed != 0}]
+}

@@ -1,0 +1,138 @@
+# SKRIL
+
+SKRIL is a library of locally self-resetting dual-rail (SRDR) domino cells for
+SKY130 at 1.8 V, drawn on the sky130hs row template (3.33 um rows, 0.48 um
+site). Every signal is a pair of rails that both rest low, and an evaluation is
+a pulse on exactly one rail of each pair. Each stage resets itself from the NOR
+of its own two output rails, so no delay chain or clock times the reset. The
+library is for datapath blocks that want pulse-mode cells at the lowest energy
+per evaluation, and it ships every view a block team needs: schematic, CDL,
+layout, LEF, Liberty at each corner, Verilog and benches.
+
+## Cells
+
+| cell | pins | function | state |
+|---|---|---|---|
+| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view, signoff open on its benches |
+
+The other cells of the plan (xor2, ao21, the stretcher, the drive and entry
+cells, the capture latch and the clocked domino cell) and the 4-bit block are
+listed in `signoff/pending` until they are built.
+
+## How srdr_and2_1 works
+
+Each rail has a dynamic node (dt for X, df for X_N) with a pfet_01v8_hvt
+precharge gated by rstb, a keeper gated by the rail's output, and a HI-skew
+output inverter. rstb is the NOR of X and X_N. In the idle state both nodes are
+high and rstb is high. When a complete code arrives, one pull-down discharges
+its node and that output rises, rstb falls, both nodes precharge, the output
+falls and rstb returns high. The pull-downs overpower the precharge, so a
+held input leaves the cell settled with a static fight current rather than
+ringing.
+
+| device | W/L (um) | why |
+|---|---|---|
+| A over B stack (nfet_01v8) | 0.84/0.15 | fires on a short pulse at ss against the keeper |
+| A_N, B_N pull-downs | 0.42/0.15 | one device each |
+| precharges of dt, df and st1 | 0.42/0.15 | minimum |
+| dt keeper | 0.42/0.75 | weak by length, so the two-high stack still fires at ss |
+| df keeper | 0.42/0.15 | holds df when the glitch lands on A_N and B_N together |
+| st1 keeper, gated by X | 0.42/0.35 | refills st1 after a bottom input that falls late |
+| output inverters | pfet 0.84/0.15, nfet 0.42/0.15 | HI-skew |
+| reset NOR | 0.42/0.15 | minimum |
+
+The df and st1 keepers come from the second review of the plan, whose cases
+and our simulations are in `doc/design_review.rst`. One pfet_01v8_hvt bin
+(W = 0.42 um with L from 0.45 to 0.6 um) fails the model's parameter check at
+ss, so no keeper uses those lengths.
+
+## Building and testing
+
+The project needs the tools of the chip machine image: `signoff` (the
+project's sign-off command), ngspice 45, xschem, Magic, Netgen, KLayout with its
+Python module, OpenSTA (`sta`), Yosys, the sky130A PDK in `$PDK_ROOT` and
+OpenROAD-flow-scripts in `$FLOW_HOME` (for the sky130hs platform files).
+`.ci/run` checks for them and installs the Debian packages it needs.
+
+```
+make          # every view from source into build/
+make test     # the unit tests, then signoff run signoff/skril.toml
+```
+
+`make views` copies the built CDL, LEF, Liberty and Verilog into `views/`,
+where they are committed, and `make compare` writes `reports/hs_comparison.md`.
+signoff's rebuilt check holds the committed views to the ones just built.
+
+| view | source | made by |
+|---|---|---|
+| schematic and symbol | `cells/CELL/CELL.sch`, `.sym` | xschem |
+| CDL | schematic | `scripts/xschem/netlist.tcl` into `views/cdl/` |
+| layout | `cells/CELL/CELL_layout.py` | KLayout Python with `scripts/layout/`, GDS in `build/gds/` |
+| LEF | GDS | `scripts/magic/lef.tcl` into `views/lef/` |
+| extracted netlist | GDS | `signoff extract`, in `build/extracted/` |
+| Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
+| Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/` |
+
+We draw the layout with KLayout's Python module rather than in Magic, because
+the template asks for full-width nsdm, psdm and hvtp bands that Magic derives
+from the devices on its own. Magic still writes the LEF, and signoff extracts
+and checks the GDS with Magic and Netgen.
+
+The Liberty cells carry `dont_use`, since a synthesis tool would otherwise map
+ordinary AND gates onto pulse-mode cells.
+
+## Sign-off
+
+`signoff run signoff/skril.toml` is the project's sign-off. Its last line is
+the verdict, and only **SIGNOFF PASS** means signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list `signoff/pending`, which
+CI prints on every run. The specification is the locked
+`signoff/skril.limits.toml`.
+
+On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, logic, liberty,
+arcs and rebuilt checks pass at both corners, in the run that `make test`
+makes. The spec rows of its pulse and margin benches, and every row of the
+cells and block not built yet, stand open in `signoff/pending`.
+
+## Characterisation
+
+`char/` writes one ngspice deck per cell and corner that loads the models once
+and runs every arc, capacitance, leakage and pulse-width measurement in one
+session on one thread. Arcs are characterised from DC-held inputs, with a
+`when` on every arc that holds the complement rails of its side inputs low, and
+with the slowest side state that the `when` allows. Tables are 5 slews (10 to
+350 ps, 20 to 80%) by 5 loads (0.5 to 30 fF). Each input's min_pulse_width is
+the narrowest pulse, scanned in 5 ps steps, from which every wider one drives
+the output past 90% of vdd with the side inputs held.
+
+Leakage is given for each of the nine legal states. A held state that
+evaluates includes the precharge fight current, about 110 uA at tt, and the
+partial code B alone draws about 27 uA through the st1 keeper.
+
+Internal energy follows signoff's definition: what the supplies give over the
+run, less their standing current at the end of the run, less half the load's
+CV². In a held state that evaluates, the standing current is the fight
+current, so the rise energy of an arc carries a negative term and the fall
+energy a positive one, each proportional to the time before the edge. We
+moved that time by 0.3 ns and the rise and fall energies moved by 22 fJ each
+in opposite senses, while their sum stayed the same to 0.01 fJ. The sum is
+what signoff compares, and it matches at both corners. It is not the energy
+of a pulse-mode evaluation: it counts the fight current from the input's
+edge to the start of the reset, and goes negative at slow slews and heavy
+loads. The pulse-mode energy per evaluation comes from the cell's bench.
+
+## Results
+
+| figure | srdr_and2_1 | hs and2_1 | run |
+|---|---|---|---|
+| area (um²) | 20.78 | 7.99 | `make compare`, from the LEF size |
+| rise delay A to X, 30 ps slew, 2 fF, tt (ps) | 133.6 | 66.1 | `make compare`, from the typical Liberty |
+| fall delay A to X, same point (ps) | 135.0 | 75.5 | `make compare` |
+| input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
+| leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
+| min_pulse_width of A, B, A_N, B_N at ss (ps) | 85, 115, 110, 115 | | `make`, Liberty at ss_100C_1v60 |
+
+srdr_and2_1 gives both rails of its result, so it does the work of an AND and
+an OR, and its delay includes no clocking overhead. The energy per evaluation
+waits for the cell's bench. The run times are in `reports/runtime.md`, and the
+review of the plan is in `doc/design_review.rst`.
