@@ -234,8 +234,8 @@ test missing-1.3 {cell missing from the GDS fails naming the file} -body {
 } -returnCodes error -match glob -result "*GDS file $gds has no cell sky130_fd_sc_hs__absent_1*"
 
 test missing-1.4 {unreadable GDS is caught by the helper as well} -body {
-    template_check::check_gds_labels $values [file join $cases broken.gds] $and2
-} -returnCodes error -match glob -result "reading GDS file $cases/broken.gds failed:*"
+    template_check::check_gds_labels $values [file join $cases broken_stream.txt] $and2
+} -returnCodes error -match glob -result "reading GDS file $cases/broken_stream.txt failed:*"
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
