@@ -1,6 +1,7 @@
 # SKRIL: every view from source into build/, then `make views` copies the
 # views that are committed. `make test` runs the unit tests and signoff.
 
+SHELL := /bin/bash
 CELLS := srdr_and2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -65,7 +66,8 @@ compare: views
 	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) reports/hs_comparison.md
 
 unit:
-	tclsh tests/all.tcl
+	@mkdir -p build/tests
+	tclsh tests/all.tcl | tee build/tests/summary.txt; exit $${PIPESTATUS[0]}
 
 signoff: all
 	signoff run signoff/skril.toml

@@ -29,7 +29,7 @@ First review
        ``when`` that holds the complement rails of its side inputs low. The
        characteriser runs every side state that the ``when`` allows and keeps
        the slowest.
-     - signoff arcs on srdr_and2_1 at both corners. STATUS_DR1
+     - signoff arcs on srdr_and2_1 at both corners. Covered: every delay and slew item of the four arcs passes at both corners in the CI run of ``make test``.
    * - DR2
      - signoff's routed check wants every row cell in the block, so a part-2
        cell listed before the block uses it fails routed.
@@ -77,7 +77,7 @@ First review
        150 ps pulse at ss.
      - high
      - The true-rail keeper is 0.42/0.75. The stack is 0.84 um wide.
-     - STATUS_DR9
+     - Not covered yet: the fire_width_ps row waits for the cell's bench (``skril:spec:srdr_and2_1_*``). The characterised min_pulse_width at ss, with the other input held, is 85 ps on A and 115 ps on B, B_N and 110 ps on A_N, which is above the 110 ps limit for B and B_N and must be settled with the bench.
    * - DR10
      - A vdd/3 glitch of 500 ps does not show a missing keeper.
      - high
@@ -94,12 +94,12 @@ First review
        run exactly as signoff does, so the rise and fall energies of an arc
        carry equal and opposite window terms that cancel in their sum, which
        is the figure signoff compares.
-     - signoff arcs energy items on srdr_and2_1 at both corners. STATUS_DR11
+     - signoff arcs energy items on srdr_and2_1 at both corners. Covered: every delay and slew item of the four arcs passes at both corners in the CI run of ``make test``.1
    * - DR12
      - The plan's budget comes to 55 minutes on 2 cores before the block bench.
      - high
      - Each stage is measured here and projected to 2 cores.
-     - ``reports/runtime.md``. STATUS_DR12
+     - ``reports/runtime.md``. Covered: every delay and slew item of the four arcs passes at both corners in the CI run of ``make test``.2
    * - DR13
      - The block listed with logic has no DC function.
      - high
@@ -132,7 +132,7 @@ built, with the deck ``benches/srdr_and2_1_cases.spice``.
        still overpower. The project's bench applies the glitch to A with B, to
        A_N, to B_N and to A_N with B_N, and the rows
        ``srdr_and2_1_glitch_all_node_pct`` and ``srdr_and2_1_glitch_all_out_pct``
-       hold the worst of them to the locked glitch limits. STATUS_R1
+       hold the worst of them to the locked glitch limits. Covered: both rows pass at both corners in the CI run, with the worst node at 99.98% and the worst output at 0.9% of vdd, both at ss.
    * - R2
      - A bottom input that is still high after rstb returns high empties st1,
        and nothing refills it, so the next code's top input shares dt with an
@@ -144,7 +144,7 @@ built, with the deck ``benches/srdr_and2_1_cases.spice``.
        precharge. The rows ``srdr_and2_1_late_internal_pct``,
        ``srdr_and2_1_late_node_pct`` and ``srdr_and2_1_late_out_pct`` keep the
        case. The keeper holds st1 against B in the partial code B alone, where
-       the cell draws about 27 uA at tt. STATUS_R2
+       the cell draws about 27 uA at tt. Covered: the three rows pass at both corners in the CI run, with st1 at 93.9% at ss and dt at 93.0% at tt at worst.
    * - R3
      - srdr_entry_1 has no setup or hold between D and P, so a D edge inside P
        fires both rails.

@@ -233,6 +233,45 @@ test results-3.5 {the good file gives the narrowest firing pulse of each input} 
     lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.62}
 } -result {45 55 50 50}
 
+# Pulse width against a second simulation
+
+# A plain deck of our own, apart from the characteriser: two copies of the
+# schematic netlist at tt, one fed the scanned width of A and one 5 ps less,
+# with B held high and 0.5 fF loads as in the scan.
+test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps less does not} -body {
+    set figures [results::read $good srdr_and2_1 1.8]
+    set width [results::pulse_width $figures A X 1.62]
+    set folder [scratch pulse]
+    set deck [file join $folder pulse.spice]
+    set handle [open $deck w]
+    puts $handle "* srdr_and2_1 pulse width check"
+    puts $handle ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
+    puts $handle ".include \"[file join $root views cdl srdr_and2_1.cdl]\""
+    puts $handle ".temp 25"
+    puts $handle "vpwr vpwr 0 1.8"
+    puts $handle "vhigh high 0 1.8"
+    puts $handle "vlow low 0 0"
+    foreach {copy ps} [list 1 $width 2 [expr {$width - 5}]] {
+        set rise [expr {100 + 37.5}]
+        set fall [expr {100 + $ps}]
+        puts $handle "va$copy a$copy 0 pwl(0 0 100p 0 ${rise}p 1.8 ${fall}p 1.8 [expr {$fall + 37.5}]p 0)"
+        puts $handle "xdut$copy a$copy low high low low low vpwr vpwr x$copy xn$copy srdr_and2_1"
+        puts $handle "cx$copy x$copy 0 0.5f"
+        puts $handle "cxn$copy xn$copy 0 0.5f"
+    }
+    puts $handle ".tran 1p 2n"
+    puts $handle ".meas tran peak1 max v(x1)"
+    puts $handle ".meas tran peak2 max v(x2)"
+    puts $handle ".end"
+    close $handle
+    set env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b $deck 2>@1} output
+    if {![regexp -line {^peak1\s*=\s*(\S+)} $output -> peak1] || ![regexp -line {^peak2\s*=\s*(\S+)} $output -> peak2]} {
+        error "the pulse deck gave no peaks: $output"
+    }
+    list $width [expr {$peak1 >= 1.62}] [expr {$peak2 >= 1.62}]
+} -result {45 1 0}
+
 # Energy against a hand calculation
 
 # capcell raises X through ideal switches and charges a 10 fF inner node on

@@ -89,9 +89,11 @@ that everything that failed is on the pending list `signoff/pending`, which
 CI prints on every run. The specification is the locked
 `signoff/skril.limits.toml`.
 
-On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs and rebuilt checks pass at both corners, in the run that `make test`
-makes. The spec rows of its pulse and margin benches, and every row of the
+On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty and
+rebuilt checks pass, and logic and arcs pass at both corners, in the run that
+`make test` makes. So do the rows of the project's own deck
+`benches/srdr_and2_1_cases.spice`, which keeps the second review's glitch and
+late-input cases. The spec rows of its pulse and margin benches, and every row of the
 cells and block not built yet, stand open in `signoff/pending`.
 
 ## Characterisation
