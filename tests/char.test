@@ -130,6 +130,11 @@ test deck-1.4 {a pulse is as wide as asked at half swing} -body {
     format %.4f [expr {($t2 + $t3) / 2 - ($t0 + $t1) / 2}]
 } -result 0.1500
 
+test deck-1.5 {a netlist that ngspice cannot run fails the characterisation and names the cell} -body {
+    fails {characterise srdr_and2_1 tt_025C_1v80 [file join $cases srdr_and2_1_broken.spice] [scratch broken]} \
+        {*on srdr_and2_1 at tt_025C_1v80*}
+} -result 1
+
 # Results reader
 
 test results-1.1 {the good file reads whole} -body {

@@ -62,10 +62,19 @@ test liberty-1.3 {area comes from the LEF size, and the spacer state is the cell
 } -result {1 1 9 4 4}
 
 test liberty-1.4 {a state that the operating point loses fails} -body {
-    set folder [results_folder lost 448 {leakage A=1/A_N=0/B=1/B_N=0 power=0.000195646 X=0.9 X_N=7.5367E-09}]
+    set folder [results_folder lost 325 {leakage A=1/A_N=0/B=1/B_N=0 power=0.000195646 X=0.9 X_N=7.5367E-09}]
     catch {liberty::write tt_025C_1v80 [file join $scratch lost.lib] $folder srdr_and2_1} message
     set message
 } -match glob -result {*lost its state A&!A_N&B&!B_N*}
+
+test liberty-1.4b {an output held 0.181 V off its rail fails, 0.179 V off passes} -body {
+    set verdicts {}
+    foreach level {1.619 1.621} {
+        set folder [results_folder edge 325 "leakage A=1/A_N=0/B=1/B_N=0 power=0.000195646 X=$level X_N=7.5367E-09"]
+        lappend verdicts [catch {liberty::write tt_025C_1v80 [file join $::scratch edge.lib] $folder srdr_and2_1}]
+    }
+    set verdicts
+} -result {1 0}
 
 test liberty-1.5 {a missing LEF fails} -setup {
     set liberty::lef_folder /nonexistent/nokit
