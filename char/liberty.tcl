@@ -159,7 +159,8 @@ proc liberty::write {corner_name output folder cells} {
     variable root
     set corner [corners::get [file join $root signoff skril.limits.toml] $corner_name]
     set vdd [dict get $corner vdd]
-    set process [dict get {tt 1 ss 1 ff 1 sf 1 fs 1} [dict get $corner process]]
+    # Liberty's process is a derating factor, which our corners leave at 1.
+    set process 1
     set name skril__$corner_name
 
     set lines [list \

@@ -3,10 +3,7 @@
 #   tclsh doc/compare.tcl OUR_LIBERTY HS_LIBERTY OUTPUT
 
 set here [file dirname [file normalize [info script]]]
-set argv0_saved $argv0
-set argv0 none
 source [file join $here .. char verilog.tcl]
-set argv0 $argv0_saved
 
 namespace eval compare {
     # The datasheets' point: 30 ps input slew (20 to 80%) into 2 fF.

@@ -9,7 +9,6 @@ configure -tmpdir [file join $root build tests] {*}$argv
 
 set cases [file join $tests_dir cases]
 set fixtures [file join $tests_dir fixtures]
-set argv0 none
 source [file join $root char deck.tcl]
 source [file join $root char corners.tcl]
 source [file join $root char results.tcl]

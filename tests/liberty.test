@@ -10,7 +10,6 @@ configure -tmpdir [file join $root build tests] {*}$argv
 
 set cases [file join $tests_dir cases]
 set fixtures [file join $tests_dir fixtures]
-set argv0 none
 source [file join $root char liberty.tcl]
 source [file join $root char verilog.tcl]
 source [file join $tests_dir lib sta_read.tcl]
