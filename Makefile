@@ -15,8 +15,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.txt))
 LIB := $(CORNERS:%=build/lib/skril__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+BENCHES := $(CELLS:%=build/benches/%_tb.spice)
 
 LAYOUT_LIBRARY := $(wildcard scripts/layout/*.py) tech/template.tcl
+BENCH := benches/gen.tcl benches/bench.tcl char/cells.tcl
 CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
 
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
@@ -25,7 +27,7 @@ HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG)
+all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
@@ -55,15 +57,20 @@ build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results
 build/verilog/%.v: build/lib/skril__$(TYPICAL).lib char/verilog.tcl
 	tclsh char/verilog.tcl $< build/verilog $*
 
+build/benches/%_tb.spice: views/cdl/%.cdl $(BENCH)
+	tclsh benches/gen.tcl $* $@
+
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
+	cp $(BENCHES) benches/
 
+# The pulse figures come from the last signoff run, which `make test` makes.
 compare: views
-	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) reports/hs_comparison.md
+	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) build/signoff/skril/spec/values.csv reports/hs_comparison.md
 
 unit:
 	@mkdir -p build/tests

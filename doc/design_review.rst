@@ -59,8 +59,14 @@ First review
      - medium
      - Rails are counted as rising at any time in a window, and the fault
        names rest_pct and rails_min.
-     - Not built yet: the benches and faults come with the next issue
-       (``skril:spec:srdr_and2_1_*``, ``library:fault:reset_nor_as_inverter``).
+     - Covered. ``benches/measure.tcl`` counts a rail in a window when it
+       rises through half swing there, and gives a failing value where an
+       edge is missing. The tests ``main-1.5`` (a rail stuck high across
+       windows gives rails_min 0 and rest_pct 100) and ``main-1.6`` (a
+       missing edge) run in ``make test``. In the faults check of the same
+       CI run, ``reset_nor_as_inverter_rest`` and
+       ``reset_nor_as_inverter_rails`` are caught with rest_pct at 100% and
+       rails_min at 0 at both corners.
    * - DR7
      - The stretcher loop-cut fault with the Q to Qb wire opened leaves
        hold_pct passing.
@@ -77,15 +83,26 @@ First review
        150 ps pulse at ss.
      - high
      - The true-rail keeper is 0.42/0.75. The stack is 0.84 um wide.
-     - Not covered yet: the fire_width_ps row waits for the cell's bench (``skril:spec:srdr_and2_1_*``). The characterised min_pulse_width at ss, with the other input held, is 85 ps on A and 115 ps on B, B_N and 110 ps on A_N, which is above the 110 ps limit for B and B_N and must be settled with the bench.
+     - Not met. ``srdr_and2_1_tb`` scans each input with its side inputs
+       held and each complete code, with the specification's edges and
+       load. In the signoff run of ``make test`` fire_width_ps is 90 ps at tt
+       and 130 ps at ss_100C_1v60, where B_N alone and code 10 need 130 ps, A_N 125 ps
+       and B 120 ps, against the 110 ps limit. The row
+       ``skril:spec:srdr_and2_1_fire_width_ps`` stays in ``signoff/pending``
+       until the sizing study.
    * - DR10
      - A vdd/3 glitch of 500 ps does not show a missing keeper.
      - high
      - The glitch is vdd/2 for 200 ps after a reset, and the hold test holds
        the inputs at 10% of vdd.
-     - Not built yet: the locked glitch and hold rows and the keeper fault come
-       with the next issue (``skril:spec:srdr_and2_1_*``,
-       ``library:fault:keeper_removed``).
+     - Covered. The glitch and hold rows of ``srdr_and2_1_tb`` pass at both
+       corners in the signoff run of ``make test``. The fault
+       ``keeper_removed`` gates the dt and st1 keepers with VPWR and is
+       caught by srdr_and2_1_glitch_node_pct at tt, with dt at 80.7% of vdd
+       1 ns after the glitch against 99.999% with the keepers. Both keepers
+       go because the st1 keeper alone holds dt through A: with only the dt
+       and df keepers gated off, a copy of the extracted netlist kept dt at
+       103.7%.
    * - DR11
      - The held-state fight current makes signoff's energy depend on the
        integration window.

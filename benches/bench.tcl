@@ -1,0 +1,250 @@
+# The pulse and margin bench of an SRDR cell: what it applies and when.
+# gen.tcl writes the deck from this schedule and measure.tcl reads the
+# waveforms back against the same schedule, so the two cannot drift apart.
+# Every window is one evaluation period long.
+
+source [file join [file dirname [file normalize [info script]]] .. char cells.tcl]
+
+namespace eval bench {
+    variable cells [dict create]
+
+    # Time from a window's start to its input edges, s.
+    variable lead 100e-12
+
+    # Input pulse widths scanned for fire_width_ps, ps, and the time a scan
+    # run lasts from its input edge, s.
+    variable scan_widths {}
+    for {set width 40} {$width <= 200} {incr width 5} {
+        lappend scan_widths $width
+    }
+    variable scan_settle 700e-12
+
+    # Time step of the pulse runs and of the hold run, and the hold run's
+    # largest step, s.
+    variable step 2e-12
+    variable hold_step 10e-12
+    variable hold_max_step 1e-9
+
+    # An output pulse is full once it passes this share of vdd.
+    variable full 0.9
+}
+
+# Per cell: each output rail's dynamic node, the internal stack nodes, the
+# deepest pull-down path as its rail and its inputs from top to bottom, and
+# the nets that swing once when that path fires, for the hand calculation of
+# its energy.
+dict set bench::cells srdr_and2_1 {
+    nodes {X dt X_N df}
+    internal {st1}
+    stack {X {A B}}
+    switched {X dt st1 rstb nor1}
+}
+
+proc bench::get {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "bench: no bench entry for $cell"
+    }
+    return [dict merge [cells::get $cell] [dict get $cells $cell]]
+}
+
+proc bench::node {pin} {
+    return [string tolower $pin]
+}
+
+# Complete codes in counting order, first pair most significant. A code is
+# the value of each pair's true rail, and its vector drives one rail of each
+# pair.
+proc bench::codes {cell} {
+    set pairs [dict get [get $cell] pairs]
+    set codes {}
+    for {set value 0} {$value < (1 << [llength $pairs])} {incr value} {
+        set code {}
+        for {set bit [expr {[llength $pairs] - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend code [expr {($value >> $bit) & 1}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc bench::vector {cell code} {
+    set vector [dict create]
+    foreach pair [dict get [get $cell] pairs] level $code {
+        lassign $pair true complement
+        dict set vector $true $level
+        dict set vector $complement [expr {!$level}]
+    }
+    return $vector
+}
+
+# The output rails whose function is true for a vector of every input rail.
+proc bench::firing {cell vector} {
+    set rails {}
+    dict for {output function} [dict get [get $cell] functions] {
+        if {[cells::evaluate $function $vector]} {
+            lappend rails $output
+        }
+    }
+    return $rails
+}
+
+# The rails of a vector that are high.
+proc bench::high {vector} {
+    return [dict keys [dict filter $vector value 1]]
+}
+
+proc bench::expected {cell code} {
+    set rails [firing $cell [vector $cell $code]]
+    if {[llength $rails] != 1} {
+        error "bench: code [join $code {}] of $cell fires [llength $rails] output rails"
+    }
+    return [lindex $rails 0]
+}
+
+# Incomplete input states that decide no output: the stage must stay idle.
+proc bench::partial_codes {cell} {
+    set info [get $cell]
+    set partial {}
+    foreach vector [cells::legal_vectors $cell] {
+        set spacer 0
+        foreach pair [dict get $info pairs] {
+            lassign $pair true complement
+            if {![dict get $vector $true] && ![dict get $vector $complement]} {
+                set spacer 1
+            }
+        }
+        if {$spacer && [llength [high $vector]] && ![llength [firing $cell $vector]]} {
+            lappend partial $vector
+        }
+    }
+    return $partial
+}
+
+# A de Bruijn sequence of code indices, closed on its first code, so that
+# every ordered pair of codes follows once.
+proc bench::code_order {count} {
+    set sequence {}
+    set word {0 0 0}
+    lyndon 1 1 $count word sequence
+    lappend sequence [lindex $sequence 0]
+    return $sequence
+}
+
+proc bench::lyndon {t p count wordName sequenceName} {
+    upvar 1 $wordName word $sequenceName sequence
+    if {$t > 2} {
+        if {2 % $p == 0} {
+            lappend sequence {*}[lrange $word 1 $p]
+        }
+        return
+    }
+    lset word $t [lindex $word [expr {$t - $p}]]
+    lyndon [expr {$t + 1}] $p $count word sequence
+    for {set symbol [expr {[lindex $word [expr {$t - $p}]] + 1}]} {$symbol < $count} {incr symbol} {
+        lset word $t $symbol
+        lyndon [expr {$t + 1}] $t $count word sequence
+    }
+}
+
+# The first complete code that meets a condition on the stack's rails and
+# leaves the stack's output rail either quiet or firing.
+proc bench::find_code {cell top bottom fires} {
+    set info [get $cell]
+    lassign [dict get $info stack] rail inputs
+    foreach code [codes $cell] {
+        set vector [vector $cell $code]
+        if {$top ne "" && [dict get $vector [lindex $inputs 0]] != $top} {
+            continue
+        }
+        if {$bottom ne "" && [dict get $vector [lindex $inputs end]] != $bottom} {
+            continue
+        }
+        if {[expr {[lsearch [firing $cell $vector] $rail] >= 0}] == $fires} {
+            return $code
+        }
+    }
+    error "bench: $cell has no code with top $top and bottom $bottom that [expr {$fires ? {fires} : {spares}}] $rail"
+}
+
+# The main run as a list of windows. Evaluations cover every code-to-code
+# transition, then come an idle window, the partial codes, the charge-sharing
+# pair (bottom of the deepest stack without its top, then the top without the
+# bottom), and the noise glitch after a reset with the cell idle.
+proc bench::windows {cell} {
+    set codes [codes $cell]
+    set windows [list {kind idle}]
+    foreach index [code_order [llength $codes]] {
+        lappend windows [list kind eval code [lindex $codes $index]]
+    }
+    lappend windows {kind idle role idle_energy}
+    foreach vector [partial_codes $cell] {
+        lappend windows [list kind partial vector $vector]
+    }
+    lappend windows [list kind eval code [find_code $cell 0 1 0] role share]
+    lappend windows [list kind eval code [find_code $cell 1 0 0] role share]
+    lappend windows [list kind eval code [find_code $cell "" "" 1]]
+    lappend windows {kind idle}
+    lappend windows {kind glitch}
+    return $windows
+}
+
+# The input rails that a window drives high, or to the glitch level.
+proc bench::driven {cell window} {
+    switch -- [dict get $window kind] {
+        eval {
+            set vector [vector $cell [dict get $window code]]
+        }
+        partial {
+            set vector [dict get $window vector]
+        }
+        glitch {
+            return [lindex [dict get [get $cell] stack] 1]
+        }
+        default {
+            return {}
+        }
+    }
+    return [high $vector]
+}
+
+# Scan runs for fire_width_ps: each arc's input pulsed with its side inputs
+# held as in characterisation, and each complete code with all its inputs
+# pulsed. Each is {name pulsed held rail}.
+proc bench::scans {cell} {
+    set scans {}
+    foreach arc [dict get [get $cell] arcs] {
+        lassign $arc related output
+        set side [lindex [cells::side_states $cell $arc] 0]
+        lappend scans [list [node $related] [list $related] [high $side] $output]
+    }
+    foreach code [codes $cell] {
+        lappend scans [list code[join $code {}] [high [vector $cell $code]] {} [expected $cell $code]]
+    }
+    return $scans
+}
+
+# Vectors that the runs write, in their column order after time.
+proc bench::hold_columns {cell} {
+    set info [get $cell]
+    set columns [lmap pin [dict get $info outputs] {string cat "v([node $pin])"}]
+    foreach {rail dynamic} [dict get $info nodes] {
+        lappend columns "v(xdut.$dynamic)"
+    }
+    return $columns
+}
+
+proc bench::main_columns {cell} {
+    set info [get $cell]
+    set columns [lmap pin [dict get $info inputs] {string cat "v([node $pin])"}]
+    lappend columns {*}[hold_columns $cell]
+    foreach internal [dict get $info internal] {
+        lappend columns "v(xdut.$internal)"
+    }
+    lappend columns vpwr#branch
+    return $columns
+}
+
+proc bench::scan_columns {cell} {
+    return [lmap pin [dict get [get $cell] outputs] {string cat "v([node $pin])"}]
+}

@@ -13,7 +13,7 @@ layout, LEF, Liberty at each corner, Verilog and benches.
 
 | cell | pins | function | state |
 |---|---|---|---|
-| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view, signoff open on its benches |
+| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its pulse bench, signoff open on fire_width_ps at ss |
 
 The other cells of the plan (xor2, ao21, the stretcher, the drive and entry
 cells, the capture latch and the clocked domino cell) and the 4-bit block are
@@ -59,9 +59,11 @@ make          # every view from source into build/
 make test     # the unit tests, then signoff run signoff/skril.toml
 ```
 
-`make views` copies the built CDL, LEF, Liberty and Verilog into `views/`,
-where they are committed, and `make compare` writes `reports/hs_comparison.md`.
-signoff's rebuilt check holds the committed views to the ones just built.
+`make views` copies the built CDL, LEF, Liberty and Verilog into `views/` and
+the bench decks into `benches/`, where they are committed, and `make compare`
+writes `reports/hs_comparison.md` from the Liberty files and the last signoff
+run. signoff's rebuilt check holds the committed views and decks to the ones
+just built.
 
 | view | source | made by |
 |---|---|---|
@@ -72,6 +74,7 @@ signoff's rebuilt check holds the committed views to the ones just built.
 | extracted netlist | GDS | `signoff extract`, in `build/extracted/` |
 | Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
 | Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/` |
+| pulse bench | `benches/bench.tcl` | `benches/gen.tcl` into `benches/CELL_tb.spice` |
 
 We draw the layout with KLayout's Python module rather than in Magic, because
 the template asks for full-width nsdm, psdm and hvtp bands that Magic derives
@@ -89,12 +92,13 @@ that everything that failed is on the pending list `signoff/pending`, which
 CI prints on every run. The specification is the locked
 `signoff/skril.limits.toml`.
 
-On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty and
-rebuilt checks pass, and logic and arcs pass at both corners, in the run that
-`make test` makes. So do the rows of the project's own deck
-`benches/srdr_and2_1_cases.spice`, which keeps the second review's glitch and
-late-input cases. The spec rows of its pulse and margin benches, and every row of the
-cells and block not built yet, stand open in `signoff/pending`.
+On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty, logic,
+arcs, rebuilt and faults checks pass in the run that `make test` makes, and so
+does every spec row of its pulse bench, its reset rule and the project's own
+deck `benches/srdr_and2_1_cases.spice` (the second review's glitch and
+late-input cases) at both corners, except fire_width_ps at ss_100C_1v60. That
+row, and every row of the cells and block not built yet, stand open in
+`signoff/pending`.
 
 ## Characterisation
 
@@ -123,6 +127,71 @@ of a pulse-mode evaluation: it counts the fight current from the input's
 edge to the start of the reset, and goes negative at slow slews and heavy
 loads. The pulse-mode energy per evaluation comes from the cell's bench.
 
+## Pulse and margin bench
+
+`benches/gen.tcl` writes one ngspice deck per cell from the schedule in
+`benches/bench.tcl`, and signoff runs it at both corners on the extracted
+netlist. Every stimulus comes from the corner's parameters in the locked
+specification (150 ps pulses at half swing with 30 ps edges, 2 ns periods,
+2 fF on each rail). The deck only writes waveforms; `benches/measure.tcl` reads
+them back against the same schedule and prints the figures. A file that is
+missing, garbled or stops short fails the run, while an edge the cell never
+makes gives a failing value, so every figure always has a number.
+
+The main run applies every complete code in a de Bruijn order, so that each
+code follows every code once (17 evaluations on srdr_and2_1), then an idle
+window, the partial codes A alone and B alone, the charge-sharing pair (B
+without A, then A without B), and the vdd/2 glitch on A and B after an X
+evaluation. A rail counts in a window when it rises through half swing there,
+so a rail stuck high from the window before counts as nothing. Three more runs
+follow in the same session: 10 us with every input at 10% of vdd, the spacer
+state's operating point for leakage, and a scan of input pulses from 40 to
+200 ps in 5 ps steps. The scan pulses each input with its side inputs held as
+in characterisation, and each complete code with all its inputs pulsed.
+fire_width_ps is the worst over both kinds.
+
+| figure | how it is taken |
+|---|---|
+| energy_fj | supply energy over the 2 ns window of the worst complete code, the load included |
+| width_ps, delay_ps | narrowest output pulse at half swing, and the longest delay from the inputs' to the output's half-swing crossing |
+| share_internal_pct | st1 as the first input of each evaluation passes 10% of vdd, lowest over all evaluations |
+| glitch_node_pct | dt 1 ns after the glitch's inputs are back at 0 |
+| leak_pw | VPWR current at the all-low operating point |
+
+The bench also prints the energy of each code (energy_code00_fj and so on) and
+each scan's narrowest width (fire_a_ps, fire_code11_ps and so on). Two project
+rows sit beside the locked ones. `benches/reset_rule.tcl` solves the extracted
+netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
+X and X_N, directly or through one non-inverting buffer, and every pfet from
+VPWR to dt, df or st1 is a keeper gated by an output rail or a precharge gated
+by rstb. energy_hand_ratio holds the bench's code 11 energy to C·V² of the
+nets that swing in that evaluation (X with its load, dt, st1, rstb and nor1),
+with each net's capacitance taken from the extracted netlist's wiring and the
+kit's tt gate and junction values. At tt the hand sum is 61.4 fJ against the
+bench's 69.2 fJ, the rest being the precharge fight and the inverters'
+crowbar current, and the row allows 0.75 to 1.5.
+
+### Planted faults
+
+Each fault is a patch under `tests/faults/` that changes the schematic, the
+CDL and the layout together, so LVS still matches, and signoff's faults check
+plants it in a copy and expects a row to fail.
+
+| fault | row that catches it | value in the CI run |
+|---|---|---|
+| keepers of dt and st1 gated by VPWR | glitch_node_pct at tt | 80.7% (99.999% with the keepers) |
+| secondary precharge of st1 gated by VPWR | reset_rule | 0 |
+| reset NOR replaced by an inverter of X | rest_pct | 100% |
+| the same | rails_min | 0 |
+
+The secondary precharge fault was meant to fail share_internal_pct, and it
+does not: the st1 keeper refills st1 well within the period, and st1 starts
+every evaluation at 100.01% of vdd at both corners with the patch applied.
+That miss stands in `signoff/pending`. In the layout the st1 keeper's gate and
+the secondary precharge's gate share their poly and contact with a
+neighbour's, so two of the patches move part of the cell and add a site in
+the copy.
+
 ## Results
 
 | figure | srdr_and2_1 | hs and2_1 | run |
@@ -133,8 +202,15 @@ loads. The pulse-mode energy per evaluation comes from the cell's bench.
 | input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
 | min_pulse_width of A, B, A_N, B_N at ss (ps) | 85, 115, 110, 115 | | `make`, Liberty at ss_100C_1v60 |
+| energy per evaluation, worst code, tt (fJ) | 69.2 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
+| energy of codes 00, 01, 10, 11 at tt (fJ) | 50.6, 65.0, 51.1, 69.2 | | the same run, srdr_and2_1_tb's post.log |
+| output pulse width for a 150 ps input, tt and ss (ps) | 198, 324 | | the same run |
+| evaluation delay, 30 ps edges, tt (ps) | 145 | 66 | `make compare`; hs from its Liberty |
+| spacer leakage, tt (pW) | 35.0 | 138.5 | `make compare` |
+| fire_width_ps at tt and ss (ps) | 90, 130 | | the same run, against 110 |
 
 srdr_and2_1 gives both rails of its result, so it does the work of an AND and
-an OR, and its delay includes no clocking overhead. The energy per evaluation
-waits for the cell's bench. The run times are in `reports/runtime.md`, and the
+an OR, and its delay includes no clocking overhead. Its energy per evaluation
+is still 2.5 times that of one static output pulse of hs and2_1, which the
+sizing study is to cut. The run times are in `reports/runtime.md`, and the
 review of the plan is in `doc/design_review.rst`.
