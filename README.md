@@ -133,8 +133,8 @@ loads. The pulse-mode energy per evaluation comes from the cell's bench.
 `benches/bench.tcl`, and signoff runs it at both corners on the extracted
 netlist. Every stimulus comes from the corner's parameters in the locked
 specification (150 ps pulses at half swing with 30 ps edges, 2 ns periods,
-2 fF on each rail). The deck only writes waveforms; `benches/measure.tcl` reads
-them back against the same schedule and prints the figures. A file that is
+2 fF on each rail). The deck only writes waveforms, and `benches/measure.tcl`
+reads them back against the same schedule and prints the figures. A file that is
 missing, garbled or stops short fails the run, while an edge the cell never
 makes gives a failing value, so every figure always has a number.
 
@@ -177,7 +177,7 @@ Each fault is a patch under `tests/faults/` that changes the schematic, the
 CDL and the layout together, so LVS still matches, and signoff's faults check
 plants it in a copy and expects a row to fail.
 
-| fault | row that catches it | value in the CI run |
+| fault | row that catches it | value in the faults check of `make test` |
 |---|---|---|
 | keepers of dt and st1 gated by VPWR | glitch_node_pct at tt | 80.7% (99.999% with the keepers) |
 | secondary precharge of st1 gated by VPWR | reset_rule | 0 |
@@ -185,9 +185,10 @@ plants it in a copy and expects a row to fail.
 | the same | rails_min | 0 |
 
 The secondary precharge fault was meant to fail share_internal_pct, and it
-does not: the st1 keeper refills st1 well within the period, and st1 starts
-every evaluation at 100.01% of vdd at both corners with the patch applied.
-That miss stands in `signoff/pending`. In the layout the st1 keeper's gate and
+does not, because the st1 keeper refills st1 well within the period. In a
+`signoff sim` run of srdr_and2_1_tb on a copy with the patch applied, st1
+started every evaluation at 100.01% of vdd at both corners. That miss stands
+in `signoff/pending`. In the layout the st1 keeper's gate and
 the secondary precharge's gate share their poly and contact with a
 neighbour's, so two of the patches move part of the cell and add a site in
 the copy.
