@@ -88,7 +88,6 @@ proc gen::write {cell cdl path} {
     set outputs [dict get $info outputs]
     set windows [bench::windows $cell]
     set ports [ports $cell $cdl]
-    lassign [dict get $info stack] stack_rail stack_inputs
     set reset_pins [bench::driven $cell [lindex [lsearch -all -inline -exact -index 1 $windows eval] end]]
     set widest [lindex $bench::scan_widths end]
 

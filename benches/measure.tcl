@@ -51,7 +51,7 @@ proc measure::main {cell data params} {
     set times [column $data time]
     set outputs [dict get $info outputs]
     set supply [column $data vpwr#branch]
-    lassign [dict get $info stack] stack_rail stack_inputs
+    set stack_rail [lindex [dict get $info stack] 0]
 
     set evals 0
     set rails_min Inf
@@ -168,6 +168,9 @@ proc measure::main {cell data params} {
                 error "measure: unknown window kind [dict get $window kind]"
             }
         }
+    }
+    if {!$evals} {
+        error "measure: the schedule of $cell gives no evaluation"
     }
     foreach {name value} [list idle_fj $idle_energy glitch_out_pct $glitch_out share_node_pct $share_node] {
         if {$value eq "" || $value == Inf} {

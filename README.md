@@ -159,12 +159,13 @@ fire_width_ps is the worst over both kinds.
 | leak_pw | VPWR current at the all-low operating point |
 
 The bench also prints the energy of each code (energy_code00_fj and so on) and
-each scan's narrowest width (fire_a_ps, fire_code11_ps and so on). Two project
-rows sit beside the locked ones. `benches/reset_rule.tcl` solves the extracted
+each scan's narrowest width (fire_a_ps, fire_code11_ps and so on).
+`benches/reset_rule.tcl`, the bench srdr_and2_1_rule, solves the extracted
 netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
 X and X_N, directly or through one non-inverting buffer, and every pfet from
 VPWR to dt, df or st1 is a keeper gated by an output rail or a precharge gated
-by rstb. energy_hand_ratio holds the bench's code 11 energy to C·V² of the
+by rstb. A project row beside the locked ones, energy_hand_ratio, holds the
+bench's code 11 energy to C·V² of the
 nets that swing in that evaluation (X with its load, dt, st1, rstb and nor1),
 with each net's capacitance taken from the extracted netlist's wiring and the
 kit's tt gate and junction values. At tt the hand sum is 61.4 fJ against the
