@@ -47,15 +47,8 @@ proc verilog::read_liberty {path} {
         if {$table eq ""} {
             continue
         }
-        if {[regexp {^index_1\s*\("([^"]+)"\)} $line -> values]} {
-            set index_1 [split [string map {{ } {}} $values] ,]
-        } elseif {[regexp {^index_2\s*\("([^"]+)"\)} $line -> values]} {
-            set index_2 [split [string map {{ } {}} $values] ,]
-        } elseif {[regexp {^values\s*\((.*)\)\s*;$} $line -> rows]} {
-            set grid {}
-            foreach {- row} [regexp -all -inline {"([^"]+)"} $rows] {
-                lappend grid [split [string map {{ } {}} $row] ,]
-            }
+        set grid [table_line $line index_1 index_2]
+        if {$grid ne ""} {
             dict set found $cell $pin $related $table [list $index_1 $index_2 $grid]
             set table ""
         }
@@ -64,6 +57,20 @@ proc verilog::read_liberty {path} {
         error "verilog: $path holds no delay table"
     }
     return $found
+}
+
+# One line of a Liberty table: an index line sets the caller's index_1 or
+# index_2 variable, and a values line returns the grid, one list per row.
+proc verilog::table_line {line index1Name index2Name} {
+    upvar 1 $index1Name index_1 $index2Name index_2
+    if {[regexp {^index_1\s*\("([^"]+)"\)} $line -> values]} {
+        set index_1 [split [string map {{ } {}} $values] ,]
+    } elseif {[regexp {^index_2\s*\("([^"]+)"\)} $line -> values]} {
+        set index_2 [split [string map {{ } {}} $values] ,]
+    } elseif {[regexp {^values\s*\((.*)\)\s*;$} $line -> rows]} {
+        return [lmap {- row} [regexp -all -inline {"([^"]+)"} $rows] {split [string map {{ } {}} $row] ,}]
+    }
+    return ""
 }
 
 proc verilog::bracket {index value} {

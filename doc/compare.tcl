@@ -59,15 +59,7 @@ proc compare::energy_tables {path cell output} {
         } elseif {[regexp {^when\s*:\s*"([^"]+)"} $line -> when]} {
             dict set group when $when
         } elseif {[regexp {^(rise_power|fall_power)\s*\(} $line -> table]} {
-        } elseif {[regexp {^index_1\s*\("([^"]+)"\)} $line -> values]} {
-            set index_1 [split [string map {{ } {}} $values] ,]
-        } elseif {[regexp {^index_2\s*\("([^"]+)"\)} $line -> values]} {
-            set index_2 [split [string map {{ } {}} $values] ,]
-        } elseif {$table ne "" && [regexp {^values\s*\((.*)\)\s*;$} $line -> rows]} {
-            set grid {}
-            foreach {- row} [regexp -all -inline {"([^"]+)"} $rows] {
-                lappend grid [split [string map {{ } {}} $row] ,]
-            }
+        } elseif {[set grid [verilog::table_line $line index_1 index_2]] ne "" && $table ne ""} {
             dict set group $table [list $index_1 $index_2 $grid]
             set table ""
         }
