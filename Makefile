@@ -17,17 +17,21 @@ LIB := $(CORNERS:%=build/lib/skril__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BENCHES := $(CELLS:%=build/benches/%_tb.spice)
 
+# The results file that the unit tests read, characterised from the
+# schematic netlist so that it needs no layout.
+RESULTS_CASE := srdr_and2_1_$(TYPICAL).results
+
 LAYOUT_LIBRARY := $(wildcard scripts/layout/*.py) tech/template.tcl
 BENCH := benches/gen.tcl benches/bench.tcl char/cells.tcl
 CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
 
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
-.PHONY: all views compare test unit signoff clean
+.PHONY: all views cases compare test unit signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
+all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CASE)
 
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
@@ -57,6 +61,11 @@ build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results
 build/verilog/%.v: build/lib/skril__$(TYPICAL).lib char/verilog.tcl
 	tclsh char/verilog.tcl $< build/verilog $*
 
+build/cases/$(RESULTS_CASE): build/cdl/srdr_and2_1.cdl $(CHAR)
+	tclsh char/run.tcl srdr_and2_1 $(TYPICAL) build/cdl/srdr_and2_1.cdl build/char/schematic/srdr_and2_1/$(TYPICAL)
+	@mkdir -p $(@D)
+	cp build/char/schematic/srdr_and2_1/$(TYPICAL)/results.txt $@
+
 build/benches/%_tb.spice: views/cdl/%.cdl $(BENCH)
 	tclsh benches/gen.tcl $* $@
 
@@ -67,6 +76,9 @@ views: all
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(BENCHES) benches/
+
+cases: build/cases/$(RESULTS_CASE)
+	cp $< tests/cases/
 
 # The pulse figures come from the last signoff run, which `make test` makes.
 compare: views

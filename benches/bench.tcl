@@ -8,25 +8,10 @@ source [file join [file dirname [file normalize [info script]]] .. char cells.tc
 namespace eval bench {
     variable cells [dict create]
 
-    # Time from a window's start to its input edges, s.
-    variable lead 100e-12
-
-    # Input pulse widths scanned for fire_width_ps, ps, and the time a scan
-    # run lasts from its input edge, s.
-    variable scan_widths {}
-    for {set width 40} {$width <= 200} {incr width 5} {
-        lappend scan_widths $width
-    }
-    variable scan_settle 700e-12
-
-    # Time step of the pulse runs and of the hold run, and the hold run's
-    # largest step, s.
-    variable step 2e-12
+    # The hold run's time step and its largest step, s. The pulse runs take
+    # their lead, step and scan from char/cells.tcl, as characterisation does.
     variable hold_step 10e-12
     variable hold_max_step 1e-9
-
-    # An output pulse is full once it passes this share of vdd.
-    variable full 0.9
 }
 
 # Per cell: each output rail's dynamic node, the internal stack nodes, the

@@ -90,7 +90,7 @@ proc measure::main {cell data params} {
                     set peak [pulse::maximum $times [column $data [rail $pin]] $from $to]
                     set glitch_out [expr {$glitch_out eq "" ? $peak : max($glitch_out, $peak)}]
                 }
-                set end [expr {$from + $bench::lead + 2 * [dict get $params glitch_edge] + [dict get $params glitch_w]}]
+                set end [expr {$from + $cells::lead + 2 * [dict get $params glitch_edge] + [dict get $params glitch_w]}]
                 set node [dict get $info nodes $stack_rail]
                 set glitch_node [pulse::at $times [column $data [dynamic $node]] [expr {$end + 1e-9}]]
             }
@@ -223,44 +223,79 @@ proc measure::hold {cell data params} {
     return [dict create hold_node_pct [expr {100.0 * $node / $vdd}] hold_out_pct [expr {100.0 * $out / $vdd}]]
 }
 
-# The narrowest scanned width from which every wider one gives a full pulse.
-# Where even the widest fails, one step past it, which fails any limit.
-proc measure::fire_width {peaks vdd} {
-    set widths [lsort -integer [dict keys $peaks]]
-    if {[llength $widths] < 2} {
-        error "measure: a pulse scan needs at least two widths"
-    }
-    set step [expr {[lindex $widths 1] - [lindex $widths 0]}]
-    set narrowest [expr {[lindex $widths end] + $step}]
-    foreach width [lreverse $widths] {
-        if {[dict get $peaks $width] < $bench::full * $vdd} {
-            break
-        }
-        set narrowest $width
-    }
-    return $narrowest
-}
-
 proc measure::scans {cell folder params} {
     set vdd [dict get $params vdd]
-    set stop [expr {$bench::lead + [lindex $bench::scan_widths end] * 1e-12 \
-        + [dict get $params t_edge] / 0.8 + $bench::scan_settle}]
+    set stop [expr {$cells::lead + [lindex $cells::pulse_widths end] * 1e-12 \
+        + [dict get $params t_edge] / 0.8 + $cells::pulse_settle}]
     set figures [dict create]
     set worst 0
     foreach scan [bench::scans $cell] {
         lassign $scan name pulsed held rail
         set peaks [dict create]
-        foreach width $bench::scan_widths {
+        foreach width $cells::pulse_widths {
             set data [pulse::read [file join $folder scan_${name}_$width] [bench::scan_columns $cell] $stop]
             set times [column $data time]
             dict set peaks $width [pulse::maximum $times [column $data [rail $rail]] 0 $stop]
         }
-        set narrowest [fire_width $peaks $vdd]
+        set narrowest [cells::fire_width $peaks $vdd]
         dict set figures fire_${name}_ps $narrowest
         set worst [expr {max($worst, $narrowest)}]
     }
     dict set figures fire_width_ps $worst
     return $figures
+}
+
+# min_pulse_width of every input pin of the cell in one of our Liberty files,
+# which give one statement a line, in ps.
+proc measure::liberty_widths {path cell} {
+    if {![file readable $path]} {
+        error "measure: cannot read the Liberty $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set widths [dict create]
+    set current ""
+    set pin ""
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^cell \("([^"]+)"\)} $line -> current]} {
+            continue
+        }
+        if {$current ne $cell} {
+            continue
+        }
+        if {[regexp {^pin \("([^"]+)"\)} $line -> pin]} {
+            set inside 0
+        } elseif {[string match "timing () *" $line]} {
+            set inside 0
+        } elseif {$line eq "timing_type : min_pulse_width ;"} {
+            set inside 1
+        } elseif {$inside && [regexp {^values \("([^"]*)"\) ;$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "measure: the min_pulse_width of $cell pin $pin in $path is '$value'"
+            }
+            dict set widths $pin [expr {$value * 1e3}]
+            set inside 0
+        }
+    }
+    return $widths
+}
+
+# The largest difference, ps, between an input's narrowest firing pulse in
+# the bench and its min_pulse_width in the Liberty of the same corner.
+proc measure::liberty_gap {cell figures widths} {
+    set gap 0
+    foreach arc [dict get [bench::get $cell] arcs] {
+        set pin [lindex $arc 0]
+        if {![dict exists $widths $pin]} {
+            error "measure: the Liberty gives no min_pulse_width of $cell pin $pin"
+        }
+        set fire [dict get $figures fire_[bench::node $pin]_ps]
+        set gap [expr {max($gap, abs($fire - [dict get $widths $pin]))}]
+    }
+    return $gap
 }
 
 # The energy of the code that fires the deepest path, by hand: C V2 of every
@@ -281,7 +316,7 @@ proc measure::hand {cell netlist params} {
 }
 
 # Every figure of the bench from the files in folder.
-proc measure::figures {cell folder params netlist} {
+proc measure::figures {cell folder params netlist liberty} {
     set period [dict get $params t_period]
     set ramp [expr {[dict get $params t_edge] / 0.8}]
     set main_stop [expr {[llength [bench::windows $cell]] * $period}]
@@ -298,7 +333,9 @@ proc measure::figures {cell folder params netlist} {
     dict set figures energy_hand_ratio [expr {[dict get $figures energy_code${code}_fj] * 1e-15 / $hand}]
     set figures [dict merge $figures [hold $cell $hold $params]]
     dict set figures leak_pw [expr {-$leak * [dict get $params vdd] * 1e12}]
-    return [dict merge $figures [scans $cell $folder $params]]
+    set figures [dict merge $figures [scans $cell $folder $params]]
+    dict set figures fire_liberty_gap_ps [liberty_gap $cell $figures [liberty_widths $liberty $cell]]
+    return $figures
 }
 
 proc measure::print {figures} {
@@ -312,13 +349,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/measure.tcl CELL"
         exit 2
     }
-    foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST} {
+    foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists env($variable)]} {
             puts stderr "measure: $variable is not set"
             exit 2
         }
     }
-    if {[catch {measure::print [measure::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST)]} message]} {
+    set liberty [file join [file dirname $here] views lib skril__$env(SIGNOFF_CORNER).lib]
+    if {[catch {measure::print [measure::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST) $liberty]} message]} {
         puts stderr $message
         exit 1
     }

@@ -1,4 +1,4 @@
-# What the characteriser needs to know of each cell.
+# What the characteriser and the benches need to know of each cell.
 
 namespace eval cells {
     variable cells [dict create]
@@ -7,14 +7,22 @@ namespace eval cells {
     variable slews {0.01 0.025 0.06 0.15 0.35}
     variable loads {0.0005 0.002 0.005 0.012 0.03}
 
-    # An output pulse counts as full once it passes this share of vdd.
-    variable full_pulse 0.9
+    # Pulse runs, in the characterisation deck and the bench alike: time from
+    # a run's start to its input edges, and the simulation time step, s.
+    variable lead 100e-12
+    variable step 2e-12
 
-    # Input pulse widths at half swing, ps, scanned for the narrowest that fires.
+    # Input pulse widths at half swing, ps, scanned for the narrowest that
+    # gives a full output pulse, and how long a scan run goes on after the
+    # widest pulse has fallen, s.
     variable pulse_widths {}
     for {set width 40} {$width <= 200} {incr width 5} {
         lappend pulse_widths $width
     }
+    variable pulse_settle 700e-12
+
+    # An output pulse counts as full once it passes this share of vdd.
+    variable full_pulse 0.9
 }
 
 # Each arc is {related output when}. A rising related pin raises the output
@@ -114,4 +122,24 @@ proc cells::side_states {cell arc} {
         error "cells: the arc $related to $output of $cell has no legal side state for '$when'"
     }
     return $states
+}
+
+# The narrowest scanned width from which every wider one gives a full pulse,
+# from a dict of output peaks by width in ps. Where even the widest fails, one
+# step past it, which fails any limit.
+proc cells::fire_width {peaks vdd} {
+    variable full_pulse
+    set widths [lsort -integer [dict keys $peaks]]
+    if {[llength $widths] < 2} {
+        error "cells: a pulse scan needs at least two widths"
+    }
+    set step [expr {[lindex $widths 1] - [lindex $widths 0]}]
+    set narrowest [expr {[lindex $widths end] + $step}]
+    foreach width [lreverse $widths] {
+        if {[dict get $peaks $width] < $full_pulse * $vdd} {
+            break
+        }
+        set narrowest $width
+    }
+    return $narrowest
 }

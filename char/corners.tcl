@@ -2,8 +2,8 @@
 
 namespace eval corners {}
 
-# The limits file is TOML. We read only the [[corner]] tables and their plain
-# keys, and refuse anything we cannot read rather than guess.
+# The limits file is TOML. We read only the [[corner]] tables, and refuse any
+# line in them that we cannot read rather than guess.
 proc corners::read {path} {
     if {![file readable $path]} {
         error "corners: cannot read $path"
@@ -15,7 +15,9 @@ proc corners::read {path} {
     set found {}
     set current {}
     set inside 0
+    set number 0
     foreach line [split $text \n] {
+        incr number
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$inside} {
@@ -30,8 +32,12 @@ proc corners::read {path} {
         }
         if {[regexp {^(name|process)\s*=\s*"([^"]+)"$} $line -> key value]} {
             dict set current $key $value
-        } elseif {[regexp {^(vdd|temp)\s*=\s*(-?[0-9.eE+-]+)$} $line -> key value]} {
+        } elseif {[regexp {^(vdd|temp)\s*=\s*(\S+)$} $line -> key value] && [string is double -strict $value]} {
             dict set current $key $value
+        } elseif {[regexp {^params\s*=\s*\{(.*)\}$} $line -> body]} {
+            dict set current params [params $path $number $body]
+        } else {
+            error "corners: cannot read line $number of $path: '$line'"
         }
     }
     if {$inside} {
@@ -40,7 +46,7 @@ proc corners::read {path} {
 
     set corners [dict create]
     foreach corner $found {
-        foreach key {name process vdd temp} {
+        foreach key {name process vdd temp params} {
             if {![dict exists $corner $key]} {
                 error "corners: a corner in $path has no $key"
             }
@@ -51,6 +57,18 @@ proc corners::read {path} {
         error "corners: no corner in $path"
     }
     return $corners
+}
+
+# An inline table of numbers: {w_in = 150e-12, t_edge = 30e-12}.
+proc corners::params {path number body} {
+    set params [dict create]
+    foreach item [split $body ,] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $item -> key value] || ![string is double -strict $value]} {
+            error "corners: cannot read '[string trim $item]' in the params of line $number of $path"
+        }
+        dict set params $key $value
+    }
+    return $params
 }
 
 proc corners::get {path name} {

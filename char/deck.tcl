@@ -18,9 +18,6 @@ namespace eval deck {
     # show that it has settled.
     variable recheck 0.5
 
-    # The spec's input edge, 10 to 90% in ns, used for pulse and capacitance runs.
-    variable pulse_edge 0.03
-
     variable quick_slew 0.05
     variable light_load 0.0005
 }
@@ -105,7 +102,7 @@ proc deck::vector_text {vector} {
 }
 
 # The lines of one transient run, ending in its RESULT line.
-proc deck::transient {id waves loads stop measures} {
+proc deck::transient {id waves loads stop measures {step 0.5e-12} {largest 5e-12}} {
     set lines [list "* run $id"]
     dict for {pin points} $waves {
         lappend lines [alter $pin $points]
@@ -114,7 +111,11 @@ proc deck::transient {id waves loads stop measures} {
         lappend lines "alter cload_[node $pin] = [number [expr {$load * 1e-12}]]"
     }
     set stop [expr {$stop * 1e-9}]
-    lappend lines "tran 0.5p [number $stop] 0 5p"
+    set tran "tran [number $step] [number $stop]"
+    if {$largest ne ""} {
+        append tran " 0 [number $largest]"
+    }
+    lappend lines $tran
     set echo "echo RESULT $id"
     foreach {name text} $measures {
         if {[string index $text 0] eq "="} {
@@ -152,7 +153,6 @@ proc deck::levels {cell vector vdd} {
 proc deck::write {cell corner netlist path} {
     variable lead
     variable settle
-    variable pulse_edge
     variable quick_slew
     variable light_load
 
@@ -267,19 +267,27 @@ proc deck::write {cell corner netlist path} {
         incr count
     }
 
-    # Narrowest input pulse that still gives a full output pulse
-    set ramp [ramp_of_edge $pulse_edge]
+    # Narrowest input pulse that still gives a full output pulse, run as the
+    # bench's scans are: the specification's edges and load on every output,
+    # one stop time for every width, and the bench's time step with no
+    # largest step of our own.
+    set params [dict get $corner params]
+    set ramp [ramp_of_edge [expr {[dict get $params t_edge] * 1e9}]]
+    set pulse_lead [expr {$cells::lead * 1e9}]
+    set stop [expr {$pulse_lead + [lindex $cells::pulse_widths end] * 1e-3 + $ramp + $cells::pulse_settle * 1e9}]
+    set spec_loads [dict create]
+    foreach pin $outputs {
+        dict set spec_loads $pin [expr {[dict get $params c_load] * 1e12}]
+    }
     foreach arc [dict get $info arcs] {
         lassign $arc related output
         set side [lindex [cells::side_states $cell $arc] 0]
         foreach width $cells::pulse_widths {
-            set width_ns [expr {$width * 1e-3}]
             set waves [levels $cell [dict replace $side $related 0] $vdd]
-            dict set waves $related [pulse $vdd $lead $ramp $width_ns]
-            set stop [expr {$lead + $width_ns + $ramp + $settle}]
+            dict set waves $related [pulse $vdd $pulse_lead $ramp [expr {$width * 1e-3}]]
             set measures [list peak "max v([node $output]) from=0 to=[number [expr {$stop * 1e-9}]]"]
             set id "pulse $related $output [vector_text $side] $width"
-            lappend lines {*}[transient $id $waves $quiet_loads $stop $measures]
+            lappend lines {*}[transient $id $waves $spec_loads $stop $measures $cells::step ""]
             incr count
         }
     }

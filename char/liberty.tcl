@@ -97,6 +97,9 @@ proc liberty::cell {cell figures vdd} {
         }
         lappend lines "  leakage_power () \{" "    when : \"[condition $vector]\" ;" "    value : [format_number $power] ;" "  \}"
     }
+    if {$spacer eq ""} {
+        error "liberty: $cell has no leakage run in the all-low spacer state"
+    }
     lappend lines "  cell_leakage_power : [format_number $spacer] ;"
 
     foreach {pin type} {VGND primary_ground VNB primary_ground VPB primary_power VPWR primary_power} {
@@ -115,7 +118,7 @@ proc liberty::cell {cell figures vdd} {
         }
         set mean [expr {[tcl::mathop::+ {*}$charges] / [llength $charges] * 1e12}]
         set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
-        set width [results::pulse_width $figures $pin [lindex $arc 1] [expr {$cells::full_pulse * $vdd}]]
+        set width [results::pulse_width $figures $pin [lindex $arc 1] $vdd]
         lappend lines "  pin (\"$pin\") \{" "    direction : input ;" "    capacitance : [format_number $mean] ;" \
             "    max_transition : [format_number [lindex $cells::slews end]] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;" \

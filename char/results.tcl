@@ -2,6 +2,8 @@
 # Any line it cannot read, a missing file or a missing end line is an error
 # that names the file and the cell, never a figure left out.
 
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
 namespace eval results {
     # Energy that a supply current still moving at the end of a run may
     # misstate, in J, before the run counts as unsettled.
@@ -162,30 +164,25 @@ proc results::arc {figures related output edge slew load} {
     return $worst
 }
 
-# The narrowest scanned width from which every wider pulse gives a full output.
-proc results::pulse_width {figures related output threshold} {
-    set widths {}
+# The input pin's min_pulse_width in ps, measured as the bench's fire widths
+# are. A limit outside the scan fails, since the scan has not found it.
+proc results::pulse_width {figures related output vdd} {
+    set peaks [dict create]
     dict for {key peak} [dict get $figures pulses] {
         lassign $key r o width
         if {$r eq $related && $o eq $output} {
-            lappend widths [list $width $peak]
+            dict set peaks $width $peak
         }
     }
-    if {![llength $widths]} {
+    if {![dict size $peaks]} {
         error "results: no pulse runs of $related to $output"
     }
-    set least {}
-    foreach pair [lsort -real -decreasing -index 0 $widths] {
-        lassign $pair width peak
-        if {$peak < $threshold} {
-            break
-        }
-        set least $width
-    }
-    if {$least eq ""} {
+    set widths [lsort -real [dict keys $peaks]]
+    set least [cells::fire_width $peaks $vdd]
+    if {$least > [lindex $widths end]} {
         error "results: even the widest pulse on $related gives no full pulse on $output"
     }
-    if {$least == [lindex [lsort -real -index 0 $widths] 0 0]} {
+    if {$least == [lindex $widths 0]} {
         error "results: the narrowest scanned pulse on $related still fires $output, so the scan does not find the limit"
     }
     return $least

@@ -26,7 +26,7 @@ proc characterise {cell corner_name netlist folder} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set lines [list "# $cell $corner_name results of $deck"]
+    set lines [list "# $cell $corner_name results written by char/run.tcl from $netlist"]
     foreach line [split $text \n] {
         if {[string match "RESULT *" $line]} {
             lappend lines [string range $line 7 end]

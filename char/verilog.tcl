@@ -12,8 +12,9 @@ namespace eval verilog {
     variable load 0.002
 }
 
-# {cell {output {related {cell_rise table cell_fall table}}}} from a Liberty
-# file written one statement or brace a line, as ours and the kit's are.
+# {cell {output {related {cell_rise table cell_fall table sdf_cond text}}}}
+# from a Liberty file written one statement or brace a line, as ours and the
+# kit's are.
 proc verilog::read_liberty {path} {
     if {![file readable $path]} {
         error "verilog: cannot read $path"
@@ -39,6 +40,10 @@ proc verilog::read_liberty {path} {
             continue
         }
         if {[regexp {^related_pin\s*:\s*"([^"]+)"} $line -> related]} {
+            continue
+        }
+        if {[regexp {^sdf_cond\s*:\s*"([^"]+)"} $line -> condition]} {
+            dict set found $cell $pin $related sdf_cond $condition
             continue
         }
         if {[regexp {^(cell_rise|cell_fall)\s*\(} $line -> table]} {
@@ -123,9 +128,13 @@ proc verilog::module {cell tables liberty} {
         if {![dict exists $tables $cell $output $related cell_rise] || ![dict exists $tables $cell $output $related cell_fall]} {
             error "verilog: $liberty has no delay table of $cell from $related to $output"
         }
+        if {![dict exists $tables $cell $output $related sdf_cond]} {
+            error "verilog: $liberty has no sdf_cond on the arc of $cell from $related to $output"
+        }
+        set condition [dict get $tables $cell $output $related sdf_cond]
         set rise [lookup [dict get $tables $cell $output $related cell_rise] $slew $load]
         set fall [lookup [dict get $tables $cell $output $related cell_fall] $slew $load]
-        lappend lines [format "    (%s => %s) = (%.4f, %.4f);" $related $output $rise $fall]
+        lappend lines [format "    if (%s) (%s => %s) = (%.4f, %.4f);" $condition $related $output $rise $fall]
     }
     lappend lines "  endspecify" "endmodule" "`endcelldefine"
     return $lines

@@ -86,8 +86,11 @@ First review
      - Not met. ``srdr_and2_1_tb`` scans each input with its side inputs
        held and each complete code, with the specification's edges and
        load. In the signoff run of ``make test`` fire_width_ps is 90 ps at tt
-       and 130 ps at ss_100C_1v60, where B_N alone and code 10 need 130 ps, A_N 125 ps
-       and B 120 ps, against the 110 ps limit. The row
+       and 130 ps at ss_100C_1v60, where B_N alone and code 10 need 130 ps,
+       A_N 125 ps, B 120 ps and A 90 ps, against the 110 ps limit. The
+       Liberty's min_pulse_width at ss gives the same four widths, since the
+       characterisation deck runs the same scan, and the project row
+       ``srdr_and2_1_fire_liberty_gap_ps`` reads 0 ps at both corners. The row
        ``skril:spec:srdr_and2_1_fire_width_ps`` stays in ``signoff/pending``
        until the sizing study.
    * - DR10
@@ -111,12 +114,15 @@ First review
        run exactly as signoff does, so the rise and fall energies of an arc
        carry equal and opposite window terms that cancel in their sum, which
        is the figure signoff compares.
-     - signoff arcs energy items on srdr_and2_1 at both corners. Covered: every delay and slew item of the four arcs passes at both corners in the CI run of ``make test``.1
+     - signoff arcs energy items on srdr_and2_1 at both corners. Covered: the
+       four energy items (rise plus fall energy of the A and A_N arcs at each
+       corner) pass in the signoff run of ``make test``.
    * - DR12
      - The plan's budget comes to 55 minutes on 2 cores before the block bench.
      - high
      - Each stage is measured here and projected to 2 cores.
-     - ``reports/runtime.md``. Covered: every delay and slew item of the four arcs passes at both corners in the CI run of ``make test``.2
+     - Covered: ``reports/runtime.md`` gives each stage's time on 8 cores and
+       held to two cores, and projects the whole CI run to two cores.
    * - DR13
      - The block listed with logic has no DC function.
      - high

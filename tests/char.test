@@ -8,14 +8,13 @@ file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests] {*}$argv
 
 set cases [file join $tests_dir cases]
-set fixtures [file join $tests_dir fixtures]
 source [file join $root char deck.tcl]
 source [file join $root char corners.tcl]
 source [file join $root char results.tcl]
 source [file join $root char run.tcl]
 
 set limits [file join $root signoff skril.limits.toml]
-set good [file join $fixtures srdr_and2_1_tt_025C_1v80.results]
+set good [file join $cases srdr_and2_1_tt_025C_1v80.results]
 
 proc scratch {name} {
     set folder [file join [temporaryDirectory] char_tests $name]
@@ -58,12 +57,25 @@ test corners-1.1 {both locked corners are read with their supply and temperature
         [dict get $corners tt_025C_1v80 process]
 } -result {{tt_025C_1v80 ss_100C_1v60} 1.6 100 tt}
 
+test corners-1.1b {the stimulus parameters of each corner are read as numbers} -body {
+    set params [dict get [corners::get $limits ss_100C_1v60] params]
+    list [dict get $params t_edge] [dict get $params c_load] [dict size $params]
+} -result {30e-12 2e-15 9}
+
 test corners-1.2 {a missing limits file fails and names it} -body {
     fails {corners::read /nonexistent/nokit.limits.toml} {*cannot read /nonexistent/nokit.limits.toml*}
 } -result 1
 
 test corners-1.3 {a corner without vdd fails} -body {
     fails {corners::read [file join $cases corner_without_vdd.toml]} {*has no vdd*}
+} -result 1
+
+test corners-1.3b {a line of a corner that we cannot read fails and names the line} -body {
+    fails {corners::read [file join $cases corner_garbled_line.toml]} {*cannot read line 7 of *corner_garbled_line.toml: 'vdd = 1.8 V'}
+} -result 1
+
+test corners-1.3c {a parameter that is no number fails} -body {
+    fails {corners::read [file join $cases corner_garbled_params.toml]} {*cannot read 't_edge = 30ps' in the params of line 8 of *}
 } -result 1
 
 test corners-1.4 {an unknown corner fails} -body {
@@ -146,9 +158,10 @@ test results-1.2 {a missing file fails and names the file and the cell} -body {
     fails {results::read /nonexistent/results.txt srdr_and2_1 1.8} {results of srdr_and2_1 in /nonexistent/results.txt: the file is missing}
 } -result 1
 
-test results-1.3 {a garbled number fails and names the file, the cell and the line} -body {
-    set path [edited garbled {5 {arc A X rise A_N=0/B=1/B_N=0 0.01 0.03 delay=3.4413E-10 t20=2.81987E-10 t80=7.34839E-10 qpwr=-1.85031E-13 ipwr=$&ipwr qpb=-1.01229E-16 ipb=4.10661E-08 window=1.56566e-09}}]
-    fails {results::read $path srdr_and2_1 1.8} "results of srdr_and2_1 in $path: line 6:*"
+test results-1.3 {a garbled number in an otherwise whole line fails on the number check, naming the file, the cell and the line} -body {
+    set path [edited garbled {5 {arc A X rise A_N=0/B=1/B_N=0 0.01 0.03 delay=3.4413E-10 t20=2.81987E-10 t80=7.34839E-10 qpwr=-4.56797E-13 ipwr=$&ipwr qpb=-1.03011E-16 ipb=-2.41068E-09 ipwr_early=-0.000108691 ipb_early=-2.87976E-09 window=4.06566e-09}}]
+    catch {results::read $path srdr_and2_1 1.8} message
+    string equal $message "results of srdr_and2_1 in $path: line 6: '\$&ipwr' is no number"
 } -result 1
 
 test results-1.4 {a truncated file fails} -body {
@@ -156,9 +169,16 @@ test results-1.4 {a truncated file fails} -body {
     fails {results::read $path srdr_and2_1 1.8} "*$path: the file is truncated*"
 } -result 1
 
-test results-1.5 {a file cut in the middle of a line fails} -body {
-    set path [edited cut {100 {arc A_N X_N rise A=0/B=0/B_N=0 0.06 0.005 delay=1.1E-10 t20=}}]
-    fails {results::read $path srdr_and2_1 1.8} "*$path: line 101:*"
+test results-1.5 {a file cut inside the last number of a line fails on the number check} -body {
+    set path [edited cut {100 {arc B X fall A=1/A_N=0/B_N=0 0.35 0.03 delay=1.75612E-10 t20=1.28112E-09 t80=1.0451E-09 qpwr=-4.48829E-14 ipwr=-1.29712E-11 qpb=5.59084E-16 ipb=-6.55204E-12 ipwr_early=-1.29712E-11 ipb_early=-6.55209E-12 window=4.63234e-}}]
+    catch {results::read $path srdr_and2_1 1.8} message
+    string equal $message "results of srdr_and2_1 in $path: line 101: '4.63234e-' is no number"
+} -result 1
+
+test results-1.5b {a file cut before the end of a line's words fails on the word count} -body {
+    set path [edited short {100 {arc B X fall A=1/A_N=0/B_N=0 0.35 0.03 delay=1.75612E-10 t20=}}]
+    catch {results::read $path srdr_and2_1 1.8} message
+    string equal $message "results of srdr_and2_1 in $path: line 101: an arc line has 17 words"
 } -result 1
 
 test results-1.6 {an end line that miscounts fails} -body {
@@ -214,37 +234,37 @@ test results-2.2 {the slowest side state sets the arc, whichever comes first} -b
 
 test results-3.1 {the pulse width is the narrowest from which every wider pulse fires} -body {
     set figures [dict create pulses [dict create {A X 40} 0.2 {A X 45} 1.62 {A X 50} 1.5 {A X 55} 1.7 {A X 60} 1.8]]
-    results::pulse_width $figures A X 1.62
+    results::pulse_width $figures A X 1.8
 } -result 55
 
 test results-3.2 {a peak just short of the threshold does not count, one on it does} -body {
     set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 1.619 {A X 50} 1.62 {A X 55} 1.8]]
-    results::pulse_width $figures A X 1.62
+    results::pulse_width $figures A X 1.8
 } -result 50
 
 test results-3.3 {a scan in which nothing fires fails} -body {
     set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 0.2]]
-    fails {results::pulse_width $figures A X 1.62} {*even the widest pulse*}
+    fails {results::pulse_width $figures A X 1.8} {*even the widest pulse*}
 } -result 1
 
 test results-3.4 {a scan in which everything fires fails, since it does not find the limit} -body {
     set figures [dict create pulses [dict create {A X 40} 1.7 {A X 45} 1.8]]
-    fails {results::pulse_width $figures A X 1.62} {*narrowest scanned pulse*}
+    fails {results::pulse_width $figures A X 1.8} {*narrowest scanned pulse*}
 } -result 1
 
 test results-3.5 {the good file gives the narrowest firing pulse of each input} -body {
     set figures [results::read $good srdr_and2_1 1.8]
-    lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.62}
-} -result {45 55 50 50}
+    lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.8}
+} -result {55 65 60 60}
 
 # Pulse width against a second simulation
 
 # A plain deck of our own, apart from the characteriser: two copies of the
 # schematic netlist at tt, one fed the scanned width of A and one 5 ps less,
-# with B held high and 0.5 fF loads as in the scan.
+# with B held high and the specification's 2 fF loads, as in the scan.
 test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps less does not} -body {
     set figures [results::read $good srdr_and2_1 1.8]
-    set width [results::pulse_width $figures A X 1.62]
+    set width [results::pulse_width $figures A X 1.8]
     set folder [scratch pulse]
     set deck [file join $folder pulse.spice]
     set handle [open $deck w]
@@ -260,8 +280,8 @@ test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps l
         set fall [expr {100 + $ps}]
         puts $handle "va$copy a$copy 0 pwl(0 0 100p 0 ${rise}p 1.8 ${fall}p 1.8 [expr {$fall + 37.5}]p 0)"
         puts $handle "xdut$copy a$copy low high low low low vpwr vpwr x$copy xn$copy srdr_and2_1"
-        puts $handle "cx$copy x$copy 0 0.5f"
-        puts $handle "cxn$copy xn$copy 0 0.5f"
+        puts $handle "cx$copy x$copy 0 2f"
+        puts $handle "cxn$copy xn$copy 0 2f"
     }
     puts $handle ".tran 1p 2n"
     puts $handle ".meas tran peak1 max v(x1)"
@@ -274,7 +294,7 @@ test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps l
         error "the pulse deck gave no peaks: $output"
     }
     list $width [expr {$peak1 >= 1.62}] [expr {$peak2 >= 1.62}]
-} -result {45 1 0}
+} -result {55 1 0}
 
 # Energy against a hand calculation
 

@@ -9,10 +9,10 @@ file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests] {*}$argv
 
 set cases [file join $tests_dir cases]
-set fixtures [file join $tests_dir fixtures]
 source [file join $root char liberty.tcl]
 source [file join $root char verilog.tcl]
 source [file join $tests_dir lib sta_read.tcl]
+source [file join $tests_dir lib sdf.tcl]
 
 set liberty::lef_folder $cases
 set scratch [file join [temporaryDirectory] liberty_tests]
@@ -22,7 +22,7 @@ proc results_folder {name {index ""} {text ""}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir [file join $folder srdr_and2_1 tt_025C_1v80]
-    set handle [open [file join $::fixtures srdr_and2_1_tt_025C_1v80.results]]
+    set handle [open [file join $::cases srdr_and2_1_tt_025C_1v80.results]]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
     if {$index ne ""} {
@@ -39,6 +39,17 @@ test liberty-1.1 {the library reads in OpenSTA with no warning} -body {
     liberty::write tt_025C_1v80 $output [results_folder good] srdr_and2_1
     sta_read $output
 } -result {}
+
+test liberty-1.1b {OpenSTA missing from PATH fails the read} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $scratch empty_path]
+    file mkdir $::env(PATH)
+} -body {
+    catch {sta_read [file join $scratch tt.lib]} message
+    set message
+} -cleanup {
+    set ::env(PATH) $saved
+} -match glob -result {sta_read: OpenSTA failed: *}
 
 test liberty-1.2 {a library with a broken table does draw OpenSTA's word} -body {
     set handle [open [file join $scratch tt.lib]]
@@ -89,6 +100,22 @@ test liberty-1.6 {a results file of another corner fails} -body {
     set message
 } -match glob -result {*results of srdr_and2_1 in */ss_100C_1v60/results.txt: the file is missing*}
 
+test liberty-1.7 {a cell without a leakage run in the all-low spacer state fails} -setup {
+    rename cells::legal_vectors cells::all_legal_vectors
+    proc cells::legal_vectors {cell} {
+        lmap vector [cells::all_legal_vectors $cell] {
+            if {[lsearch -exact [dict values $vector] 1] < 0} continue
+            set vector
+        }
+    }
+} -body {
+    catch {liberty::write tt_025C_1v80 [file join $scratch nospacer.lib] [results_folder nospacer] srdr_and2_1} message
+    set message
+} -cleanup {
+    rename cells::legal_vectors {}
+    rename cells::all_legal_vectors cells::legal_vectors
+} -result {liberty: srdr_and2_1 has no leakage run in the all-low spacer state}
+
 # Verilog
 
 test verilog-1.1 {a lookup on a grid point is the table's value} -body {
@@ -101,11 +128,11 @@ test verilog-1.2 {a lookup between points is bilinear, on both axes in their own
     lmap at {{0.015 0.001} {0.01 0.0015} {0.015 0.0015}} {format %.6f [verilog::lookup $table {*}$at]}
 } -result {2.000000 1.500000 2.750000}
 
-test verilog-1.3 {specify delays are the tt tables at 22.5 ps and 2 fF} -body {
+test verilog-1.3 {specify delays are the tt tables at 22.5 ps and 2 fF, under the arc's sdf_cond} -body {
     set tables [verilog::read_liberty [file join $scratch tt.lib]]
     set rise [verilog::lookup [dict get $tables srdr_and2_1 X A cell_rise] 0.0225 0.002]
     set text [join [verilog::module srdr_and2_1 $tables tt.lib] \n]
-    list [regexp -all {\) = \(} $text] [string match [format "*(A => X) = (%.4f, *" $rise] $text] \
+    list [regexp -all {\) = \(} $text] [string match [format "*if (B && ~A_N && ~B_N) (A => X) = (%.4f, *" $rise] $text] \
         [expr {$rise > 0.05 && $rise < 0.2}]
 } -result {4 1 1}
 
@@ -120,6 +147,115 @@ test verilog-1.5 {a missing Liberty fails} -body {
     catch {verilog::read_liberty /nonexistent/nokit.lib} message
     set message
 } -result {verilog: cannot read /nonexistent/nokit.lib}
+
+test verilog-1.6 {an arc without an sdf_cond fails} -body {
+    set tables [verilog::read_liberty [file join $scratch tt.lib]]
+    dict unset tables srdr_and2_1 X B sdf_cond
+    catch {verilog::module srdr_and2_1 $tables tt.lib} message
+    set message
+} -match glob -result {*no sdf_cond on the arc of srdr_and2_1 from B to X*}
+
+# SDF back-annotation
+
+proc sdf_of {liberty cell name} {
+    set info [cells::get $cell]
+    return [sdf::write $liberty $cell [dict get $info inputs] [dict get $info outputs] [file join $::scratch sdf $name]]
+}
+
+# A copy of the committed model of srdr_and2_1 with one text replaced.
+proc model_with {name from to} {
+    set handle [open [file join $::root views verilog srdr_and2_1.v]]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        error "the model has no '$from'"
+    }
+    set path [file join $::scratch $name.v]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
+test sdf-1.1 {the SDF that OpenSTA writes from each corner's Liberty annotates every path of every model} -body {
+    set report {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        foreach cell [cells::names] {
+            set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__$corner.lib] $cell $corner]]
+            set paths [sdf::specify_paths [file join $root views verilog $cell.v]]
+            lappend report $corner $cell [expr {[llength $paths] == [llength [dict get [cells::get $cell] arcs]]}] \
+                {*}[sdf::unmatched $iopaths $paths]
+        }
+    }
+    set report
+} -result {tt_025C_1v80 srdr_and2_1 1 {} {} ss_100C_1v60 srdr_and2_1 1 {} {}}
+
+test sdf-1.2 {unconditional specify paths, as first written, take none of the SDF's conditional IOPATHs} -body {
+    set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 unconditional]]
+    set paths [sdf::specify_paths [file join $cases srdr_and2_1_unconditional.v]]
+    lmap list [sdf::unmatched $iopaths $paths] {llength $list}
+} -result {4 4}
+
+test sdf-1.3 {a path whose condition differs in one term is not annotated, and its IOPATH lands nowhere} -body {
+    set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 term]]
+    set paths [sdf::specify_paths [model_with term {if (~B && ~A_N)} {if (~B && A_N)}]]
+    sdf::unmatched $iopaths $paths
+} -result {{{srdr_and2_1 ~B&&A_N B_N X_N}} {{srdr_and2_1 ~B&&~A_N B_N X_N}}}
+
+test sdf-1.4 {a path on other ports is not annotated} -body {
+    set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 ports]]
+    set paths [sdf::specify_paths [model_with ports {(B_N => X_N)} {(B_N => X)}]]
+    lmap list [sdf::unmatched $iopaths $paths] {llength $list}
+} -result {1 1}
+
+test sdf-1.5 {spacing inside a condition does not matter} -body {
+    set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 spacing]]
+    set paths [sdf::specify_paths [model_with spacing {if (~B && ~A_N)} {if (~B&&~A_N )}]]
+    sdf::unmatched $iopaths $paths
+} -result {{} {}}
+
+test sdf-1.6 {an SDF cut short, a file that is no SDF, and a missing file fail} -body {
+    set sdf [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 cut]
+    set handle [open $sdf]
+    set text [read $handle]
+    close $handle
+    set cut [file join $scratch cut.sdf]
+    set handle [open $cut w]
+    puts $handle [string range $text 0 [expr {[string length $text] / 2}]]
+    close $handle
+    set messages {}
+    foreach path [list $cut [file join $cases srdr_and2_1.lef] /nonexistent/nokit.sdf] {
+        catch {sdf::iopaths $path} message
+        lappend messages $message
+    }
+    list [string equal [lindex $messages 0] "sdf: the parentheses of $cut do not balance"] \
+        [string match "sdf: *srdr_and2_1.lef is no DELAYFILE" [lindex $messages 1]] \
+        [string equal [lindex $messages 2] "sdf: cannot read /nonexistent/nokit.sdf"]
+} -result {1 1 1}
+
+test sdf-1.6b {a COND with parentheses of its own is read whole, and an IOPATH after another's COND has none} -body {
+    sdf::iopaths [file join $cases parenthesised_cond.sdf]
+} -result {{ao_like (A1||A2)&&~B1_N A1 X} {ao_like {} B1 X} {ao_like ~A1 B1_N X_N}}
+
+test sdf-1.7 {a model without a specify block, or with a line we cannot read, fails} -body {
+    set messages {}
+    foreach path [list [model_with nospecify specify nospecify] [model_with garbled {(A => X)} {(A *> X)}]] {
+        catch {sdf::specify_paths $path} message
+        lappend messages $message
+    }
+    lmap message $messages {regexp {has no specify path|cannot read the specify line} $message}
+} -result {1 1}
+
+test sdf-1.8 {OpenSTA missing from PATH fails the SDF} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $scratch empty_path]
+    file mkdir $::env(PATH)
+} -body {
+    catch {sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 nosta} message
+    set message
+} -cleanup {
+    set ::env(PATH) $saved
+} -match glob -result {sdf: OpenSTA failed on srdr_and2_1: *}
 
 file delete -force $scratch [file join [temporaryDirectory] sta_read.tcl]
 cleanupTests

@@ -80,7 +80,7 @@ proc waves::plan {cell params} {
         set from [expr {$index * $period}]
         set entry [dict create window $window from $from pulses {} current 0 dips {}]
         if {[dict get $window kind] eq "eval"} {
-            set rise [expr {$from + $bench::lead + $ramp / 2 + 100e-12}]
+            set rise [expr {$from + $cells::lead + $ramp / 2 + 100e-12}]
             set rail [bench::expected $cell [dict get $window code]]
             dict set entry pulses [list [list $rail $rise 200e-12 $vdd 0]]
             dict set entry current 100e-6
@@ -119,7 +119,7 @@ proc waves::draw {cell params plan} {
         set window [dict get $entry window]
         set from [dict get $entry from]
         set to [expr {$from + $period}]
-        set start [expr {$from + $bench::lead}]
+        set start [expr {$from + $cells::lead}]
         foreach pin [bench::driven $cell $window] {
             set column v([bench::node $pin])
             if {[dict get $window kind] eq "glitch"} {

@@ -62,8 +62,11 @@ make test     # the unit tests, then signoff run signoff/skril.toml
 `make views` copies the built CDL, LEF, Liberty and Verilog into `views/` and
 the bench decks into `benches/`, where they are committed, and `make compare`
 writes `reports/hs_comparison.md` from the Liberty files and the last signoff
-run. signoff's rebuilt check holds the committed views and decks to the ones
-just built.
+run. `make cases` copies `tests/cases/srdr_and2_1_tt_025C_1v80.results`, the
+characterisation results that the unit tests read, which `make` writes from
+the schematic netlist `build/cdl/srdr_and2_1.cdl` so that they need no layout.
+signoff's rebuilt check holds the committed views, decks and results file to
+the ones just built.
 
 | view | source | made by |
 |---|---|---|
@@ -73,7 +76,7 @@ just built.
 | LEF | GDS | `scripts/magic/lef.tcl` into `views/lef/` |
 | extracted netlist | GDS | `signoff extract`, in `build/extracted/` |
 | Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
-| Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/` |
+| Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/`, each path under its arc's condition |
 | pulse bench | `benches/bench.tcl` | `benches/gen.tcl` into `benches/CELL_tb.spice` |
 
 We draw the layout with KLayout's Python module rather than in Magic, because
@@ -83,6 +86,15 @@ and checks the GDS with Magic and Netgen.
 
 The Liberty cells carry `dont_use`, since a synthesis tool would otherwise map
 ordinary AND gates onto pulse-mode cells.
+
+Each specify path of a Verilog model sits under the condition of its Liberty
+arc, written exactly as the arc's `sdf_cond` (for A to X,
+`if (B && ~A_N && ~B_N)`), because an annotating simulator matches an SDF
+IOPATH with a COND only to a path with that condition. The unit test sdf-1.1
+writes the SDF of a one-cell netlist with OpenSTA from each corner's Liberty
+and finds every path of every model annotated. OpenSTA 3.1.0 also writes a
+WIDTH entry of 0 for each input of these cells. The models carry no `$width`
+check, so those entries annotate nothing.
 
 ## Sign-off
 
@@ -100,6 +112,14 @@ late-input cases) at both corners, except fire_width_ps at ss_100C_1v60. That
 row, and every row of the cells and block not built yet, stand open in
 `signoff/pending`.
 
+signoff's arcs check does not simulate the min_pulse_width entries of these
+cells. It tries a pulse width only where the pulse leaves a lasting change in
+the outputs, and a combinational model never shows one, so it lists the four
+entries as not simulated. The pending row
+`library:tool:min_pulse_width_unsimulated` keeps that open, and our own row
+srdr_and2_1_fire_liberty_gap_ps stands in for it by holding each entry to the
+bench's scan of the same input.
+
 ## Characterisation
 
 `char/` writes one ngspice deck per cell and corner that loads the models once
@@ -109,7 +129,20 @@ session on one thread. Arcs are characterised from DC-held inputs, with a
 with the slowest side state that the `when` allows. Tables are 5 slews (10 to
 350 ps, 20 to 80%) by 5 loads (0.5 to 30 fF). Each input's min_pulse_width is
 the narrowest pulse, scanned in 5 ps steps, from which every wider one drives
-the output past 90% of vdd with the side inputs held.
+the output past 90% of vdd with the side inputs held. It is the bench's scan
+of that input run in the characterisation deck, with the specification's
+30 ps edges (10 to 90%), 2 fF on each output, and the bench's lead, time step
+and stop time, all taken from `char/cells.tcl`. The project row
+srdr_and2_1_fire_liberty_gap_ps holds the two to one scan step at both
+corners.
+
+The rising arc of each input is the evaluation edge. The falling arc is the
+self-reset after the input falls: the input is held until the cell has
+settled, with the precharge fighting the stack, and the table gives the delay
+from the input's fall to the output's fall. In pulse operation the output
+falls on its own, width_ps after it rose, whether or not the input is still
+high. So the falling arc predicts the output's fall only for an input held
+longer than the cell's own pulse.
 
 Leakage is given for each of the nine legal states. A held state that
 evaluates includes the precharge fight current, about 110 uA at tt, and the
@@ -199,11 +232,12 @@ the copy.
 | figure | srdr_and2_1 | hs and2_1 | run |
 |---|---|---|---|
 | area (um²) | 20.78 | 7.99 | `make compare`, from the LEF size |
-| rise delay A to X, 30 ps slew, 2 fF, tt (ps) | 133.6 | 66.1 | `make compare`, from the typical Liberty |
+| rise delay A to X, 30 ps slew (20 to 80%), 2 fF, tt (ps) | 133.6 | 66.1 | `make compare`, from the typical Liberty |
 | fall delay A to X, same point (ps) | 135.0 | 75.5 | `make compare` |
 | input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
-| min_pulse_width of A, B, A_N, B_N at ss (ps) | 85, 115, 110, 115 | | `make`, Liberty at ss_100C_1v60 |
+| min_pulse_width of A, A_N, B, B_N at tt (ps) | 70, 90, 85, 90 | | `make`, Liberty at tt_025C_1v80 |
+| min_pulse_width of A, A_N, B, B_N at ss (ps) | 90, 125, 120, 130 | | `make`, Liberty at ss_100C_1v60 |
 | energy per evaluation, worst code, tt (fJ) | 69.2 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
 | energy of codes 00, 01, 10, 11 at tt (fJ) | 50.6, 65.0, 51.1, 69.2 | | the same run, srdr_and2_1_tb's post.log |
 | output pulse width for a 150 ps input, tt and ss (ps) | 198, 324 | | the same run |
