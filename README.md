@@ -140,9 +140,10 @@ The rising arc of each input is the evaluation edge. The falling arc is the
 self-reset after the input falls: the input is held until the cell has
 settled, with the precharge fighting the stack, and the table gives the delay
 from the input's fall to the output's fall. In pulse operation the output
-falls on its own, width_ps after it rose, whether or not the input is still
-high. So the falling arc predicts the output's fall only for an input held
-longer than the cell's own pulse.
+falls on its own through the cell's reset, width_ps after it rose (198 ps at
+tt for a 150 ps input in the signoff run of `make test`). The falling arc
+gives the output's fall only for an input held high past that reset, and then
+the output falls that delay after the input.
 
 Leakage is given for each of the nine legal states. A held state that
 evaluates includes the precharge fight current, about 110 uA at tt, and the
