@@ -1,5 +1,6 @@
 # SKRIL: every view from source into build/, then `make views` copies the
-# views that are committed. `make test` runs the unit tests and signoff.
+# views that are committed. `make test` runs the unit tests, signoff, and
+# our power checks on signoff's bench figures.
 
 SHELL := /bin/bash
 CELLS := srdr_and2_1
@@ -21,13 +22,16 @@ BENCHES := $(CELLS:%=build/benches/%_tb.spice)
 # schematic netlist so that it needs no layout.
 RESULTS_CASE := srdr_and2_1_$(TYPICAL).results
 
+# The bench figures of the last signoff run, which `make test` makes.
+VALUES := build/signoff/skril/spec/values.csv
+
 LAYOUT_LIBRARY := $(wildcard scripts/layout/*.py) tech/template.tcl
 BENCH := benches/gen.tcl benches/bench.tcl char/cells.tcl
 CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
 
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
-.PHONY: all views cases compare test unit signoff clean
+.PHONY: all views cases compare test unit signoff power clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -80,9 +84,8 @@ views: all
 cases: build/cases/$(RESULTS_CASE)
 	cp $< tests/cases/
 
-# The pulse figures come from the last signoff run, which `make test` makes.
 compare: views
-	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) build/signoff/skril/spec/values.csv reports/hs_comparison.md
+	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) $(VALUES) reports/hs_comparison.md
 
 unit:
 	@mkdir -p build/tests
@@ -91,7 +94,13 @@ unit:
 signoff: all
 	signoff run signoff/skril.toml
 
-test: unit signoff
+# The power model against each cell's bench, then the planted faults that
+# the power check must catch.
+power:
+	tclsh char/power.tcl views/lib $(VALUES) $(CELLS)
+	tclsh tests/power_faults.tcl $(VALUES) $(CELLS)
+
+test: unit signoff power
 
 clean:
 	rm -rf build

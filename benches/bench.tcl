@@ -209,6 +209,27 @@ proc bench::scans {cell} {
     return $scans
 }
 
+# Pulses on each pin over the evaluation windows of the main run, and how
+# many evaluations there are: the activity that a power tool is given.
+proc bench::activity {cell} {
+    set info [get $cell]
+    set pulses [dict create]
+    foreach pin [concat [dict get $info inputs] [dict get $info outputs]] {
+        dict set pulses $pin 0
+    }
+    set evals 0
+    foreach window [windows $cell] {
+        if {[dict get $window kind] ne "eval"} {
+            continue
+        }
+        incr evals
+        foreach pin [concat [driven $cell $window] [list [expected $cell [dict get $window code]]]] {
+            dict incr pulses $pin
+        }
+    }
+    return [dict create evals $evals pulses $pulses]
+}
+
 # Vectors that the runs write, in their column order after time.
 proc bench::hold_columns {cell} {
     set info [get $cell]
@@ -226,7 +247,7 @@ proc bench::main_columns {cell} {
     foreach internal [dict get $info internal] {
         lappend columns "v(xdut.$internal)"
     }
-    lappend columns vpwr#branch
+    lappend columns "v(xdut.[dict get $info reset])" vpwr#branch
     return $columns
 }
 

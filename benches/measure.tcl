@@ -64,6 +64,8 @@ proc measure::main {cell data params} {
     set width_least Inf
     set delay_most 0
     set energies [dict create]
+    set total 0.0
+    set worst -Inf
     set idle_energy ""
     set share_node Inf
     set share_out 0
@@ -148,8 +150,16 @@ proc measure::main {cell data params} {
                     set internal_least [expr {min($internal_least, $level)}]
                 }
 
+                # Supply energy, and its two phases split where the reset
+                # net falls, less what the load took in each
                 set energy [expr {0.0 - $vdd * [pulse::integral $times $supply $from $to]}]
                 dict lappend energies [join $code {}] $energy
+                set total [expr {$total + $energy}]
+                set phases [phases $times $data $params $cell $expected $from $to]
+                if {$energy > $worst} {
+                    set worst $energy
+                    set worst_phases $phases
+                }
 
                 # Charge sharing: the rails that must not fire and their nodes
                 if {[dict exists $window role] && [dict get $window role] eq "share"} {
@@ -196,15 +206,41 @@ proc measure::main {cell data params} {
         share_internal_pct [expr {$internal_least * $percent}] \
         share_out_pct [expr {$share_out * $percent}] \
         idle_fj [expr {$idle_energy * 1e15}]]
-    set worst 0
     foreach code [lsort [dict keys $energies]] {
         set list [dict get $energies $code]
         set mean [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
         dict set figures energy_code${code}_fj [expr {$mean * 1e15}]
-        set worst [expr {max($worst, [tcl::mathfunc::max {*}$list])}]
     }
     dict set figures energy_fj [expr {$worst * 1e15}]
+    dict set figures energy_fire_fj [expr {[dict get $worst_phases fire] * 1e15}]
+    dict set figures energy_reset_fj [expr {[dict get $worst_phases reset] * 1e15}]
+    dict set figures power_uw [expr {$total / ($evals * $period) * 1e6}]
     return $figures
+}
+
+# Internal energy of the firing phase, up to the reset net's fall, and of the
+# self-reset phase after it, in one evaluation window. Each is the supply's
+# energy less what it put into the load of the firing rail while that rail
+# rose, as the characterisation deck reckons it. Where the reset net never
+# falls, the whole window counts as firing and the reset phase as nothing,
+# which no power model matches.
+proc measure::phases {times data params cell rail from to} {
+    set vdd [dict get $params vdd]
+    set load [dict get $params c_load]
+    set supply [column $data vpwr#branch]
+    set wave [column $data [rail $rail]]
+    set falls [pulse::falls $times [column $data [dynamic [dict get [bench::get $cell] reset]]] [expr {$vdd / 2}] $from $to]
+    if {![llength $falls]} {
+        set energy [expr {0.0 - $vdd * [pulse::integral $times $supply $from $to]}]
+        return [dict create fire $energy reset 0.0]
+    }
+    set boundary [lindex $falls 0]
+    set start [pulse::at $times $wave $from]
+    set middle [pulse::at $times $wave $boundary]
+    set peak [pulse::maximum $times $wave $from $to]
+    set fire [expr {0.0 - $vdd * [pulse::integral $times $supply $from $boundary] - $load * $vdd * ($middle - $start)}]
+    set reset [expr {0.0 - $vdd * [pulse::integral $times $supply $boundary $to] - $load * $vdd * ($peak - $middle)}]
+    return [dict create fire $fire reset $reset]
 }
 
 # Lowest dynamic node and highest output over the hold interval.

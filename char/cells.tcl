@@ -28,12 +28,14 @@ namespace eval cells {
 # Each arc is {related output when}. A rising related pin raises the output
 # (every SRDR arc is positive unate), and the falling arc is the self-reset
 # after the input falls. The when holds the complement rails of the side
-# inputs low, so no arc starts with rstb already low.
+# inputs low, so no arc starts with rstb already low. The firing phase of an
+# evaluation ends as the reset net falls, and the self-reset phase follows.
 dict set cells::cells srdr_and2_1 {
     inputs {A A_N B B_N}
     outputs {X X_N}
     pairs {{A A_N} {B B_N}}
     functions {X {A & B} X_N {A_N | B_N}}
+    reset rstb
     arcs {
         {A X {B & !A_N & !B_N}}
         {B X {A & !A_N & !B_N}}
@@ -122,6 +124,35 @@ proc cells::side_states {cell arc} {
         error "cells: the arc $related to $output of $cell has no legal side state for '$when'"
     }
     return $states
+}
+
+# The all-low spacer state, in which the cell rests between evaluations.
+proc cells::spacer {cell} {
+    set vector [dict create]
+    foreach pin [dict get [get $cell] inputs] {
+        dict set vector $pin 0
+    }
+    return $vector
+}
+
+# The side state of an arc's pulse-mode energy run: the first one in which
+# every other pair carries a code, so that the run is a whole evaluation.
+proc cells::energy_state {cell arc} {
+    lassign $arc related output
+    foreach side [side_states $cell $arc] {
+        set vector [dict replace $side $related 1]
+        set complete 1
+        foreach pair [dict get [get $cell] pairs] {
+            lassign $pair true complement
+            if {![dict get $vector $true] && ![dict get $vector $complement]} {
+                set complete 0
+            }
+        }
+        if {$complete} {
+            return $side
+        }
+    }
+    error "cells: the arc $related to $output of $cell has no side state that completes a code"
 }
 
 # The narrowest scanned width from which every wider one gives a full pulse,

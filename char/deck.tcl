@@ -6,11 +6,11 @@
 source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval deck {
-    # Time from the start of a run to the start of the moving edge, and the
-    # time left after the edge for the cell to settle, in ns. The standing
-    # current at the end of a run is taken out of its energy over the whole
-    # run, so the run must end well after rstb has returned high, which at ss
-    # into 30 fF takes over a nanosecond.
+    # Time from the start of a run to the start of its first edge, and the
+    # time left after the last edge for the cell to settle, in ns. The
+    # standing current at the end of an energy run is taken out of its
+    # energy, so the run must end well after rstb has returned high, which at
+    # ss into 30 fF takes over a nanosecond.
     variable lead 0.1
     variable settle 4.0
 
@@ -20,6 +20,9 @@ namespace eval deck {
 
     variable quick_slew 0.05
     variable light_load 0.0005
+
+    # What a deck runs, in this order.
+    variable kinds {arc energy capacitance leakage pulse}
 }
 
 proc deck::node {pin} {
@@ -78,8 +81,24 @@ proc deck::step {from to start ramp} {
 
 proc deck::pulse {high start ramp width} {
     set flat [expr {$width - $ramp}]
+    if {$flat < 0} {
+        error "deck: a pulse $width ns wide at half swing cannot have a $ramp ns ramp"
+    }
     set fall [expr {$start + $ramp + $flat}]
-    return [list 0 0 $start 0 [expr {$start + $ramp}] $high $fall $high [expr {$fall + $ramp}] 0]
+    set points [list 0 0 $start 0 [expr {$start + $ramp}] $high]
+    if {$flat > 0} {
+        lappend points $fall $high
+    }
+    lappend points [expr {$fall + $ramp}] 0
+    return $points
+}
+
+# The input pulse of a pulse-mode energy run: the table's ramp up and down
+# with a flat top between, as wide as the specification's pulse at half swing
+# where the ramp allows and no flat top where the ramp alone is wider, so
+# that every pulse reaches the supply.
+proc deck::energy_pulse {high start ramp width} {
+    return [pulse $high $start $ramp [expr {max($width, $ramp)}]]
 }
 
 proc deck::alter {pin points} {
@@ -129,17 +148,39 @@ proc deck::transient {id waves loads stop measures {step 0.5e-12} {largest 5e-12
     return $lines
 }
 
-# The window ends a picosecond short of the run, where the last point is sure to lie.
-proc deck::energy_measures {from to} {
+# One pulse-mode run. Where the reset net falls, it reports the supply
+# charge before and after that moment, the output's level at the start, at
+# that moment and at its peak, and the supply currents at the end and shortly
+# before it. Where it never falls, the cell has not fired and the run reports
+# only the output's peak. The window ends a picosecond short of the run,
+# where the last point is sure to lie.
+proc deck::energy_run {id waves loads stop reset output vdd from} {
     variable recheck
-    set early [number [expr {($to - $recheck) * 1e-9}]]
+    set out "v([node $output])"
+    set half [number [expr {$vdd / 2}]]
+    set early [number [expr {($stop - $recheck) * 1e-9}]]
     set from [number [expr {$from * 1e-9}]]
-    set to [number [expr {$to * 1e-9 - 1e-12}]]
-    return [list \
-        qpwr "integ i(vvpwr) from=$from to=$to" ipwr "find i(vvpwr) at=$to" \
-        qpb "integ i(vvpb) from=$from to=$to" ipb "find i(vvpb) at=$to" \
-        ipwr_early "find i(vvpwr) at=$early" ipb_early "find i(vvpb) at=$early" \
-        window "=[number [expr {$to - $from}]]"]
+    set to [number [expr {$stop * 1e-9 - 1e-12}]]
+    set lines [lrange [transient $id $waves $loads $stop {} 0.5e-12 5e-12] 0 end-2]
+    lappend lines \
+        "meas tran v_peak max $out from=$from to=$to" \
+        "meas tran reset_low min v(xdut.$reset) from=$from to=$to" \
+        "if reset_low < $half"
+    set measures [list \
+        boundary "when v(xdut.$reset)=$half fall=1" \
+        q_fire "integ i(vvpwr) from=$from to=\$&boundary" qb_fire "integ i(vvpb) from=$from to=\$&boundary" \
+        q_reset "integ i(vvpwr) from=\$&boundary to=$to" qb_reset "integ i(vvpb) from=\$&boundary to=$to" \
+        v_start "find $out at=$from" v_boundary "find $out at=\$&boundary" \
+        ipwr "find i(vvpwr) at=$to" ipb "find i(vvpb) at=$to" \
+        ipwr_early "find i(vvpwr) at=$early" ipb_early "find i(vvpb) at=$early"]
+    set echo "echo RESULT $id"
+    foreach {name text} $measures {
+        lappend lines "  meas tran $name $text"
+        append echo " $name=\$&$name"
+    }
+    append echo " v_peak=\$&v_peak start=$from end=$to"
+    lappend lines "  $echo" else "  echo RESULT $id unfired v_peak=\$&v_peak" end "destroy all"
+    return $lines
 }
 
 proc deck::levels {cell vector vdd} {
@@ -150,15 +191,14 @@ proc deck::levels {cell vector vdd} {
     return $waves
 }
 
-proc deck::write {cell corner netlist path} {
-    variable lead
-    variable settle
-    variable quick_slew
+proc deck::write {cell corner netlist path {kinds ""}} {
     variable light_load
+    if {$kinds eq ""} {
+        set kinds $deck::kinds
+    }
 
     set info [cells::get $cell]
     set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2}]
     set ports [ports $cell $netlist]
     set outputs [dict get $info outputs]
 
@@ -184,47 +224,112 @@ proc deck::write {cell corner netlist path} {
     }
     lappend lines .control "set num_threads=1"
 
-    set count 0
     set quiet_loads [dict create]
     foreach pin $outputs {
         dict set quiet_loads $pin $light_load
     }
 
-    # Delay, slew and energy of every arc, side state and grid point
+    set count 0
+    foreach kind $kinds {
+        if {[lsearch -exact $deck::kinds $kind] < 0} {
+            error "deck: no run of the kind '$kind'"
+        }
+        foreach run [${kind}_runs $cell $corner $quiet_loads] {
+            lappend lines {*}$run
+            incr count
+        }
+    }
+
+    lappend lines "echo RESULT end $count" quit .endc .end
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $count
+}
+
+# Delay and slew of every arc, side state and grid point, from one input edge
+# with the other inputs held.
+proc deck::arc_runs {cell corner quiet_loads} {
+    variable lead
+    variable settle
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set runs {}
     foreach arc [dict get $info arcs] {
         lassign $arc related output when
         foreach side [cells::side_states $cell $arc] {
             foreach edge {rise fall} {
                 set from [expr {$edge eq "rise" ? 0 : 1}]
+                set way [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
                 foreach slew $cells::slews {
                     set ramp [ramp_of_slew $slew]
                     set start [expr {$lead + $ramp}]
-                    set event [expr {$start + $ramp / 2}]
-                    set stop [expr {$event + $ramp / 2 + $settle}]
+                    set stop [expr {$start + $ramp + $settle}]
                     set waves [levels $cell [dict replace $side $related $from] $vdd]
                     dict set waves $related [step [expr {$from * $vdd}] [expr {(1 - $from) * $vdd}] $start $ramp]
                     foreach load $cells::loads {
                         set loads $quiet_loads
                         dict set loads $output $load
-                        set way [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
                         set measures [list \
                             delay "trig v([node $related]) val=$half $way targ v([node $output]) val=$half $way" \
                             t20 "when v([node $output])=[number [expr {0.2 * $vdd}]] $way" \
                             t80 "when v([node $output])=[number [expr {0.8 * $vdd}]] $way"]
-                        lappend measures {*}[energy_measures [expr {$start - $lead / 2}] $stop]
                         set id "arc $related $output $edge [vector_text $side] $slew $load"
-                        lappend lines {*}[transient $id $waves $loads $stop $measures]
-                        incr count
+                        lappend runs [transient $id $waves $loads $stop $measures]
                     }
                 }
             }
         }
     }
+    return $runs
+}
 
-    # Input charge, with and without an output switching
+# Internal energy of every arc in pulse operation at each grid point. The
+# related pin and the side inputs that complete its code pulse together from
+# the spacer state, and the supply charge is split where the reset net falls.
+proc deck::energy_runs {cell corner quiet_loads} {
+    variable lead
+    variable settle
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
+    set width [expr {[dict get $corner params w_in] * 1e9}]
+    set runs {}
+    foreach arc [dict get $info arcs] {
+        lassign $arc related output
+        set side [cells::energy_state $cell $arc]
+        set pulsed [list $related {*}[dict keys [dict filter $side value 1]]]
+        foreach slew $cells::slews {
+            set ramp [ramp_of_slew $slew]
+            set points [energy_pulse $vdd $lead $ramp $width]
+            set stop [expr {[lindex $points end-1] + $settle}]
+            set waves [levels $cell [cells::spacer $cell] $vdd]
+            foreach pin $pulsed {
+                dict set waves $pin $points
+            }
+            foreach load $cells::loads {
+                set loads $quiet_loads
+                dict set loads $output $load
+                set id "energy $related $output [vector_text $side] $slew $load"
+                lappend runs [energy_run $id $waves $loads $stop [dict get $info reset] $output $vdd [expr {$lead / 2}]]
+            }
+        }
+    }
+    return $runs
+}
+
+# Input charge, with and without an output switching.
+proc deck::capacitance_runs {cell corner quiet_loads} {
+    variable lead
+    variable settle
+    variable quick_slew
+    variable light_load
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
     set ramp [ramp_of_slew $quick_slew]
     set start [expr {$lead + $ramp}]
     set stop [expr {$start + $ramp + $settle}]
+    set runs {}
     foreach pin [dict get $info inputs] {
         set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
         set states [list switching [lindex [cells::side_states $cell $arc] 0]]
@@ -244,41 +349,48 @@ proc deck::write {cell corner netlist path} {
                     iin "find i([driver $pin]) at=[number $to_time]" \
                     window "=[number [expr {$to_time - $from_time}]]"]
                 set id "capacitance $pin $edge $kind [vector_text $side] $quick_slew $light_load"
-                lappend lines {*}[transient $id $waves $quiet_loads $stop $measures]
-                incr count
+                lappend runs [transient $id $waves $quiet_loads $stop $measures]
             }
         }
     }
+    return $runs
+}
 
-    # Leakage in every legal state, from the supplies at the operating point
-    foreach vector [cells::legal_vectors $cell] {
-        set id "leakage [vector_text $vector]"
-        lappend lines "* $id"
-        dict for {pin points} [levels $cell $vector $vdd] {
-            lappend lines [alter $pin $points]
-        }
-        lappend lines op "let power = -$vdd * (i(vvpwr) + i(vvpb))"
-        set echo "echo RESULT $id power=\$&power"
-        foreach pin $outputs {
-            lappend lines "let out_[node $pin] = v([node $pin])"
-            append echo " $pin=\$&out_[node $pin]"
-        }
-        lappend lines $echo "destroy all"
-        incr count
+# Leakage of the spacer state, from the supplies at the operating point.
+proc deck::leakage_runs {cell corner quiet_loads} {
+    set vdd [dict get $corner vdd]
+    set vector [cells::spacer $cell]
+    set id "leakage [vector_text $vector]"
+    set lines [list "* $id"]
+    dict for {pin points} [levels $cell $vector $vdd] {
+        lappend lines [alter $pin $points]
     }
+    lappend lines op "let power = -$vdd * (i(vvpwr) + i(vvpb))"
+    set echo "echo RESULT $id power=\$&power"
+    foreach pin [dict get [cells::get $cell] outputs] {
+        lappend lines "let out_[node $pin] = v([node $pin])"
+        append echo " $pin=\$&out_[node $pin]"
+    }
+    lappend lines $echo "destroy all"
+    return [list $lines]
+}
 
-    # Narrowest input pulse that still gives a full output pulse, run as the
-    # bench's scans are: the specification's edges and load on every output,
-    # one stop time for every width, and the bench's time step with no
-    # largest step of our own.
+# Narrowest input pulse that still gives a full output pulse, run as the
+# bench's scans are: the specification's edges and load on every output,
+# one stop time for every width, and the bench's time step with no largest
+# step of our own.
+proc deck::pulse_runs {cell corner quiet_loads} {
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
     set params [dict get $corner params]
     set ramp [ramp_of_edge [expr {[dict get $params t_edge] * 1e9}]]
     set pulse_lead [expr {$cells::lead * 1e9}]
     set stop [expr {$pulse_lead + [lindex $cells::pulse_widths end] * 1e-3 + $ramp + $cells::pulse_settle * 1e9}]
     set spec_loads [dict create]
-    foreach pin $outputs {
+    foreach pin [dict get $info outputs] {
         dict set spec_loads $pin [expr {[dict get $params c_load] * 1e12}]
     }
+    set runs {}
     foreach arc [dict get $info arcs] {
         lassign $arc related output
         set side [lindex [cells::side_states $cell $arc] 0]
@@ -287,16 +399,10 @@ proc deck::write {cell corner netlist path} {
             dict set waves $related [pulse $vdd $pulse_lead $ramp [expr {$width * 1e-3}]]
             set measures [list peak "max v([node $output]) from=0 to=[number [expr {$stop * 1e-9}]]"]
             set id "pulse $related $output [vector_text $side] $width"
-            lappend lines {*}[transient $id $waves $spec_loads $stop $measures $cells::step ""]
-            incr count
+            lappend runs [transient $id $waves $spec_loads $stop $measures $cells::step ""]
         }
     }
-
-    lappend lines "echo RESULT end $count" quit .endc .end
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $count
+    return $runs
 }
 
 # A legal state of the other inputs in which the pin moves no output, or none.

@@ -38,17 +38,11 @@ proc liberty::area {cell} {
     return [expr {$width * $height}]
 }
 
-# Liberty's form of a vector: A&!A_N&B&!B_N.
-proc liberty::condition {vector} {
-    set terms {}
-    dict for {pin level} $vector {
-        lappend terms [expr {$level ? $pin : "!$pin"}]
+proc liberty::table {name template rows {loads ""}} {
+    if {$loads eq ""} {
+        set loads $cells::loads
     }
-    return [join $terms &]
-}
-
-proc liberty::table {name template rows} {
-    set lines [list "$name (\"$template\") \{" "  index_1 ([row $cells::slews]) ;" "  index_2 ([row $cells::loads]) ;"]
+    set lines [list "$name (\"$template\") \{" "  index_1 ([row $cells::slews]) ;" "  index_2 ([row $loads]) ;"]
     set text "  values ("
     append text [join [lmap values $rows {row $values}] ", \\\n          "]
     append text ") ;"
@@ -74,33 +68,63 @@ proc liberty::grid {figures related output edge figure scale} {
     return $rows
 }
 
+# The table's loads up to the last at which every arc into the output fires
+# on the specification's pulse at every slew, with every lighter load firing
+# too. Beyond it the cell does not evaluate in pulse operation, so this is
+# the output's max_capacitance and the end of its energy tables.
+proc liberty::pulse_loads {cell figures output} {
+    set arcs [lsearch -all -inline -index 1 [dict get [cells::get $cell] arcs] $output]
+    set loads {}
+    foreach load $cells::loads {
+        foreach arc $arcs {
+            foreach slew $cells::slews {
+                if {![dict get [results::energies $figures [lindex $arc 0] $output $slew $load] fired]} {
+                    if {[llength $loads] < 2} {
+                        error "liberty: $cell does not fire $output from [lindex $arc 0] at slew $slew, load $load on the specification's pulse, so it has no energy table"
+                    }
+                    return $loads
+                }
+            }
+        }
+        lappend loads $load
+    }
+    return $loads
+}
+
+# Rows over slew, columns over load, of one phase's energy of an arc in pJ.
+# Each must be positive, since both phases draw from the supply.
+proc liberty::energy_grid {cell figures related output phase loads} {
+    set rows {}
+    foreach slew $cells::slews {
+        set values {}
+        foreach load $loads {
+            set energy [dict get [results::energies $figures $related $output $slew $load] $phase]
+            if {$energy <= 0} {
+                error "liberty: the $phase energy of $cell from $related to $output at slew $slew, load $load is [format_number [expr {$energy * 1e15}]] fJ, which is not positive"
+            }
+            lappend values [expr {$energy * 1e12}]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
 proc liberty::cell {cell figures vdd} {
     set info [cells::get $cell]
     set lines [list "cell (\"$cell\") \{" "  area : [format_number [area $cell]] ;" "  dont_use : true ;"]
 
-    # Leakage per legal state, each held at its function's levels
-    set spacer {}
-    foreach vector [cells::legal_vectors $cell] {
-        if {![dict exists $figures leakage $vector]} {
-            error "liberty: no leakage run of $cell in state [condition $vector]"
-        }
-        set values [dict get $figures leakage $vector]
-        dict for {output function} [dict get $info functions] {
-            set level [expr {[cells::evaluate $function $vector] * $vdd}]
-            if {abs([dict get $values $output] - $level) > 0.1 * $vdd} {
-                error "liberty: $cell lost its state [condition $vector] at the operating point ($output at [dict get $values $output] V)"
-            }
-        }
-        set power [expr {[dict get $values power] * 1e9}]
-        if {[lsearch -exact [dict values $vector] 1] < 0} {
-            set spacer $power
-        }
-        lappend lines "  leakage_power () \{" "    when : \"[condition $vector]\" ;" "    value : [format_number $power] ;" "  \}"
-    }
-    if {$spacer eq ""} {
+    # Leakage of the spacer state, in which the outputs rest low
+    set spacer [cells::spacer $cell]
+    if {![dict exists $figures leakage $spacer]} {
         error "liberty: $cell has no leakage run in the all-low spacer state"
     }
-    lappend lines "  cell_leakage_power : [format_number $spacer] ;"
+    set values [dict get $figures leakage $spacer]
+    foreach output [dict get $info outputs] {
+        if {abs([dict get $values $output]) > 0.1 * $vdd} {
+            error "liberty: $cell does not rest in its spacer state at the operating point ($output at [dict get $values $output] V)"
+        }
+    }
+    lappend lines "  cell_leakage_power : [format_number [expr {[dict get $values power] * 1e9}]] ;"
 
     foreach {pin type} {VGND primary_ground VNB primary_ground VPB primary_power VPWR primary_power} {
         lappend lines "  pg_pin (\"$pin\") \{" "    pg_type : $type ;" "    voltage_name : \"$pin\" ;" "  \}"
@@ -128,8 +152,9 @@ proc liberty::cell {cell figures vdd} {
     }
 
     dict for {output function} [dict get $info functions] {
+        set loads [pulse_loads $cell $figures $output]
         lappend lines "  pin (\"$output\") \{" "    direction : output ;" "    function : \"([string map {{ } {}} $function])\" ;" \
-            "    max_capacitance : [format_number [lindex $cells::loads end]] ;" \
+            "    max_capacitance : [format_number [lindex $loads end]] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;"
         foreach arc [dict get $info arcs] {
             lassign $arc related arc_output when
@@ -143,8 +168,8 @@ proc liberty::cell {cell figures vdd} {
                 lappend lines {*}[indent [table $name delay_template [grid $figures $related $output $edge $figure 1e9]] 3]
             }
             lappend lines "    \}" "    internal_power () \{" "      related_pin : \"$related\" ;" "      when : \"$when\" ;"
-            foreach {name edge} {rise_power rise fall_power fall} {
-                lappend lines {*}[indent [table $name energy_template [grid $figures $related $output $edge energy 1e12]] 3]
+            foreach {name phase} {rise_power fire fall_power reset} {
+                lappend lines {*}[indent [table $name energy_template [energy_grid $cell $figures $related $output $phase $loads] $loads] 3]
             }
             lappend lines "    \}"
         }

@@ -52,8 +52,32 @@ proc results::vector {path cell line text} {
     return $vector
 }
 
-# Returns a dict of arcs, capacitance, leakage and pulses, with energies in J,
-# times in s and capacitance in F.
+# The internal energy of the firing and self-reset phases of one pulse-mode
+# run. Each phase is what the supplies give beyond their standing current at
+# the end, less what they put into the load while the output rose in that
+# phase, which over both phases is the load's C V2.
+proc results::energy {path cell line values load vdd} {
+    variable unsettled
+    dict with values {
+        set drift [expr {$vdd * (abs($ipwr - $ipwr_early) + abs($ipb - $ipb_early)) * ($end - $start)}]
+        set fire_time [expr {$boundary - $start}]
+        set reset_time [expr {$end - $boundary}]
+        set fire [expr {$vdd * (-($q_fire - $ipwr * $fire_time) - ($qb_fire - $ipb * $fire_time)) \
+            - $load * $vdd * ($v_boundary - $v_start)}]
+        set reset [expr {$vdd * (-($q_reset - $ipwr * $reset_time) - ($qb_reset - $ipb * $reset_time)) \
+            - $load * $vdd * ($v_peak - $v_boundary)}]
+    }
+    if {$fire_time <= 0 || $reset_time <= 0} {
+        fail $path $cell "line $line: the reset net does not fall inside the run"
+    }
+    if {$drift > $unsettled} {
+        fail $path $cell "line $line: the supply current has not settled by the end of the run"
+    }
+    return [list fired 1 peak $v_peak fire $fire reset $reset]
+}
+
+# Returns a dict of arcs, energies, capacitance, leakage and pulses, with
+# energies in J, times in s and capacitance in F.
 proc results::read {path cell vdd} {
     if {![file readable $path]} {
         fail $path $cell "the file is missing"
@@ -67,7 +91,7 @@ proc results::read {path cell vdd} {
         fail $path $cell "the first line does not name the cell"
     }
 
-    set figures [dict create corner $corner arcs {} capacitance {} leakage {} pulses {}]
+    set figures [dict create corner $corner arcs {} energies {} capacitance {} leakage {} pulses {}]
     set count 0
     set ended 0
     set number 1
@@ -79,25 +103,37 @@ proc results::read {path cell vdd} {
         set words [split [string trim $text]]
         switch -- [lindex $words 0] {
             arc {
-                if {[llength $words] != 17} {
-                    fail $path $cell "line $number: an arc line has 17 words"
+                if {[llength $words] != 10} {
+                    fail $path $cell "line $number: an arc line has 10 words"
                 }
                 lassign $words - related output edge side slew load
                 set side [vector $path $cell $number $side]
                 set slew [number $path $cell $number $slew]
                 set load [number $path $cell $number $load]
-                set values [fields $path $cell $number [lrange $words 7 end] {delay t20 t80 qpwr ipwr qpb ipb ipwr_early ipb_early window}]
-                dict with values {
-                    set drift [expr {$vdd * (abs($ipwr - $ipwr_early) + abs($ipb - $ipb_early)) * $window}]
-                    set delivered [expr {-($qpwr - $ipwr * $window) - ($qpb - $ipb * $window)}]
-                    set energy [expr {$vdd * $delivered - 0.5 * $load * 1e-12 * $vdd * $vdd}]
-                    set transition [expr {abs($t80 - $t20)}]
-                }
-                if {$drift > $results::unsettled} {
-                    fail $path $cell "line $number: the supply current has not settled by the end of the run"
-                }
+                set values [fields $path $cell $number [lrange $words 7 end] {delay t20 t80}]
                 dict set figures arcs [list $related $output $edge $side $slew $load] \
-                    [list delay [dict get $values delay] transition $transition energy $energy]
+                    [list delay [dict get $values delay] transition [expr {abs([dict get $values t80] - [dict get $values t20])}]]
+            }
+            energy {
+                lassign $words - related output side slew load
+                vector $path $cell $number $side
+                set slew [number $path $cell $number $slew]
+                set load [number $path $cell $number $load]
+                set key [list $related $output $slew $load]
+                if {[lindex $words 6] eq "unfired"} {
+                    if {[llength $words] != 8} {
+                        fail $path $cell "line $number: an unfired energy line has 8 words"
+                    }
+                    set values [fields $path $cell $number [lrange $words 7 end] {v_peak}]
+                    dict set figures energies $key [list fired 0 peak [dict get $values v_peak]]
+                } else {
+                    if {[llength $words] != 20} {
+                        fail $path $cell "line $number: an energy line has 20 words"
+                    }
+                    set values [fields $path $cell $number [lrange $words 6 end] \
+                        {boundary q_fire qb_fire q_reset qb_reset v_start v_boundary ipwr ipb ipwr_early ipb_early v_peak start end}]
+                    dict set figures energies $key [energy $path $cell $number $values [expr {$load * 1e-12}] $vdd]
+                }
             }
             capacitance {
                 if {[llength $words] != 10} {
@@ -146,7 +182,7 @@ proc results::read {path cell vdd} {
 }
 
 # The worst side state of one arc at one grid point: the slowest delay, with
-# the transition and energy of that same run.
+# the transition of that same run.
 proc results::arc {figures related output edge slew load} {
     set worst {}
     dict for {key values} [dict get $figures arcs] {
@@ -162,6 +198,18 @@ proc results::arc {figures related output edge slew load} {
         error "results: no run of the arc $related to $output ($edge) at slew $slew, load $load"
     }
     return $worst
+}
+
+# The pulse-mode run of one arc at one grid point: whether it fired, the
+# output's peak, and where it fired the energies of both phases.
+proc results::energies {figures related output slew load} {
+    dict for {key values} [dict get $figures energies] {
+        lassign $key r o s l
+        if {$r eq $related && $o eq $output && $s == $slew && $l == $load} {
+            return $values
+        }
+    }
+    error "results: no energy run of the arc $related to $output at slew $slew, load $load"
 }
 
 # The input pin's min_pulse_width in ps, measured as the bench's fire widths

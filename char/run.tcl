@@ -7,7 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here corners.tcl]
 
-proc characterise {cell corner_name netlist folder} {
+proc characterise {cell corner_name netlist folder {kinds ""}} {
     set root [file dirname $::here]
     set corner [corners::get [file join $root signoff skril.limits.toml] $corner_name]
     file mkdir $folder
@@ -16,7 +16,7 @@ proc characterise {cell corner_name netlist folder} {
     set results [file join $folder results.txt]
     file delete -force $results
 
-    set expected [deck::write $cell $corner $netlist $deck]
+    set expected [deck::write $cell $corner $netlist $deck $kinds]
 
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {

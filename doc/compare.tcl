@@ -4,7 +4,7 @@
 #   tclsh doc/compare.tcl OUR_LIBERTY HS_LIBERTY VALUES OUTPUT
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. char verilog.tcl]
+source [file join $here .. char power.tcl]
 
 namespace eval compare {
     # The datasheets' point: 30 ps input slew (20 to 80%) into 2 fF.
@@ -18,81 +18,6 @@ namespace eval compare {
 
     variable corner tt_025C_1v80
     variable vdd 1.8
-}
-
-# {related when {rise_power table fall_power table}} of one output pin of a
-# kit cell. In the kit's files the related pin and the when of an
-# internal_power group may come after its tables, so a group is read whole
-# before it is filed.
-proc compare::energy_tables {path cell output} {
-    set handle [open $path]
-    set text [string map {"\\\n" " "} [read $handle]]
-    close $handle
-    set found [dict create]
-    set inside 0
-    set group ""
-    set table ""
-    set index_1 {}
-    set index_2 {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^cell\s*\("([^"]+)"\)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-            set pin ""
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^pin\s*\("([^"]+)"\)} $line -> pin]} {
-            continue
-        }
-        if {$pin ne $output} {
-            continue
-        }
-        if {[regexp {^internal_power\s*\(} $line]} {
-            set group [dict create related "" when ""]
-        } elseif {$group eq ""} {
-            continue
-        } elseif {[regexp {^related_pin\s*:\s*"([^"]+)"} $line -> related]} {
-            dict set group related $related
-        } elseif {[regexp {^when\s*:\s*"([^"]+)"} $line -> when]} {
-            dict set group when $when
-        } elseif {[regexp {^(rise_power|fall_power)\s*\(} $line -> table]} {
-        } elseif {[set grid [verilog::table_line $line index_1 index_2]] ne "" && $table ne ""} {
-            dict set group $table [list $index_1 $index_2 $grid]
-            set table ""
-        }
-        if {$group ne "" && [dict exists $group rise_power] && [dict exists $group fall_power] && [dict get $group related] ne "" && [dict get $group when] ne ""} {
-            dict set found [dict get $group related] [dict get $group when] [dict filter $group key *_power]
-            set group ""
-        }
-    }
-    return $found
-}
-
-# Figures at a corner from signoff's values.csv, by row name.
-proc compare::values {path corner} {
-    if {![file readable $path]} {
-        error "compare: cannot read $path; run signoff first"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "compare: $path does not start with signoff's header"
-    }
-    set found [dict create]
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value
-        if {$where eq $corner} {
-            if {![string is double -strict $value]} {
-                error "compare: $path gives $row at $corner as '$value'"
-            }
-            dict set found $row $value
-        }
-    }
-    return $found
 }
 
 # Area, leakage and input capacitance of each cell, read line by line.
@@ -153,7 +78,12 @@ proc compare::write {ours kit values_path output} {
         }
     }
     # Pulse operation
-    set values [values $values_path $corner]
+    set values [dict create]
+    dict for {row corners} [power::values $values_path] {
+        if {[dict exists $corners $corner]} {
+            dict set values $row [dict get $corners $corner]
+        }
+    }
     lappend lines "" "## Pulse operation" "" \
         "Typical corner. The SKRIL figures are those of the cell's pulse bench in the signoff run that wrote [file tail $values_path]: the supply energy over one 2 ns period of its worst complete code with 2 fF on each rail, the narrowest output pulse and the longest evaluation delay for a 150 ps input with 30 ps edges (10 to 90%), and the spacer-state leakage. The hs energy is one full output pulse of a static gate: its internal rise and fall energy at the point above plus C V2 of the load." \
         "" \
@@ -169,7 +99,7 @@ proc compare::write {ours kit values_path output} {
         lappend lines [format "| %s | %.1f | %.0f | %.0f | %.1f |" $our_cell [dict get $values ${our_cell}_energy_fj] \
             [dict get $values ${our_cell}_width_ps] [dict get $values ${our_cell}_delay_ps] [dict get $values ${our_cell}_leak_pw]]
 
-        set energy [energy_tables $kit $kit_cell $pin]
+        set energy [power::energy_tables $kit $kit_cell $pin]
         if {![dict exists $energy $input $when]} {
             error "compare: $kit_cell has no internal power of $pin from $input when $when"
         }

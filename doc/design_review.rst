@@ -3,7 +3,8 @@ Design review
 
 This is the project's record of the faults found in the plan and how each is
 handled. The first table is the design review of the architecture (findings
-DR1 to DR13), the second the cases of the second review of the plan (R1 to R3).
+DR1 to DR13), the second the cases of the second review of the plan (R1 to R3),
+and the third the review of the change after the first cell (DR14 to DR18).
 A row says *covered* only where the test or run it names exists and has been
 run; every other row says what is still missing, and the missing part stands
 in ``signoff/pending``.
@@ -110,13 +111,11 @@ First review
      - The held-state fight current makes signoff's energy depend on the
        integration window.
      - medium
-     - Our characterisation subtracts the standing current at the end of the
-       run exactly as signoff does, so the rise and fall energies of an arc
-       carry equal and opposite window terms that cancel in their sum, which
-       is the figure signoff compares.
-     - signoff arcs energy items on srdr_and2_1 at both corners. Covered: the
-       four energy items (rise plus fall energy of the A and A_N arcs at each
-       corner) pass in the signoff run of ``make test``.
+     - Replaced by the pulse-mode power model (DR14 to DR16). The energy
+       tables no longer come from held-input runs, and ``[models] differs``
+       names energy, so signoff no longer compares them.
+     - Closed by the change: the held-input definition is gone. The
+       pulse-mode tables are held to the bench by ``make power`` (DR15).
    * - DR12
      - The plan's budget comes to 55 minutes on 2 cores before the block bench.
      - high
@@ -175,3 +174,78 @@ built, with the deck ``benches/srdr_and2_1_cases.spice``.
      - D must be stable while P is high. Its Liberty and Verilog views will
        carry setup of D to P rising and hold of D after P falling. The rule
        stands in the pending row ``library:cell:srdr_entry_1``.
+
+Review of the change after the first cell
+-----------------------------------------
+
+The first srdr_and2_1 was measured by a second simulation of its extracted
+netlist and its Liberty was run in OpenSTA, and the plan changed: a pulse-mode
+power model, min_pulse_width at the specification's edges and load, the stage
+sized for least switched capacitance, and layouts drawn in Magic. A review of
+the changed plan found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - DR14
+     - A 150 ps pulse at half swing cannot reach vdd at the table's 0.15 and
+       0.35 ns slews (ramps of 250 and 583 ps), so a pulse-mode energy deck
+       would write a PWL whose fall starts before its rise ends.
+     - high
+     - Each energy pulse is the table's ramp, a flat top and the ramp down,
+       150 ps wide at half swing where the ramp allows and with no flat top
+       where the ramp alone is wider, so it reaches vdd at every slew.
+     - Covered. ``deck-1.6`` reads all 200 energy stimuli of both corners'
+       decks and finds each reaching vdd, rising before it falls and as wide
+       as asked, and ``deck-1.4b`` shows that the pulse writer refuses a
+       ramp wider than the pulse. Both run in ``make test``.
+   * - DR15
+     - ``[models] differs`` applies to the whole library, so naming energy
+       and leakage also ends signoff's comparison for the stretcher, the
+       capture latch, the entry cell and dom_and2_1.
+     - medium
+     - Our own checks hold the energy and leakage of every cell against its
+       own bench.
+     - Covered for srdr_and2_1, the only cell built: ``make power`` runs
+       ``char/power.tcl`` for every cell in ``CELLS`` at both corners, and
+       all nine items pass in the CI run. Each later cell joins it with its
+       bench.
+   * - DR16
+     - OpenSTA gave the same power for one srdr_and2_1 with its rise and fall
+       tables swapped and nearly the same with its leakage 1000 times higher,
+       so a 20% power check alone catches neither fault.
+     - medium
+     - rise_power and fall_power are held apart to the bench's energy before
+       and after rstb falls, cell_leakage_power to leak_pw at both corners,
+       and planted patches swap the tables and double the leakage.
+     - Covered. ``tests/power_faults.tcl`` in ``make power`` applies both
+       patches to a copy of ``char/liberty.tcl``, and the power check fails
+       the swapped rise and fall items (1.41 and 0.71 of the bench at tt)
+       and the doubled leakage (2.00) at both corners in the CI run.
+       ``tests/power.test`` holds the limits, the pick of the costliest arc
+       in both orders, the readers, and OpenSTA's report against a hand
+       calculation.
+   * - DR17
+     - In the block, c3 fires on a stretched g2 and fights until its own
+       output releases the stretcher, up to 300 ps at about 0.2 fJ per ps at
+       tt, which the cell tables, made with nominal pulses, do not contain.
+     - medium
+     - The block's OpenSTA power is compared with its bench's energy per add,
+       and a miss is listed with its value.
+     - Not built yet (``library:block:srdr_cla4``).
+   * - DR18
+     - Choosing the keeper with the least gate load that passes the glitch
+       case picks 0.42/0.15, which DR9 showed cannot fire the stack on a
+       150 ps pulse at ss.
+     - medium
+     - The least-load keeper is chosen only among those that pass every
+       margin and pulse row at both corners, and the st1 keeper is bounded
+       by the late-input case.
+     - Not done yet: the sizing study is its own issue, and fire_width_ps at
+       ss stands in ``signoff/pending``.

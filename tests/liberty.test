@@ -62,25 +62,25 @@ test liberty-1.2 {a library with a broken table does draw OpenSTA's word} -body 
     expr {[llength [sta_read $broken]] > 0}
 } -result 1
 
-test liberty-1.3 {area comes from the LEF size, and the spacer state is the cell's leakage} -body {
+test liberty-1.3 {area comes from the LEF size, and the spacer state is the cell's only leakage} -body {
     set handle [open [file join $scratch tt.lib]]
     set text [read $handle]
     close $handle
     list [regexp {area : 19.1808 ;} $text] [regexp {cell_leakage_power : 0.0351\d* ;} $text] \
         [regexp -all {leakage_power \(\)} $text] [regexp -all {timing_type : combinational ;} $text] \
         [regexp -all {timing_type : min_pulse_width ;} $text]
-} -result {1 1 9 4 4}
+} -result {1 1 0 4 4}
 
-test liberty-1.4 {a state that the operating point loses fails} -body {
-    set folder [results_folder lost 325 {leakage A=1/A_N=0/B=1/B_N=0 power=0.000195646 X=0.9 X_N=7.5367E-09}]
+test liberty-1.4 {a spacer state whose output the operating point holds high fails} -body {
+    set folder [results_folder lost 417 {leakage A=0/A_N=0/B=0/B_N=0 power=3.5142E-11 X=0.9 X_N=7.5367E-09}]
     catch {liberty::write tt_025C_1v80 [file join $scratch lost.lib] $folder srdr_and2_1} message
     set message
-} -match glob -result {*lost its state A&!A_N&B&!B_N*}
+} -match glob -result {*does not rest in its spacer state*X at 0.9 V*}
 
-test liberty-1.4b {an output held 0.181 V off its rail fails, 0.179 V off passes} -body {
+test liberty-1.4b {a spacer output 0.181 V off its rail fails, 0.179 V off passes} -body {
     set verdicts {}
-    foreach level {1.619 1.621} {
-        set folder [results_folder edge 325 "leakage A=1/A_N=0/B=1/B_N=0 power=0.000195646 X=$level X_N=7.5367E-09"]
+    foreach level {0.181 0.179} {
+        set folder [results_folder edge 417 "leakage A=0/A_N=0/B=0/B_N=0 power=3.5142E-11 X=$level X_N=7.5367E-09"]
         lappend verdicts [catch {liberty::write tt_025C_1v80 [file join $::scratch edge.lib] $folder srdr_and2_1}]
     }
     set verdicts
@@ -100,21 +100,71 @@ test liberty-1.6 {a results file of another corner fails} -body {
     set message
 } -match glob -result {*results of srdr_and2_1 in */ss_100C_1v60/results.txt: the file is missing*}
 
-test liberty-1.7 {a cell without a leakage run in the all-low spacer state fails} -setup {
-    rename cells::legal_vectors cells::all_legal_vectors
-    proc cells::legal_vectors {cell} {
-        lmap vector [cells::all_legal_vectors $cell] {
-            if {[lsearch -exact [dict values $vector] 1] < 0} continue
-            set vector
+test liberty-1.7 {a cell without a leakage run in the all-low spacer state fails} -body {
+    set folder [results_folder nospacer 417 {leakage A=1/A_N=0/B=0/B_N=0 power=3.5142E-11 X=7.5367E-09 X_N=7.5367E-09}]
+    catch {liberty::write tt_025C_1v80 [file join $scratch nospacer.lib] $folder srdr_and2_1} message
+    set message
+} -result {liberty: srdr_and2_1 has no leakage run in the all-low spacer state}
+
+# Energy tables and max_capacitance
+
+# The first value of an energy table of one arc in a Liberty text.
+proc first_value {text related table} {
+    set state start
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$state eq "start" && [string match "internal_power () *" $line]} {
+            set state group
+        } elseif {$state eq "group" && [string match "related_pin : *" $line]} {
+            set state [expr {$line eq "related_pin : \"$related\" ;" ? "arc" : "start"}]
+        } elseif {$state eq "arc" && [string match "$table (*" $line]} {
+            set state table
+        } elseif {$state eq "table" && [regexp {^values \("([^,"]+)} $line -> value]} {
+            return $value
         }
     }
-} -body {
-    catch {liberty::write tt_025C_1v80 [file join $scratch nospacer.lib] [results_folder nospacer] srdr_and2_1} message
+    error "no $table of $related"
+}
+
+# Energies whose firing phase is 1.8 V times the charge given, and whose
+# self-reset phase is 27 fJ less 1.62 fJ for the 0.5 fF load.
+proc energy_line {charge} {
+    return "energy A X A_N=0/B=1/B_N=0 0.01 0.0005 boundary=3E-10 q_fire=$charge qb_fire=0 q_reset=-1.5E-14 qb_reset=0 v_start=0 v_boundary=0 ipwr=0 ipb=0 ipwr_early=0 ipb_early=0 v_peak=1.8 start=5E-11 end=1.05E-9"
+}
+
+test liberty-1.8 {rise_power is the firing phase and fall_power the self-reset phase} -body {
+    set output [file join $scratch phases.lib]
+    liberty::write tt_025C_1v80 $output [results_folder phases 301 [energy_line -1E-14]] srdr_and2_1
+    set handle [open $output]
+    set text [read $handle]
+    close $handle
+    list [first_value $text A rise_power] [first_value $text A fall_power]
+} -result {0.018 0.02538}
+
+test liberty-1.9 {a firing energy of nothing fails, one just above it passes} -body {
+    set verdicts {}
+    foreach charge {0 -1E-20} {
+        set folder [results_folder zero 301 [energy_line $charge]]
+        lappend verdicts [catch {liberty::write tt_025C_1v80 [file join $scratch zero.lib] $folder srdr_and2_1} message]
+    }
+    list {*}$verdicts [string match {*fire energy of srdr_and2_1 from A to X at slew 0.01, load 0.0005 is 0 fJ, which is not positive*} $message]
+} -result {1 0 0}
+
+test liberty-1.10 {an output's max_capacitance and energy tables end at the last load below its first unfired run} -body {
+    set output [file join $scratch unfired.lib]
+    liberty::write tt_025C_1v80 $output [results_folder unfired 354 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.012 unfired v_peak=1.1}] srdr_and2_1
+    set handle [open $output]
+    set text [read $handle]
+    close $handle
+    list [regexp -all {max_capacitance : 0.005 ;} $text] [regexp -all {max_capacitance : 0.03 ;} $text] \
+        [regexp -all {index_2 \("0.0005, 0.002, 0.005"\)} $text] [regexp -all {index_2 \("0.0005, 0.002, 0.005, 0.012, 0.03"\)} $text]
+} -result {1 1 4 22}
+
+test liberty-1.10b {an output that fires at one load only has no energy table and fails} -body {
+    set folder [results_folder unfired 352 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.002 unfired v_peak=1.1}]
+    catch {liberty::write tt_025C_1v80 [file join $scratch unfired.lib] $folder srdr_and2_1} message
     set message
-} -cleanup {
-    rename cells::legal_vectors {}
-    rename cells::all_legal_vectors cells::legal_vectors
-} -result {liberty: srdr_and2_1 has no leakage run in the all-low spacer state}
+} -result {liberty: srdr_and2_1 does not fire X_N from A_N at slew 0.01, load 0.002 on the specification's pulse, so it has no energy table}
 
 # Verilog
 

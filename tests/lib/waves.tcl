@@ -65,8 +65,8 @@ proc waves::steps {start changes} {
 # The main run of an SRDR cell as the bench's windows would see an ideal
 # cell: each input pulses as the deck drives it, the expected rail of each
 # evaluation rises delay after its inputs at half swing and falls width later,
-# every node rests at vdd, and the supply gives current for 200 ps of each
-# evaluation. Each window is a dict that a test may change before drawing:
+# every node rests at vdd, the reset net is low while the rail is high, and
+# the supply gives current for 200 ps of each evaluation. Each window is a dict that a test may change before drawing:
 # pulses {{rail rise width peak rest}} (width "" never falls, rest is the
 # level after the fall until the window ends), current, and dips
 # {{column time level}} that hold a node at level from time to the window's end.
@@ -113,6 +113,8 @@ proc waves::draw {cell params plan} {
     foreach node [dict get $info internal] {
         dict set changes v(xdut.$node) {}
     }
+    set reset v(xdut.[dict get $info reset])
+    dict set changes $reset {}
     set current {}
 
     foreach entry $plan {
@@ -145,6 +147,11 @@ proc waves::draw {cell params plan} {
                 }
             }
             dict lappend changes $column $points
+
+            # The reset net is low while the rail is high, one edge later.
+            set low [expr {$rise + $edge / 2}]
+            set high [expr {$width ne "" ? $rise + $width + $edge / 2 : $to}]
+            dict lappend changes $reset [list $low $vdd [expr {$low + $edge}] 0 $high 0 [expr {$high + $edge}] $vdd]
         }
         foreach dip [dict get $entry dips] {
             lassign $dip column time level

@@ -56,7 +56,7 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (for the sky130hs platform files).
 
 ```
 make          # every view from source into build/
-make test     # the unit tests, then signoff run signoff/skril.toml
+make test     # the unit tests, signoff run signoff/skril.toml, then our power checks
 ```
 
 `make views` copies the built CDL, LEF, Liberty and Verilog into `views/` and
@@ -112,6 +112,15 @@ late-input cases) at both corners, except fire_width_ps at ss_100C_1v60. That
 row, and every row of the cells and block not built yet, stand open in
 `signoff/pending`.
 
+signoff compares neither energy nor leakage with our Liberty, because
+`[models] differs` in `signoff/skril.toml` names both, with the reason and the
+numbers seen. signoff re-simulates energy from held-input ramps, which gave
+34.8 fJ from A to X at 10 ps and 0.5 fF at tt against 63.6 fJ in our
+pulse-mode tables, and its leakage runs include held states that draw the
+precharge fight current. `differs` applies to every cell of the library, so
+`make power`, the last step of `make test`, holds each cell's power model to
+its own bench instead (see Power model below).
+
 signoff's arcs check does not simulate the min_pulse_width entries of these
 cells. It tries a pulse width only where the pulse leaves a lasting change in
 the outputs, and a combinational model never shows one, so it lists the four
@@ -123,8 +132,8 @@ bench's scan of the same input.
 ## Characterisation
 
 `char/` writes one ngspice deck per cell and corner that loads the models once
-and runs every arc, capacitance, leakage and pulse-width measurement in one
-session on one thread. Arcs are characterised from DC-held inputs, with a
+and runs every arc, energy, capacitance, leakage and pulse-width measurement
+in one session on one thread. Arcs are characterised from DC-held inputs, with a
 `when` on every arc that holds the complement rails of its side inputs low, and
 with the slowest side state that the `when` allows. Tables are 5 slews (10 to
 350 ps, 20 to 80%) by 5 loads (0.5 to 30 fF). Each input's min_pulse_width is
@@ -145,21 +154,78 @@ tt for a 150 ps input in the signoff run of `make test`). The falling arc
 gives the output's fall only for an input held high past that reset, and then
 the output falls that delay after the input.
 
-Leakage is given for each of the nine legal states. A held state that
-evaluates includes the precharge fight current, about 110 uA at tt, and the
-partial code B alone draws about 27 uA through the st1 keeper.
+### Power model
 
-Internal energy follows signoff's definition: what the supplies give over the
-run, less their standing current at the end of the run, less half the load's
-CV². In a held state that evaluates, the standing current is the fight
-current, so the rise energy of an arc carries a negative term and the fall
-energy a positive one, each proportional to the time before the edge. We
-moved that time by 0.3 ns and the rise and fall energies moved by 22 fJ each
-in opposite senses, while their sum stayed the same to 0.01 fJ. The sum is
-what signoff compares, and it matches at both corners. It is not the energy
-of a pulse-mode evaluation: it counts the fight current from the input's
-edge to the start of the reset, and goes negative at slow slews and heavy
-loads. The pulse-mode energy per evaluation comes from the cell's bench.
+The power model describes pulse operation, since that is how the cells are
+used and what a power tool adds up. For each arc and each slew and load of the
+table, the deck runs one evaluation from the spacer state: the related input
+and the side inputs that complete its code (B for A to X, B for A_N to X_N)
+get the same pulse, the table's ramp up, a flat top and the same ramp down.
+The flat top makes the pulse 150 ps wide at half swing, the specification's
+width, where the ramp allows it. At 150 and 350 ps slews the ramps alone are
+250 and 583 ps, so those pulses have no flat top and still reach vdd. The
+supply charge is split where rstb falls. rise_power is the firing phase up to
+that moment and fall_power the self-reset phase after it, each less the
+standing current at the end of the run and less the charge the load took from
+the supply while the output rose in that phase, which over both phases is the
+load's C·V². The unit tests hold the phases of a switch-level test cell to
+C·V² of its nodes within 5% (energy-1.1), move the deck's lead time by 0.3 ns
+and find no figure moving by 1 fJ (energy-1.2), and check that every energy
+stimulus reaches vdd at its width (deck-1.6).
+
+At tt the A to X arc at 22.5 ps and 2 fF gives 26.0 fJ before rstb falls and
+36.7 fJ after it, 69.1 fJ with the load, and the self-reset phase grows to
+73 fJ at the 350 ps slew, where the input stays high long after the cell has
+fired and the precharge fights the stack meanwhile.
+
+A run in which rstb never falls has not evaluated. X_N does not complete its
+cycle on the specification's pulse into 30 fF at tt, nor into 5 fF at the
+60 ps slew at ss, because its single pull-down device only partly wins
+against the precharge before the input falls. Each output's max_capacitance is
+therefore the largest table load at which every arc into it completes its
+cycle at every slew, and its energy tables stop there: X 30 fF at both
+corners, X_N 12 fF at tt and 2 fF at ss. Where the cycle completes, the output
+still may not reach vdd. X into 30 fF at the 10 ps slew peaks at 1.27 V at tt, and X_N at the
+60 ps slew into 2 fF at 81% of vdd at ss. The sizing study takes these up.
+
+The cell leakage is that of the all-low spacer state, in which the cell rests
+between evaluations. A held state that evaluates draws the precharge fight
+current, about 110 uA at tt, which belongs to an evaluation and not to
+leakage. Listed as leakage states, those made OpenSTA report 55 uW for one
+srdr_and2_1 at its default activity.
+
+`make power` runs `char/power.tcl` on the committed Liberty and the bench
+figures of the signoff run just made, for every cell and corner.
+
+| item | model | bench | limit |
+|---|---|---|---|
+| rise_power | the arc with the greatest rise plus fall energy at the bench's 22.5 ps slew and 2 fF | energy_fire_fj of the evaluation that sets energy_fj | 10% |
+| fall_power | the same arc | energy_reset_fj of that evaluation | 10% |
+| energy | rise_power plus fall_power plus the load's C·V² | energy_fj | 10% |
+| leakage | cell_leakage_power | leak_pw | 10% |
+| report_power, tt only | OpenSTA's total for a one-cell netlist given the bench's activity | power_uw, the mean VPWR power over the main run's evaluations | 20% |
+
+OpenSTA adds up the mean of rise and fall energy for each output transition,
+so its total does not change when the two tables are swapped, and the leakage
+is too small to show in it. The separate rise, fall and leakage items catch
+those, and `tests/power_faults.tcl`, which `make power` runs next, plants two
+patches of `char/liberty.tcl` in a copy (`tests/faults/power_tables_swapped.patch`
+and `tests/faults/leakage_doubled.patch`), writes the Liberty again from the
+characterisation results, and fails unless the power check fails the swapped
+rise and fall items and the doubled leakage at every corner. A miss of the
+power check can stand as a `library:miss:power/CELL/CORNER/ITEM` row in
+`signoff/pending`, and a listed row that no longer fails is an error.
+
+| item, run of `make power` in CI | tt model | tt bench | ss model | ss bench |
+|---|---|---|---|---|
+| rise_power, A to X (fJ) | 25.97 | 25.95 | 21.06 | 21.06 |
+| fall_power, A to X (fJ) | 36.68 | 36.67 | 27.83 | 27.83 |
+| energy with the load (fJ) | 69.13 | 69.16 | 54.01 | 54.02 |
+| leakage (pW) | 34.99 | 34.99 | 41.44 | 41.44 |
+| report_power (uW) | 30.41 | 29.48 | | |
+
+The planted swap moves the rise item to 1.41 and the fall item to 0.71 of the
+bench at tt (1.32 and 0.76 at ss), and the doubled leakage to 2.00 at both.
 
 ## Pulse and margin bench
 
@@ -186,7 +252,9 @@ fire_width_ps is the worst over both kinds.
 
 | figure | how it is taken |
 |---|---|
-| energy_fj | supply energy over the 2 ns window of the worst complete code, the load included |
+| energy_fj | supply energy over the 2 ns window of the costliest evaluation, the load included |
+| energy_fire_fj, energy_reset_fj | that evaluation's supply energy before and after rstb falls, each less the load's charge in that phase |
+| power_uw | mean VPWR power over the evaluation windows of the main run |
 | width_ps, delay_ps | narrowest output pulse at half swing, and the longest delay from the inputs' to the output's half-swing crossing |
 | share_internal_pct | st1 as the first input of each evaluation passes 10% of vdd, lowest over all evaluations |
 | glitch_node_pct | dt 1 ns after the glitch's inputs are back at 0 |
@@ -237,6 +305,8 @@ the copy.
 | fall delay A to X, same point (ps) | 135.0 | 75.5 | `make compare` |
 | input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
+| max_capacitance of X, X_N at tt (pF) | 0.03, 0.012 | | `make`, Liberty at tt_025C_1v80 |
+| max_capacitance of X, X_N at ss (pF) | 0.03, 0.002 | | `make`, Liberty at ss_100C_1v60 |
 | min_pulse_width of A, A_N, B, B_N at tt (ps) | 70, 90, 85, 90 | | `make`, Liberty at tt_025C_1v80 |
 | min_pulse_width of A, A_N, B, B_N at ss (ps) | 90, 125, 120, 130 | | `make`, Liberty at ss_100C_1v60 |
 | energy per evaluation, worst code, tt (fJ) | 69.2 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
