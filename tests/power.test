@@ -11,7 +11,7 @@ set cases [file join $tests_dir cases]
 source [file join $root char power.tcl]
 
 set arcs [file join $cases power_arcs.lib]
-set log [file join $cases report_power.log]
+set log [file join $cases report_power.txt]
 
 proc scratch {name} {
     set folder [file join [temporaryDirectory] power_tests $name]
