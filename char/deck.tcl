@@ -1,5 +1,5 @@
-# One ngspice deck for a cell at a corner: every arc, capacitance, leakage and
-# pulse-width run in one session, so that the models load once. Each run
+# One ngspice deck for a cell at a corner: every arc, energy, capacitance,
+# leakage and pulse-width run in one session, so that the models load once. Each run
 # alters the input sources and the loads, simulates, measures, and echoes one
 # RESULT line that results.tcl reads back.
 
