@@ -15,14 +15,15 @@ namespace eval bench {
 }
 
 # Per cell: each output rail's dynamic node, the internal stack nodes, the
-# deepest pull-down path as its rail and its inputs from top to bottom, and
-# the nets that swing once when that path fires, for the hand calculation of
-# its energy.
+# deepest pull-down path as its rail and its inputs from top to bottom, the
+# nets that swing once when that path fires, for the hand calculation of its
+# energy, and the drive load on each output, F.
 dict set bench::cells srdr_and2_1 {
     nodes {X dt X_N df}
     internal {st1}
     stack {X {A B}}
     switched {X dt st1 rstb nor1}
+    drive_load 15e-15
 }
 
 proc bench::get {cell} {
@@ -37,56 +38,6 @@ proc bench::node {pin} {
     return [string tolower $pin]
 }
 
-# Complete codes in counting order, first pair most significant. A code is
-# the value of each pair's true rail, and its vector drives one rail of each
-# pair.
-proc bench::codes {cell} {
-    set pairs [dict get [get $cell] pairs]
-    set codes {}
-    for {set value 0} {$value < (1 << [llength $pairs])} {incr value} {
-        set code {}
-        for {set bit [expr {[llength $pairs] - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend code [expr {($value >> $bit) & 1}]
-        }
-        lappend codes $code
-    }
-    return $codes
-}
-
-proc bench::vector {cell code} {
-    set vector [dict create]
-    foreach pair [dict get [get $cell] pairs] level $code {
-        lassign $pair true complement
-        dict set vector $true $level
-        dict set vector $complement [expr {!$level}]
-    }
-    return $vector
-}
-
-# The output rails whose function is true for a vector of every input rail.
-proc bench::firing {cell vector} {
-    set rails {}
-    dict for {output function} [dict get [get $cell] functions] {
-        if {[cells::evaluate $function $vector]} {
-            lappend rails $output
-        }
-    }
-    return $rails
-}
-
-# The rails of a vector that are high.
-proc bench::high {vector} {
-    return [dict keys [dict filter $vector value 1]]
-}
-
-proc bench::expected {cell code} {
-    set rails [firing $cell [vector $cell $code]]
-    if {[llength $rails] != 1} {
-        error "bench: code [join $code {}] of $cell fires [llength $rails] output rails"
-    }
-    return [lindex $rails 0]
-}
-
 # Incomplete input states that decide no output: the stage must stay idle.
 proc bench::partial_codes {cell} {
     set info [get $cell]
@@ -99,7 +50,7 @@ proc bench::partial_codes {cell} {
                 set spacer 1
             }
         }
-        if {$spacer && [llength [high $vector]] && ![llength [firing $cell $vector]]} {
+        if {$spacer && [llength [cells::high $vector]] && ![llength [cells::firing $cell $vector]]} {
             lappend partial $vector
         }
     }
@@ -137,15 +88,15 @@ proc bench::lyndon {t p count wordName sequenceName} {
 proc bench::find_code {cell top bottom fires} {
     set info [get $cell]
     lassign [dict get $info stack] rail inputs
-    foreach code [codes $cell] {
-        set vector [vector $cell $code]
+    foreach code [cells::codes $cell] {
+        set vector [cells::vector $cell $code]
         if {$top ne "" && [dict get $vector [lindex $inputs 0]] != $top} {
             continue
         }
         if {$bottom ne "" && [dict get $vector [lindex $inputs end]] != $bottom} {
             continue
         }
-        if {[expr {[lsearch [firing $cell $vector] $rail] >= 0}] == $fires} {
+        if {[expr {[lsearch [cells::firing $cell $vector] $rail] >= 0}] == $fires} {
             return $code
         }
     }
@@ -157,7 +108,7 @@ proc bench::find_code {cell top bottom fires} {
 # pair (bottom of the deepest stack without its top, then the top without the
 # bottom), and the noise glitch after a reset with the cell idle.
 proc bench::windows {cell} {
-    set codes [codes $cell]
+    set codes [cells::codes $cell]
     set windows [list {kind idle}]
     foreach index [code_order [llength $codes]] {
         lappend windows [list kind eval code [lindex $codes $index]]
@@ -174,11 +125,19 @@ proc bench::windows {cell} {
     return $windows
 }
 
+# The windows of the drive run: the main run's first idle window and its
+# evaluations over every code-to-code transition, replayed with the drive
+# load on each output.
+proc bench::drive_windows {cell} {
+    set count [llength [code_order [llength [cells::codes $cell]]]]
+    return [lrange [windows $cell] 0 $count]
+}
+
 # The input rails that a window drives high, or to the glitch level.
 proc bench::driven {cell window} {
     switch -- [dict get $window kind] {
         eval {
-            set vector [vector $cell [dict get $window code]]
+            set vector [cells::vector $cell [dict get $window code]]
         }
         partial {
             set vector [dict get $window vector]
@@ -190,21 +149,26 @@ proc bench::driven {cell window} {
             return {}
         }
     }
-    return [high $vector]
+    return [cells::high $vector]
 }
 
 # Scan runs for fire_width_ps: each arc's input pulsed with its side inputs
 # held as in characterisation, and each complete code with all its inputs
 # pulsed. Each is {name pulsed held rail}.
-proc bench::scans {cell} {
+proc bench::input_scans {cell} {
     set scans {}
     foreach arc [dict get [get $cell] arcs] {
         lassign $arc related output
         set side [lindex [cells::side_states $cell $arc] 0]
-        lappend scans [list [node $related] [list $related] [high $side] $output]
+        lappend scans [list [node $related] [list $related] [cells::high $side] $output]
     }
-    foreach code [codes $cell] {
-        lappend scans [list code[join $code {}] [high [vector $cell $code]] {} [expected $cell $code]]
+    return $scans
+}
+
+proc bench::scans {cell} {
+    set scans [input_scans $cell]
+    foreach code [cells::codes $cell] {
+        lappend scans [list code[join $code {}] [cells::high [cells::vector $cell $code]] {} [cells::expected $cell $code]]
     }
     return $scans
 }
@@ -223,7 +187,7 @@ proc bench::activity {cell} {
             continue
         }
         incr evals
-        foreach pin [concat [driven $cell $window] [list [expected $cell [dict get $window code]]]] {
+        foreach pin [concat [driven $cell $window] [list [cells::expected $cell [dict get $window code]]]] {
             dict incr pulses $pin
         }
     }
@@ -249,6 +213,11 @@ proc bench::main_columns {cell} {
     }
     lappend columns "v(xdut.[dict get $info reset])" vpwr#branch
     return $columns
+}
+
+proc bench::drive_columns {cell} {
+    set info [get $cell]
+    return [lmap pin [concat [dict get $info inputs] [dict get $info outputs]] {string cat "v([node $pin])"}]
 }
 
 proc bench::scan_columns {cell} {

@@ -99,24 +99,9 @@ proc measure::main {cell data params} {
             eval {
                 incr evals
                 set code [dict get $window code]
-                set expected [bench::expected $cell $code]
+                set expected [cells::expected $cell $code]
 
-                # Inputs of the code: their half-swing edges and their start
-                set input_rise 0
-                set input_width 0
-                set input_start Inf
-                foreach pin [bench::driven $cell $window] {
-                    set wave [column $data [rail $pin]]
-                    set rises [pulse::rises $times $wave $half $from $to]
-                    set width [pulse::width $times $wave $half $from $to]
-                    set starts [pulse::rises $times $wave [expr {0.1 * $vdd}] $from $to]
-                    if {![llength $rises] || $width == 0 || ![llength $starts]} {
-                        error "measure: input $pin gives no pulse in window [expr {$index - 1}]"
-                    }
-                    set input_rise [expr {max($input_rise, [lindex $rises 0])}]
-                    set input_width [expr {max($input_width, $width)}]
-                    set input_start [expr {min($input_start, [lindex $starts 0])}]
-                }
+                lassign [inputs $cell $window $data $vdd $from $to [expr {$index - 1}]] input_rise input_width input_start
 
                 # Rails that rise above half swing, and how often
                 set pulsing {}
@@ -218,6 +203,69 @@ proc measure::main {cell data params} {
     return $figures
 }
 
+# The inputs of an evaluation window: their latest half-swing rise, their
+# widest pulse at half swing and their earliest start at 10% of vdd.
+proc measure::inputs {cell window data vdd from to index} {
+    set times [column $data time]
+    set half [expr {$vdd / 2}]
+    set input_rise 0
+    set input_width 0
+    set input_start Inf
+    foreach pin [bench::driven $cell $window] {
+        set wave [column $data [rail $pin]]
+        set rises [pulse::rises $times $wave $half $from $to]
+        set width [pulse::width $times $wave $half $from $to]
+        set starts [pulse::rises $times $wave [expr {0.1 * $vdd}] $from $to]
+        if {![llength $rises] || $width == 0 || ![llength $starts]} {
+            error "measure: input $pin gives no pulse in window $index"
+        }
+        set input_rise [expr {max($input_rise, [lindex $rises 0])}]
+        set input_width [expr {max($input_width, $width)}]
+        set input_start [expr {min($input_start, [lindex $starts 0])}]
+    }
+    return [list $input_rise $input_width $input_start]
+}
+
+# Figures of the drive run: the lowest peak of the firing rail over every
+# evaluation and for each code, and the highest output level at the end of
+# an evaluation window, in % of vdd.
+proc measure::drive {cell data params} {
+    set info [bench::get $cell]
+    set vdd [dict get $params vdd]
+    set period [dict get $params t_period]
+    set times [column $data time]
+    set least Inf
+    set rest 0
+    set codes [dict create]
+    set index 0
+    foreach window [bench::drive_windows $cell] {
+        set from [expr {$index * $period}]
+        set to [expr {($index + 1) * $period}]
+        incr index
+        if {[dict get $window kind] ne "eval"} {
+            continue
+        }
+        inputs $cell $window $data $vdd $from $to [expr {$index - 1}]
+        set code [join [dict get $window code] {}]
+        set expected [cells::expected $cell [dict get $window code]]
+        set peak [pulse::maximum $times [column $data [rail $expected]] $from $to]
+        set least [expr {min($least, $peak)}]
+        dict set codes $code [expr {[dict exists $codes $code] ? min([dict get $codes $code], $peak) : $peak}]
+        foreach pin [dict get $info outputs] {
+            set rest [expr {max($rest, [pulse::at $times [column $data [rail $pin]] $to])}]
+        }
+    }
+    if {![dict size $codes]} {
+        error "measure: the drive run of $cell has no evaluation"
+    }
+    set percent [expr {100.0 / $vdd}]
+    set figures [dict create drive_pct [expr {$least * $percent}] drive_rest_pct [expr {$rest * $percent}]]
+    foreach code [lsort [dict keys $codes]] {
+        dict set figures drive_code${code}_pct [expr {[dict get $codes $code] * $percent}]
+    }
+    return $figures
+}
+
 # Internal energy of the firing phase, up to the reset net's fall, and of the
 # self-reset phase after it, in one evaluation window. Each is the supply's
 # energy less what it put into the load of the firing rail while that rail
@@ -259,13 +307,13 @@ proc measure::hold {cell data params} {
     return [dict create hold_node_pct [expr {100.0 * $node / $vdd}] hold_out_pct [expr {100.0 * $out / $vdd}]]
 }
 
-proc measure::scans {cell folder params} {
+proc measure::scans {cell folder params scans} {
     set vdd [dict get $params vdd]
     set stop [expr {$cells::lead + [lindex $cells::pulse_widths end] * 1e-12 \
         + [dict get $params t_edge] / 0.8 + $cells::pulse_settle}]
     set figures [dict create]
     set worst 0
-    foreach scan [bench::scans $cell] {
+    foreach scan $scans {
         lassign $scan name pulsed held rail
         set peaks [dict create]
         foreach width $cells::pulse_widths {
@@ -279,59 +327,6 @@ proc measure::scans {cell folder params} {
     }
     dict set figures fire_width_ps $worst
     return $figures
-}
-
-# min_pulse_width of every input pin of the cell in one of our Liberty files,
-# which give one statement a line, in ps.
-proc measure::liberty_widths {path cell} {
-    if {![file readable $path]} {
-        error "measure: cannot read the Liberty $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set widths [dict create]
-    set current ""
-    set pin ""
-    set inside 0
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^cell \("([^"]+)"\)} $line -> current]} {
-            continue
-        }
-        if {$current ne $cell} {
-            continue
-        }
-        if {[regexp {^pin \("([^"]+)"\)} $line -> pin]} {
-            set inside 0
-        } elseif {[string match "timing () *" $line]} {
-            set inside 0
-        } elseif {$line eq "timing_type : min_pulse_width ;"} {
-            set inside 1
-        } elseif {$inside && [regexp {^values \("([^"]*)"\) ;$} $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "measure: the min_pulse_width of $cell pin $pin in $path is '$value'"
-            }
-            dict set widths $pin [expr {$value * 1e3}]
-            set inside 0
-        }
-    }
-    return $widths
-}
-
-# The largest difference, ps, between an input's narrowest firing pulse in
-# the bench and its min_pulse_width in the Liberty of the same corner.
-proc measure::liberty_gap {cell figures widths} {
-    set gap 0
-    foreach arc [dict get [bench::get $cell] arcs] {
-        set pin [lindex $arc 0]
-        if {![dict exists $widths $pin]} {
-            error "measure: the Liberty gives no min_pulse_width of $cell pin $pin"
-        }
-        set fire [dict get $figures fire_[bench::node $pin]_ps]
-        set gap [expr {max($gap, abs($fire - [dict get $widths $pin]))}]
-    }
-    return $gap
 }
 
 # The energy of the code that fires the deepest path, by hand: C V2 of every
@@ -352,13 +347,15 @@ proc measure::hand {cell netlist params} {
 }
 
 # Every figure of the bench from the files in folder.
-proc measure::figures {cell folder params netlist liberty} {
+proc measure::figures {cell folder params netlist} {
     set period [dict get $params t_period]
     set ramp [expr {[dict get $params t_edge] / 0.8}]
     set main_stop [expr {[llength [bench::windows $cell]] * $period}]
+    set drive_stop [expr {[llength [bench::drive_windows $cell]] * $period}]
     set hold_end [expr {$period + $ramp + [dict get $params hold_t]}]
 
     set main [pulse::read [file join $folder main] [bench::main_columns $cell] $main_stop]
+    set drive [pulse::read [file join $folder drive] [bench::drive_columns $cell] $drive_stop]
     set hold [pulse::read [file join $folder hold] [bench::hold_columns $cell] $hold_end]
     set leak [pulse::read_point [file join $folder leak] vpwr#branch]
 
@@ -367,10 +364,9 @@ proc measure::figures {cell folder params netlist liberty} {
     set hand [hand $cell $netlist $params]
     dict set figures energy_hand_fj [expr {$hand * 1e15}]
     dict set figures energy_hand_ratio [expr {[dict get $figures energy_code${code}_fj] * 1e-15 / $hand}]
-    set figures [dict merge $figures [hold $cell $hold $params]]
+    set figures [dict merge $figures [drive $cell $drive $params] [hold $cell $hold $params]]
     dict set figures leak_pw [expr {-$leak * [dict get $params vdd] * 1e12}]
-    set figures [dict merge $figures [scans $cell $folder $params]]
-    dict set figures fire_liberty_gap_ps [liberty_gap $cell $figures [liberty_widths $liberty $cell]]
+    set figures [dict merge $figures [scans $cell $folder $params [bench::scans $cell]]]
     return $figures
 }
 
@@ -385,14 +381,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/measure.tcl CELL"
         exit 2
     }
-    foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST} {
         if {![info exists env($variable)]} {
             puts stderr "measure: $variable is not set"
             exit 2
         }
     }
-    set liberty [file join [file dirname $here] views lib skril__$env(SIGNOFF_CORNER).lib]
-    if {[catch {measure::print [measure::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST) $liberty]} message]} {
+    if {[catch {measure::print [measure::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST)]} message]} {
         puts stderr $message
         exit 1
     }

@@ -4,8 +4,9 @@ namespace eval cells {
     variable cells [dict create]
 
     # Input slew (20 to 80%) in ns and output load in pF, for every arc table.
+    # The drive loads of the _1 and _2 cells, 15 and 30 fF, are grid points.
     variable slews {0.01 0.025 0.06 0.15 0.35}
-    variable loads {0.0005 0.002 0.005 0.012 0.03}
+    variable loads {0.0005 0.002 0.005 0.015 0.03}
 
     # Pulse runs, in the characterisation deck and the bench alike: time from
     # a run's start to its input edges, and the simulation time step, s.
@@ -21,8 +22,10 @@ namespace eval cells {
     }
     variable pulse_settle 700e-12
 
-    # An output pulse counts as full once it passes this share of vdd.
+    # An output pulse counts as full once it passes this share of vdd, and
+    # an output rests once it is back at or below the second share.
     variable full_pulse 0.9
+    variable rest_level 0.1
 }
 
 # Each arc is {related output when}. A rising related pin raises the output
@@ -105,6 +108,56 @@ proc cells::evaluate {expression vector} {
     return [expr [subst -nobackslashes $text]]
 }
 
+# Complete codes in counting order, first pair most significant. A code is
+# the value of each pair's true rail, and its vector drives one rail of each
+# pair.
+proc cells::codes {cell} {
+    set pairs [dict get [get $cell] pairs]
+    set codes {}
+    for {set value 0} {$value < (1 << [llength $pairs])} {incr value} {
+        set code {}
+        for {set bit [expr {[llength $pairs] - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend code [expr {($value >> $bit) & 1}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc cells::vector {cell code} {
+    set vector [dict create]
+    foreach pair [dict get [get $cell] pairs] level $code {
+        lassign $pair true complement
+        dict set vector $true $level
+        dict set vector $complement [expr {!$level}]
+    }
+    return $vector
+}
+
+# The output rails whose function is true for a vector of every input rail.
+proc cells::firing {cell vector} {
+    set rails {}
+    dict for {output function} [dict get [get $cell] functions] {
+        if {[evaluate $function $vector]} {
+            lappend rails $output
+        }
+    }
+    return $rails
+}
+
+# The rails of a vector that are high.
+proc cells::high {vector} {
+    return [dict keys [dict filter $vector value 1]]
+}
+
+proc cells::expected {cell code} {
+    set rails [firing $cell [vector $cell $code]]
+    if {[llength $rails] != 1} {
+        error "cells: code [join $code {}] of $cell fires [llength $rails] output rails"
+    }
+    return [lindex $rails 0]
+}
+
 # The side states of an arc: every legal vector of the other inputs that meets
 # the when with the related pin both low and high.
 proc cells::side_states {cell arc} {
@@ -153,6 +206,22 @@ proc cells::energy_state {cell arc} {
         }
     }
     error "cells: the arc $related to $output of $cell has no side state that completes a code"
+}
+
+# Whether a run gives a full pulse: the firing rail reaches the full-pulse
+# level and every output is back at rest by the end of the run.
+proc cells::full {peak ends vdd} {
+    variable full_pulse
+    variable rest_level
+    if {$peak < $full_pulse * $vdd} {
+        return 0
+    }
+    foreach level $ends {
+        if {$level > $rest_level * $vdd} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The narrowest scanned width from which every wider one gives a full pulse,

@@ -21,8 +21,11 @@ namespace eval deck {
     variable quick_slew 0.05
     variable light_load 0.0005
 
-    # What a deck runs, in this order.
-    variable kinds {arc energy capacitance leakage pulse}
+    # What a deck runs, in this order. The last two run each output at its
+    # max_capacitance, which the drive runs give, so they need a deck of
+    # their own after those.
+    variable kinds {arc energy capacitance leakage drive pulse transition}
+    variable limited {pulse transition}
 }
 
 proc deck::node {pin} {
@@ -91,6 +94,18 @@ proc deck::pulse {high start ramp width} {
     }
     lappend points [expr {$fall + $ramp}] 0
     return $points
+}
+
+# A pulse as wide as asked at half swing, whose edges keep the ramp's slope
+# even where the ramp is longer than the pulse. Such a pulse turns at its
+# middle before it reaches high, as a slow upstream edge does.
+proc deck::narrow_pulse {high start ramp width} {
+    if {$width >= $ramp} {
+        return [pulse $high $start $ramp $width]
+    }
+    set top [expr {$start + ($ramp + $width) / 2.0}]
+    set level [expr {$high * (1 + double($width) / $ramp) / 2}]
+    return [list 0 0 $start 0 $top $level [expr {$start + $ramp + $width}] 0]
 }
 
 # The input pulse of a pulse-mode energy run: the table's ramp up and down
@@ -191,8 +206,9 @@ proc deck::levels {cell vector vdd} {
     return $waves
 }
 
-proc deck::write {cell corner netlist path {kinds ""}} {
+proc deck::write {cell corner netlist path {kinds ""} {limits ""}} {
     variable light_load
+    variable limited
     if {$kinds eq ""} {
         set kinds $deck::kinds
     }
@@ -234,7 +250,17 @@ proc deck::write {cell corner netlist path {kinds ""}} {
         if {[lsearch -exact $deck::kinds $kind] < 0} {
             error "deck: no run of the kind '$kind'"
         }
-        foreach run [${kind}_runs $cell $corner $quiet_loads] {
+        if {[lsearch -exact $limited $kind] >= 0} {
+            foreach output $outputs {
+                if {![dict exists $limits $output]} {
+                    error "deck: the $kind runs of $cell need the max_capacitance of $output"
+                }
+            }
+            set runs [${kind}_runs $cell $corner $limits]
+        } else {
+            set runs [${kind}_runs $cell $corner $quiet_loads]
+        }
+        foreach run $runs {
             lappend lines {*}$run
             incr count
         }
@@ -376,20 +402,16 @@ proc deck::leakage_runs {cell corner quiet_loads} {
 }
 
 # Narrowest input pulse that still gives a full output pulse, run as the
-# bench's scans are: the specification's edges and load on every output,
-# one stop time for every width, and the bench's time step with no largest
-# step of our own.
-proc deck::pulse_runs {cell corner quiet_loads} {
+# bench's scans are, with the specification's edges, one stop time for every
+# width, and the bench's time step with no largest step of our own. Each
+# output carries its max_capacitance, the heaviest load the Liberty allows.
+proc deck::pulse_runs {cell corner limits} {
     set info [cells::get $cell]
     set vdd [dict get $corner vdd]
     set params [dict get $corner params]
     set ramp [ramp_of_edge [expr {[dict get $params t_edge] * 1e9}]]
     set pulse_lead [expr {$cells::lead * 1e9}]
     set stop [expr {$pulse_lead + [lindex $cells::pulse_widths end] * 1e-3 + $ramp + $cells::pulse_settle * 1e9}]
-    set spec_loads [dict create]
-    foreach pin [dict get $info outputs] {
-        dict set spec_loads $pin [expr {[dict get $params c_load] * 1e12}]
-    }
     set runs {}
     foreach arc [dict get $info arcs] {
         lassign $arc related output
@@ -397,12 +419,72 @@ proc deck::pulse_runs {cell corner quiet_loads} {
         foreach width $cells::pulse_widths {
             set waves [levels $cell [dict replace $side $related 0] $vdd]
             dict set waves $related [pulse $vdd $pulse_lead $ramp [expr {$width * 1e-3}]]
-            set measures [list peak "max v([node $output]) from=0 to=[number [expr {$stop * 1e-9}]]"]
+            set measures [concat [load_measures $limits] [list peak "max v([node $output]) from=0 to=[number [expr {$stop * 1e-9}]]"]]
             set id "pulse $related $output [vector_text $side] $width"
-            lappend runs [transient $id $waves $spec_loads $stop $measures $cells::step ""]
+            lappend runs [transient $id $waves $limits $stop $measures $cells::step ""]
         }
     }
     return $runs
+}
+
+# One evaluation period of a complete code from the spacer state, with the
+# given pulse on each of its inputs, measuring each output's peak and its
+# level at the end of the period after any measures given.
+proc deck::code_run {id cell corner code points loads {measures {}}} {
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
+    set stop [expr {[dict get $corner params t_period] * 1e9}]
+    set waves [levels $cell [cells::spacer $cell] $vdd]
+    foreach pin [cells::high [cells::vector $cell $code]] {
+        dict set waves $pin $points
+    }
+    set end [number [expr {$stop * 1e-9 - 1e-12}]]
+    foreach output [dict get $info outputs] {
+        lappend measures peak_$output "max v([node $output]) from=0 to=$end" end_$output "find v([node $output]) at=$end"
+    }
+    return [transient $id $waves $loads $stop $measures $cells::step ""]
+}
+
+# Every complete code on the specification's pulse at every table load, the
+# same load on each output, for each output's max_capacitance.
+proc deck::drive_runs {cell corner quiet_loads} {
+    set params [dict get $corner params]
+    set ramp [ramp_of_edge [expr {[dict get $params t_edge] * 1e9}]]
+    set points [pulse [dict get $corner vdd] [expr {$cells::lead * 1e9}] $ramp [expr {[dict get $params w_in] * 1e9}]]
+    set runs {}
+    foreach code [cells::codes $cell] {
+        foreach load $cells::loads {
+            set loads [dict map {pin value} $quiet_loads {set load}]
+            set id "drive [vector_text [cells::vector $cell $code]] $load"
+            lappend runs [code_run $id $cell $corner $code $points $loads]
+        }
+    }
+    return $runs
+}
+
+# Every complete code with the specification's pulse width at half swing
+# and each table slew on all of its inputs, each output at its
+# max_capacitance, for each input's max_transition.
+proc deck::transition_runs {cell corner limits} {
+    set width [expr {[dict get $corner params w_in] * 1e9}]
+    set runs {}
+    foreach code [cells::codes $cell] {
+        foreach slew $cells::slews {
+            set points [narrow_pulse [dict get $corner vdd] [expr {$cells::lead * 1e9}] [ramp_of_slew $slew] $width]
+            set id "transition [vector_text [cells::vector $cell $code]] $slew"
+            lappend runs [code_run $id $cell $corner $code $points $limits [load_measures $limits]]
+        }
+    }
+    return $runs
+}
+
+# Literal fields that record the load on each output of a run, in pF.
+proc deck::load_measures {loads} {
+    set measures {}
+    dict for {pin load} $loads {
+        lappend measures load_$pin "=[number $load]"
+    }
+    return $measures
 }
 
 # A legal state of the other inputs in which the pin moves no output, or none.

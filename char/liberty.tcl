@@ -68,25 +68,18 @@ proc liberty::grid {figures related output edge figure scale} {
     return $rows
 }
 
-# The table's loads up to the last at which every arc into the output fires
-# on the specification's pulse at every slew, with every lighter load firing
-# too. Beyond it the cell does not evaluate in pulse operation, so this is
-# the output's max_capacitance and the end of its energy tables.
-proc liberty::pulse_loads {cell figures output} {
-    set arcs [lsearch -all -inline -index 1 [dict get [cells::get $cell] arcs] $output]
+# The table's loads up to the output's max_capacitance, where its energy
+# tables end. Beyond it the cell does not give a full pulse in pulse
+# operation, so a power tool has no use for energies there.
+proc liberty::pulse_loads {cell output limit} {
     set loads {}
     foreach load $cells::loads {
-        foreach arc $arcs {
-            foreach slew $cells::slews {
-                if {![dict get [results::energies $figures [lindex $arc 0] $output $slew $load] fired]} {
-                    if {[llength $loads] < 2} {
-                        error "liberty: $cell does not fire $output from [lindex $arc 0] at slew $slew, load $load on the specification's pulse, so it has no energy table"
-                    }
-                    return $loads
-                }
-            }
+        if {$load <= $limit} {
+            lappend loads $load
         }
-        lappend loads $load
+    }
+    if {[llength $loads] < 2} {
+        error "liberty: $cell gives a full pulse on $output only up to $limit pF, so its energy tables would have one load"
     }
     return $loads
 }
@@ -98,7 +91,11 @@ proc liberty::energy_grid {cell figures related output phase loads} {
     foreach slew $cells::slews {
         set values {}
         foreach load $loads {
-            set energy [dict get [results::energies $figures $related $output $slew $load] $phase]
+            set run [results::energies $figures $related $output $slew $load]
+            if {![dict get $run fired]} {
+                error "liberty: the energy run of $cell from $related to $output at slew $slew, load $load does not fire, within the max_capacitance of $output"
+            }
+            set energy [dict get $run $phase]
             if {$energy <= 0} {
                 error "liberty: the $phase energy of $cell from $related to $output at slew $slew, load $load is [format_number [expr {$energy * 1e15}]] fJ, which is not positive"
             }
@@ -112,6 +109,14 @@ proc liberty::energy_grid {cell figures related output phase loads} {
 proc liberty::cell {cell figures vdd} {
     set info [cells::get $cell]
     set lines [list "cell (\"$cell\") \{" "  area : [format_number [area $cell]] ;" "  dont_use : true ;"]
+
+    # Each output's max_capacitance, at which the pulse and transition runs
+    # must have been made
+    set limits [dict create]
+    foreach output [dict get $info outputs] {
+        dict set limits $output [results::max_capacitance $figures $cell $output $vdd]
+    }
+    results::check_loads $figures $cell $limits
 
     # Leakage of the spacer state, in which the outputs rest low
     set spacer [cells::spacer $cell]
@@ -144,7 +149,7 @@ proc liberty::cell {cell figures vdd} {
         set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
         set width [results::pulse_width $figures $pin [lindex $arc 1] $vdd]
         lappend lines "  pin (\"$pin\") \{" "    direction : input ;" "    capacitance : [format_number $mean] ;" \
-            "    max_transition : [format_number [lindex $cells::slews end]] ;" \
+            "    max_transition : [format_number [results::max_transition $figures $cell $pin $vdd]] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;" \
             "    timing () \{" "      related_pin : \"$pin\" ;" "      timing_type : min_pulse_width ;" \
             "      rise_constraint (\"scalar\") \{" "        values (\"[format_number [expr {$width * 1e-3}]]\") ;" "      \}" \
@@ -152,9 +157,10 @@ proc liberty::cell {cell figures vdd} {
     }
 
     dict for {output function} [dict get $info functions] {
-        set loads [pulse_loads $cell $figures $output]
+        set limit [dict get $limits $output]
+        set loads [pulse_loads $cell $output $limit]
         lappend lines "  pin (\"$output\") \{" "    direction : output ;" "    function : \"([string map {{ } {}} $function])\" ;" \
-            "    max_capacitance : [format_number [lindex $loads end]] ;" \
+            "    max_capacitance : [format_number $limit] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;"
         foreach arc [dict get $info arcs] {
             lassign $arc related arc_output when

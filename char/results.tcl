@@ -52,6 +52,35 @@ proc results::vector {path cell line text} {
     return $vector
 }
 
+proc results::prefixed {prefix pins} {
+    return [lmap pin $pins {string cat $prefix $pin}]
+}
+
+proc results::by_output {values prefix outputs} {
+    set found [dict create]
+    foreach output $outputs {
+        dict set found $output [dict get $values $prefix$output]
+    }
+    return $found
+}
+
+# The complete code that a vector of every input drives.
+proc results::code {path cell line vector} {
+    set code {}
+    foreach pair [dict get [cells::get $cell] pairs] {
+        lassign $pair true complement
+        if {![dict exists $vector $true] || ![dict exists $vector $complement]
+                || [dict get $vector $true] == [dict get $vector $complement]} {
+            fail $path $cell "line $line: the state is no complete code"
+        }
+        lappend code [dict get $vector $true]
+    }
+    if {[dict size $vector] != 2 * [llength $code]} {
+        fail $path $cell "line $line: the state drives pins that are in no pair"
+    }
+    return $code
+}
+
 # The internal energy of the firing and self-reset phases of one pulse-mode
 # run. Each phase is what the supplies give beyond their standing current at
 # the end, less what they put into the load while the output rose in that
@@ -91,7 +120,7 @@ proc results::read {path cell vdd} {
         fail $path $cell "the first line does not name the cell"
     }
 
-    set figures [dict create corner $corner arcs {} energies {} capacitance {} leakage {} pulses {}]
+    set figures [dict create corner $corner arcs {} energies {} capacitance {} leakage {} pulses {} drives {} transitions {}]
     set count 0
     set ended 0
     set number 1
@@ -153,14 +182,35 @@ proc results::read {path cell vdd} {
                 dict set figures leakage $state $values
             }
             pulse {
-                if {[llength $words] != 6} {
-                    fail $path $cell "line $number: a pulse line has 6 words"
+                set outputs [dict get [cells::get $cell] outputs]
+                if {[llength $words] != 6 + [llength $outputs]} {
+                    fail $path $cell "line $number: a pulse line has [expr {6 + [llength $outputs]}] words"
                 }
                 lassign $words - related output side width
                 vector $path $cell $number $side
                 set width [number $path $cell $number $width]
-                set values [fields $path $cell $number [lrange $words 5 end] {peak}]
-                dict set figures pulses [list $related $output $width] [dict get $values peak]
+                set values [fields $path $cell $number [lrange $words 5 end] [concat [prefixed load_ $outputs] peak]]
+                dict set figures pulses [list $related $output $width] \
+                    [dict create peak [dict get $values peak] loads [by_output $values load_ $outputs]]
+            }
+            drive - transition {
+                set kind [lindex $words 0]
+                set outputs [dict get [cells::get $cell] outputs]
+                set names [concat [prefixed peak_ $outputs] [prefixed end_ $outputs]]
+                if {$kind eq "transition"} {
+                    lappend names {*}[prefixed load_ $outputs]
+                }
+                if {[llength $words] != 3 + [llength $names]} {
+                    fail $path $cell "line $number: a $kind line has [expr {3 + [llength $names]}] words"
+                }
+                set code [code $path $cell $number [vector $path $cell $number [lindex $words 1]]]
+                set point [number $path $cell $number [lindex $words 2]]
+                set values [fields $path $cell $number [lrange $words 3 end] $names]
+                set run [dict create peaks [by_output $values peak_ $outputs] ends [by_output $values end_ $outputs]]
+                if {$kind eq "transition"} {
+                    dict set run loads [by_output $values load_ $outputs]
+                }
+                dict set figures ${kind}s [list $code $point] $run
             }
             end {
                 if {[llength $words] != 2 || [lindex $words 1] != $count} {
@@ -216,10 +266,10 @@ proc results::energies {figures related output slew load} {
 # are. A limit outside the scan fails, since the scan has not found it.
 proc results::pulse_width {figures related output vdd} {
     set peaks [dict create]
-    dict for {key peak} [dict get $figures pulses] {
+    dict for {key run} [dict get $figures pulses] {
         lassign $key r o width
         if {$r eq $related && $o eq $output} {
-            dict set peaks $width $peak
+            dict set peaks $width [dict get $run peak]
         }
     }
     if {![dict size $peaks]} {
@@ -234,4 +284,88 @@ proc results::pulse_width {figures related output vdd} {
         error "results: the narrowest scanned pulse on $related still fires $output, so the scan does not find the limit"
     }
     return $least
+}
+
+# One drive or transition run of a complete code at a table load or slew.
+proc results::code_run {figures kind cell code point} {
+    dict for {key run} [dict get $figures ${kind}s] {
+        lassign $key c p
+        if {$c eq $code && $p == $point} {
+            return $run
+        }
+    }
+    error "results: no $kind run of $cell for code [join $code {}] at [format %.6g $point]"
+}
+
+# Whether the codes that fire an output each give a full pulse in their runs
+# of one kind at one point.
+proc results::full_at {figures kind cell output point vdd} {
+    foreach code [cells::codes $cell] {
+        if {[cells::expected $cell $code] ne $output} {
+            continue
+        }
+        set run [code_run $figures $kind $cell $code $point]
+        if {![cells::full [dict get $run peaks $output] [dict values [dict get $run ends]] $vdd]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# An output's max_capacitance in pF: the heaviest table load up to which every
+# code that fires the output gives a full pulse on the specification's pulse,
+# with that load on each output.
+proc results::max_capacitance {figures cell output vdd} {
+    set limit ""
+    foreach load $cells::loads {
+        if {![full_at $figures drive $cell $output $load $vdd]} {
+            break
+        }
+        set limit $load
+    }
+    if {$limit eq ""} {
+        error "results: $cell gives no full pulse on $output even into [lindex $cells::loads 0] pF"
+    }
+    return $limit
+}
+
+# An input's max_transition in ns: the largest table slew up to which every
+# code that pulses the input still gives a full pulse on its output, with
+# each output at its max_capacitance.
+proc results::max_transition {figures cell pin vdd} {
+    set limit ""
+    foreach slew $cells::slews {
+        set passed 1
+        foreach code [cells::codes $cell] {
+            if {[dict get [cells::vector $cell $code] $pin]} {
+                set run [code_run $figures transition $cell $code $slew]
+                set output [cells::expected $cell $code]
+                if {![cells::full [dict get $run peaks $output] [dict values [dict get $run ends]] $vdd]} {
+                    set passed 0
+                }
+            }
+        }
+        if {!$passed} {
+            break
+        }
+        set limit $slew
+    }
+    if {$limit eq ""} {
+        error "results: $cell gives no full pulse from $pin even at a slew of [lindex $cells::slews 0] ns"
+    }
+    return $limit
+}
+
+# Every run that should carry each output's max_capacitance does.
+proc results::check_loads {figures cell limits} {
+    foreach kind {pulses transitions} {
+        dict for {key run} [dict get $figures $kind] {
+            dict for {output load} [dict get $run loads] {
+                set limit [dict get $limits $output]
+                if {abs($load - $limit) > 1e-6 * $limit} {
+                    error "results: a [string trimright $kind s] run of $cell ($key) loads $output with $load pF, not its max_capacitance $limit pF"
+                }
+            }
+        }
+    }
 }

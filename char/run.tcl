@@ -1,43 +1,83 @@
 # Characterise one cell at one corner: write the deck, run ngspice on one
-# thread, and keep its RESULT lines as the results file.
+# thread, and keep its RESULT lines as the results file. The runs at each
+# output's max_capacitance need the drive runs' answer, so they go in a
+# second deck once the first has run.
 #
 #   tclsh char/run.tcl CELL CORNER NETLIST FOLDER
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here corners.tcl]
+source [file join $here results.tcl]
 
-proc characterise {cell corner_name netlist folder {kinds ""}} {
-    set root [file dirname $::here]
-    set corner [corners::get [file join $root signoff skril.limits.toml] $corner_name]
-    file mkdir $folder
-    set deck [file join $folder deck.spice]
-    set log [file join $folder ngspice.log]
-    set results [file join $folder results.txt]
-    file delete -force $results
-
-    set expected [deck::write $cell $corner $netlist $deck $kinds]
+# One deck, run to its end line. Returns its RESULT lines without that line.
+proc run_deck {cell corner netlist folder name kinds limits} {
+    set deck [file join $folder $name.spice]
+    set log [file join $folder $name.log]
+    set expected [deck::write $cell $corner $netlist $deck $kinds $limits]
 
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $cell at $corner_name ($message); see $log"
+        error "ngspice failed on $cell at [dict get $corner name] ($message); see $log"
     }
 
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set lines [list "# $cell $corner_name results written by char/run.tcl from $netlist"]
+    set lines {}
     foreach line [split $text \n] {
         if {[string match "RESULT *" $line]} {
             lappend lines [string range $line 7 end]
         }
     }
     if {[lindex $lines end] ne "end $expected"} {
-        error "ngspice stopped short on $cell at $corner_name: [expr {[llength $lines] - 1}] of [expr {$expected + 1}] result lines; see $log"
+        error "ngspice stopped short on $cell at [dict get $corner name]: [expr {[llength $lines] - 1}] of [expr {$expected + 1}] result lines; see $log"
     }
-    set handle [open $results w]
-    puts $handle [join $lines \n]
+    return [lrange $lines 0 end-1]
+}
+
+proc write_results {path header lines} {
+    set handle [open $path w]
+    puts $handle [join [concat [list $header] $lines [list "end [llength $lines]"]] \n]
     close $handle
+}
+
+proc characterise {cell corner_name netlist folder {kinds ""}} {
+    set root [file dirname $::here]
+    set corner [corners::get [file join $root signoff skril.limits.toml] $corner_name]
+    if {$kinds eq ""} {
+        set kinds $deck::kinds
+    }
+    set first {}
+    set second {}
+    foreach kind $kinds {
+        if {[lsearch -exact $deck::limited $kind] >= 0} {
+            lappend second $kind
+        } else {
+            lappend first $kind
+        }
+    }
+    if {[llength $second] && [lsearch -exact $first drive] < 0} {
+        lappend first drive
+    }
+
+    file mkdir $folder
+    set results [file join $folder results.txt]
+    file delete -force $results
+    set header "# $cell $corner_name results written by char/run.tcl from $netlist"
+
+    set lines [run_deck $cell $corner $netlist $folder deck $first {}]
+    write_results $results $header $lines
+    if {[llength $second]} {
+        set vdd [dict get $corner vdd]
+        set figures [results::read $results $cell $vdd]
+        set limits [dict create]
+        foreach output [dict get [cells::get $cell] outputs] {
+            dict set limits $output [results::max_capacitance $figures $cell $output $vdd]
+        }
+        lappend lines {*}[run_deck $cell $corner $netlist $folder limits $second $limits]
+        write_results $results $header $lines
+    }
     return $results
 }
 

@@ -129,14 +129,32 @@ test deck-1.2 {a netlist without the cell fails} -body {
 test deck-1.3 {the instance follows the netlist's port order and every run echoes a result, an energy run on either branch} -body {
     set corner [corners::get $limits tt_025C_1v80]
     set deck [file join [scratch deck] deck.spice]
-    set count [deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck]
+    set count [deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck "" {X 0.005 X_N 0.002}]
     set handle [open $deck]
     set text [read $handle]
     close $handle
     list [regexp -line {^xdut x_n x vpwr vpb vnb vgnd b_n b a_n a srdr_and2_1$} $text] \
         [expr {[regexp -all -line {^echo RESULT } $text] + [regexp -all -line {^  echo RESULT energy( \S+){5} unfired } $text]}] \
         [expr {$count + 1}]
-} -result {1 550 550}
+} -result {1 590 590}
+
+test deck-1.3b {the runs at max_capacitance need a load for every output} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    fails {deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] [file join [scratch deck] deck.spice] pulse {X 0.005}} \
+        {*the pulse runs of srdr_and2_1 need the max_capacitance of X_N}
+} -result 1
+
+test deck-1.3c {drive runs load both outputs alike at every table load, and the later runs carry the loads given} -body {
+    set corner [corners::get $limits ss_100C_1v60]
+    set deck [file join [scratch deck] deck.spice]
+    deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck {drive pulse transition} {X 0.005 X_N 0.002}
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set drive [regexp -all -line {^alter cload_x = (\S+)\nalter cload_x_n = \1\ntran 2e-12 2e-09$} $text]
+    set limited [regexp -all -line {^alter cload_x = 5e-15\nalter cload_x_n = 2e-15\ntran 2e-12 } $text]
+    list $drive $limited [regexp -all -line {^echo RESULT transition \S+ \S+ load_X=0.005 load_X_N=0.002 } $text]
+} -result {20 152 20}
 
 test deck-1.4 {a pulse is as wide as asked at half swing} -body {
     lassign [deck::pulse 1.8 0.1 0.0375 0.15] - - t0 - t1 - t2 - t3 -
@@ -146,6 +164,16 @@ test deck-1.4 {a pulse is as wide as asked at half swing} -body {
 test deck-1.4b {a pulse narrower than its ramp fails, and an energy pulse keeps its ramp with no flat top} -body {
     list [fails {deck::pulse 1.8 0.1 0.25 0.15} {*cannot have a 0.25 ns ramp*}] [deck::energy_pulse 1.8 0.1 0.25 0.15]
 } -result {1 {0 0 0.1 0 0.35 1.8 0.6 0}}
+
+# A 250 ps ramp reaches 1.44 V, 80% of 1.8 V, in 200 ps, and falls at the
+# same slope, so its width at 0.9 V is 150 ps.
+test deck-1.4c {a pulse narrower than its ramp keeps the ramp's slope and the width at half swing} -body {
+    lassign [deck::narrow_pulse 1.8 0.1 0.25 0.15] - - t0 - t1 level t2 -
+    set rise [expr {$t0 + ($t1 - $t0) * 0.9 / $level}]
+    set fall [expr {$t1 + ($t2 - $t1) * (1 - 0.9 / $level)}]
+    list [format %.4f $level] [format %.4f [expr {$fall - $rise}]] [format %.4f [expr {$level / ($t1 - $t0)}]] \
+        [expr {[deck::narrow_pulse 1.8 0.1 0.0375 0.15] eq [deck::pulse 1.8 0.1 0.0375 0.15]}]
+} -result {1.4400 0.1500 7.2000 1}
 
 # DR14: every energy stimulus of the table reaches vdd, rises before it
 # falls, and is the specification's width at half swing where its ramp allows.
@@ -195,8 +223,9 @@ test deck-1.5 {a netlist that ngspice cannot run fails the characterisation and 
 test results-1.1 {the good file reads whole} -body {
     set figures [results::read $good srdr_and2_1 1.8]
     list [dict get $figures corner] [dict size [dict get $figures arcs]] [dict size [dict get $figures energies]] \
-        [dict size [dict get $figures leakage]] [dict size [dict get $figures capacitance]] [dict size [dict get $figures pulses]]
-} -result {tt_025C_1v80 300 100 1 16 132}
+        [dict size [dict get $figures leakage]] [dict size [dict get $figures capacitance]] [dict size [dict get $figures pulses]] \
+        [dict size [dict get $figures drives]] [dict size [dict get $figures transitions]]
+} -result {tt_025C_1v80 300 100 1 16 132 20 20}
 
 test results-1.2 {a missing file fails and names the file and the cell} -body {
     fails {results::read /nonexistent/results.txt srdr_and2_1 1.8} {results of srdr_and2_1 in /nonexistent/results.txt: the file is missing}
@@ -209,7 +238,7 @@ test results-1.3 {a garbled number in an otherwise whole line fails on the numbe
 } -result 1
 
 test results-1.4 {a truncated file fails} -body {
-    set path [edited truncated {550 drop}]
+    set path [edited truncated {590 drop}]
     fails {results::read $path srdr_and2_1 1.8} "*$path: the file is truncated*"
 } -result 1
 
@@ -226,8 +255,8 @@ test results-1.5b {a file cut before the end of a line's words fails on the word
 } -result 1
 
 test results-1.6 {an end line that miscounts fails} -body {
-    set path [edited miscount {550 {end 548}}]
-    fails {results::read $path srdr_and2_1 1.8} "*end line counts 548 results, the file holds 549*"
+    set path [edited miscount {590 {end 588}}]
+    fails {results::read $path srdr_and2_1 1.8} "*end line counts 588 results, the file holds 589*"
 } -result 1
 
 test results-1.7 {a file of another cell fails} -body {
@@ -294,30 +323,159 @@ test results-2.2 {the slowest side state sets the arc, whichever comes first} -b
     set picked
 } -result {90 100 90 100}
 
+# Pulse runs of A to X from a list of widths and peaks.
+proc pulses {peaks} {
+    set runs [dict create]
+    foreach {width peak} $peaks {
+        dict set runs [list A X $width] [dict create peak $peak loads {X 0.005 X_N 0.005}]
+    }
+    return [dict create pulses $runs]
+}
+
 test results-3.1 {the pulse width is the narrowest from which every wider pulse fires} -body {
-    set figures [dict create pulses [dict create {A X 40} 0.2 {A X 45} 1.62 {A X 50} 1.5 {A X 55} 1.7 {A X 60} 1.8]]
+    set figures [pulses {40 0.2 45 1.62 50 1.5 55 1.7 60 1.8}]
     results::pulse_width $figures A X 1.8
 } -result 55
 
 test results-3.2 {a peak just short of the threshold does not count, one on it does} -body {
-    set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 1.619 {A X 50} 1.62 {A X 55} 1.8]]
+    set figures [pulses {40 0.1 45 1.619 50 1.62 55 1.8}]
     results::pulse_width $figures A X 1.8
 } -result 50
 
 test results-3.3 {a scan in which nothing fires fails} -body {
-    set figures [dict create pulses [dict create {A X 40} 0.1 {A X 45} 0.2]]
+    set figures [pulses {40 0.1 45 0.2}]
     fails {results::pulse_width $figures A X 1.8} {*even the widest pulse*}
 } -result 1
 
 test results-3.4 {a scan in which everything fires fails, since it does not find the limit} -body {
-    set figures [dict create pulses [dict create {A X 40} 1.7 {A X 45} 1.8]]
+    set figures [pulses {40 1.7 45 1.8}]
     fails {results::pulse_width $figures A X 1.8} {*narrowest scanned pulse*}
 } -result 1
 
 test results-3.5 {the good file gives the narrowest firing pulse of each input} -body {
     set figures [results::read $good srdr_and2_1 1.8]
     lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.8}
-} -result {55 65 60 60}
+} -result {100 130 110 110}
+
+# Drive and transition runs
+
+# A results file of srdr_and2_1 holding only the given lines.
+proc results_file {name lines} {
+    set path [file join [scratch $name] results.txt]
+    set handle [open $path w]
+    puts $handle "# srdr_and2_1 tt_025C_1v80 test"
+    puts $handle [join $lines \n]
+    puts $handle "end [llength $lines]"
+    close $handle
+    return $path
+}
+
+proc state {code} {
+    lassign [split $code {}] a b
+    return "A=$a/A_N=[expr {!$a}]/B=$b/B_N=[expr {!$b}]"
+}
+
+# Drive runs of every code at every table load, each firing its rail to
+# full vdd and resting at 0, except where a change {code load peak end}
+# sets the firing rail's peak and the other rail's level at the end.
+proc drive_lines {changes} {
+    set lines {}
+    foreach code {00 01 10 11} {
+        foreach load $cells::loads {
+            set peak 1.8
+            set end 0
+            foreach change $changes {
+                if {[lindex $change 0] eq $code && [lindex $change 1] == $load} {
+                    lassign $change - - peak end
+                }
+            }
+            if {$code eq "11"} {
+                lappend lines "drive [state $code] $load peak_X=$peak end_X=0 peak_X_N=0.01 end_X_N=$end"
+            } else {
+                lappend lines "drive [state $code] $load peak_X=0.01 end_X=$end peak_X_N=$peak end_X_N=0"
+            }
+        }
+    }
+    return $lines
+}
+
+# Transition runs at the loads given, every code full at every slew except
+# where a change {code slew peak} sets the firing rail's peak.
+proc transition_lines {changes} {
+    set lines {}
+    foreach code {00 01 10 11} {
+        foreach slew $cells::slews {
+            set peak 1.8
+            foreach change $changes {
+                if {[lindex $change 0] eq $code && [lindex $change 1] == $slew} {
+                    set peak [lindex $change 2]
+                }
+            }
+            set rails [expr {$code eq "11" ? "peak_X=$peak end_X=0 peak_X_N=0.01 end_X_N=0" : "peak_X=0.01 end_X=0 peak_X_N=$peak end_X_N=0"}]
+            lappend lines "transition [state $code] $slew load_X=0.015 load_X_N=0.005 $rails"
+        }
+    }
+    return $lines
+}
+
+proc limit_of {changes output} {
+    set figures [results::read [results_file drive [drive_lines $changes]] srdr_and2_1 1.8]
+    return [results::max_capacitance $figures srdr_and2_1 $output 1.8]
+}
+
+test results-4.1 {drive and transition runs read by code and point} -body {
+    set figures [results::read [results_file runs [concat [drive_lines {{01 0.005 1.5 0.02}}] [transition_lines {{11 0.06 1.2}}]]] srdr_and2_1 1.8]
+    list [dict size [dict get $figures drives]] [dict size [dict get $figures transitions]] \
+        [results::code_run $figures drive srdr_and2_1 {0 1} 0.005] [results::code_run $figures transition srdr_and2_1 {1 1} 0.06]
+} -result {20 20 {peaks {X 0.01 X_N 1.5} ends {X 0.02 X_N 0}} {peaks {X 1.2 X_N 0.01} ends {X 0 X_N 0} loads {X 0.015 X_N 0.005}}}
+
+test results-4.2 {a drive line that lacks a field, drives no complete code or holds a garbled number fails} -body {
+    set line "drive A=0/A_N=1/B=1/B_N=0 0.005 peak_X=0.01 end_X=0 peak_X_N=1.7 end_X_N=0"
+    list [fails {results::read [results_file short [list [lrange $line 0 end-1]]] srdr_and2_1 1.8} {*line 2: a drive line has 7 words}] \
+        [fails {results::read [results_file both [list [string map {A_N=1 A_N=0} $line]]] srdr_and2_1 1.8} {*line 2: the state is no complete code}] \
+        [fails {results::read [results_file garbled [list [string map {peak_X_N=1.7 peak_X_N=1.7x} $line]]] srdr_and2_1 1.8} {*line 2: '1.7x' is no number}] \
+        [fails {results::read [results_file wrong [list [lreplace $line 3 3 peak_Y=0.01]]] srdr_and2_1 1.8} {*line 2: no peak_X}]
+} -result {1 1 1 1}
+
+test results-4.3 {a peak of 89.9% at a load ends max_capacitance below it and 90.1% admits it} -body {
+    list [limit_of {{01 0.015 1.6182 0}} X_N] [limit_of {{01 0.015 1.6218 0}} X_N] [limit_of {{01 0.015 1.6182 0}} X]
+} -result {0.005 0.03 0.03}
+
+test results-4.4 {the lightest failing load over every code sets max_capacitance, whichever code has it} -body {
+    list [limit_of {{01 0.005 1.5 0} {10 0.015 1.5 0}} X_N] [limit_of {{01 0.015 1.5 0} {10 0.005 1.5 0}} X_N]
+} -result {0.002 0.002}
+
+test results-4.5 {the other rail at 10.5% of vdd at the end of the run fails the load and 9.5% passes} -body {
+    list [limit_of {{11 0.015 1.8 0.189}} X] [limit_of {{11 0.015 1.8 0.171}} X]
+} -result {0.005 0.03}
+
+test results-4.6 {a failing lighter load ends max_capacitance even where a heavier passes, and a failing lightest load is an error} -body {
+    list [limit_of {{00 0.002 1.0 0}} X_N] [fails {limit_of {{00 0.0005 1.0 0}} X_N} {*gives no full pulse on X_N even into 0.0005 pF}]
+} -result {0.0005 1}
+
+proc transition_of {changes} {
+    set figures [results::read [results_file transition [transition_lines $changes]] srdr_and2_1 1.8]
+    return [lmap pin {A A_N B B_N} {results::max_transition $figures srdr_and2_1 $pin 1.8}]
+}
+
+test results-4.7 {each input's max_transition is the lightest failing slew over the codes that pulse it, whichever code fails first} -body {
+    list [transition_of {{10 0.06 1.0} {11 0.15 1.0}}] [transition_of {{10 0.15 1.0} {11 0.06 1.0}}] \
+        [transition_of {{11 0.025 1.6182}}] [transition_of {{11 0.025 1.6218}}]
+} -result {{0.025 0.35 0.06 0.025} {0.025 0.35 0.025 0.06} {0.01 0.35 0.01 0.35} {0.35 0.35 0.35 0.35}}
+
+test results-4.8 {a missing run and a failing lightest slew are errors} -body {
+    set lines [lrange [transition_lines {}] 1 end]
+    set figures [results::read [results_file missing $lines] srdr_and2_1 1.8]
+    list [fails {results::max_transition $figures srdr_and2_1 A_N 1.8} {*no transition run of srdr_and2_1 for code 00 at 0.01}] \
+        [fails {transition_of {{00 0.01 1.0}}} {*no full pulse from A_N even at a slew of 0.01 ns}]
+} -result {1 1}
+
+test results-4.9 {runs made at a load other than the max_capacitance fail, and the good file's pass} -body {
+    set figures [results::read $good srdr_and2_1 1.8]
+    set limits [dict create X [results::max_capacitance $figures srdr_and2_1 X 1.8] X_N [results::max_capacitance $figures srdr_and2_1 X_N 1.8]]
+    list $limits [catch {results::check_loads $figures srdr_and2_1 $limits}] \
+        [fails {results::check_loads $figures srdr_and2_1 {X 0.005 X_N 0.002}} {*loads X_N with 0.005 pF, not its max_capacitance 0.002 pF}]
+} -result {{X 0.005 X_N 0.005} 0 1}
 
 # Energy against the deck's timing constants
 
@@ -354,8 +512,8 @@ test energy-1.2 {moving the lead time by 0.3 ns moves no energy by 1 fJ or more}
 
 # A plain deck of our own, apart from the characteriser: two copies of the
 # schematic netlist at tt, one fed the scanned width of A and one 5 ps less,
-# with B held high and the specification's 2 fF loads, as in the scan.
-test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps less does not} -body {
+# with B held high and each output at its max_capacitance, as in the scan.
+test pulse-1.1 {the scanned pulse width of A fires into max_capacitance in a separate deck and 5 ps less does not} -body {
     set figures [results::read $good srdr_and2_1 1.8]
     set width [results::pulse_width $figures A X 1.8]
     set folder [scratch pulse]
@@ -368,13 +526,13 @@ test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps l
     puts $handle "vpwr vpwr 0 1.8"
     puts $handle "vhigh high 0 1.8"
     puts $handle "vlow low 0 0"
-    foreach {copy ps} [list 1 $width 2 [expr {$width - 5}]] {
+    foreach copy {1 2} ps [list $width [expr {$width - 5}]] {
         set rise [expr {100 + 37.5}]
         set fall [expr {100 + $ps}]
         puts $handle "va$copy a$copy 0 pwl(0 0 100p 0 ${rise}p 1.8 ${fall}p 1.8 [expr {$fall + 37.5}]p 0)"
         puts $handle "xdut$copy a$copy low high low low low vpwr vpwr x$copy xn$copy srdr_and2_1"
-        puts $handle "cx$copy x$copy 0 2f"
-        puts $handle "cxn$copy xn$copy 0 2f"
+        puts $handle "cx$copy x$copy 0 [expr {[results::max_capacitance $figures srdr_and2_1 X 1.8] * 1e3}]f"
+        puts $handle "cxn$copy xn$copy 0 [expr {[results::max_capacitance $figures srdr_and2_1 X_N 1.8] * 1e3}]f"
     }
     puts $handle ".tran 1p 2n"
     puts $handle ".meas tran peak1 max v(x1)"
@@ -387,44 +545,89 @@ test pulse-1.1 {the scanned pulse width of A fires in a separate deck and 5 ps l
         error "the pulse deck gave no peaks: $output"
     }
     list $width [expr {$peak1 >= 1.62}] [expr {$peak2 >= 1.62}]
-} -result {55 1 0}
+} -result {100 1 0}
 
-# max_capacitance against a second simulation: two copies of the schematic
-# netlist at tt fed the energy runs' pulse of the 10 ps slew on A_N and B,
-# one loading X_N with the max_capacitance that the results give and one with
-# the next load of the table. Only the first may complete its cycle.
-test pulse-1.2 {X_N completes its cycle at its max_capacitance and not at the next load} -body {
-    set figures [results::read $good srdr_and2_1 1.8]
-    set loads [liberty::pulse_loads srdr_and2_1 $figures X_N]
-    set next [lindex $cells::loads [llength $loads]]
-    set folder [scratch capacitance]
-    set deck [file join $folder capacitance.spice]
-    set ramp [expr {[deck::ramp_of_slew 0.01] * 1e3}]
-    set handle [open $deck w]
-    puts $handle "* srdr_and2_1 max_capacitance check"
-    puts $handle ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
-    puts $handle ".include \"[file join $root views cdl srdr_and2_1.cdl]\""
-    puts $handle ".temp 25"
-    puts $handle "vpwr vpwr 0 1.8"
-    puts $handle "vlow low 0 0"
-    puts $handle "vpulse pulse 0 pwl(0 0 100p 0 [expr {100 + $ramp}]p 1.8 250p 1.8 [expr {250 + $ramp}]p 0)"
-    foreach copy {1 2} load [list [lindex $loads end] $next] {
-        puts $handle "xdut$copy low pulse pulse low low low vpwr vpwr x$copy xn$copy srdr_and2_1"
-        puts $handle "cx$copy x$copy 0 0.5f"
-        puts $handle "cxn$copy xn$copy 0 [expr {$load * 1e3}]f"
+# max_capacitance and max_transition against a second simulation at ss. The
+# drive and transition runs of the schematic netlist give each limit, and a
+# plain deck of our own runs copies of the cell: every code at its output's
+# max_capacitance and at the next table load, and every code that pulses A_N
+# at that pin's max_transition and at the next table slew, on the
+# specification's pulse of 150 ps at half swing. Each copy at a limit must
+# give a full pulse, and some copy one grid step past it must not.
+test pulse-1.2 {at ss every code gives a full pulse at max_capacitance and max_transition, and not one grid step past them} -body {
+    set folder [scratch limits]
+    characterise srdr_and2_1 ss_100C_1v60 [file join $root views cdl srdr_and2_1.cdl] $folder transition
+    set figures [results::read [file join $folder results.txt] srdr_and2_1 1.6]
+    set loads [dict create]
+    foreach output {X X_N} {
+        dict set loads $output [results::max_capacitance $figures srdr_and2_1 $output 1.6]
     }
-    puts $handle ".tran 0.5p 3n"
-    puts $handle ".meas tran low1 min v(xdut1.rstb)"
-    puts $handle ".meas tran low2 min v(xdut2.rstb)"
+    set slew [results::max_transition $figures srdr_and2_1 A_N 1.6]
+
+    set copies {}
+    foreach code {{0 0} {0 1} {1 0} {1 1}} {
+        set output [cells::expected srdr_and2_1 $code]
+        set limit [dict get $loads $output]
+        set next [lindex $cells::loads [lsearch -exact $cells::loads $limit]+1]
+        foreach {kind load} [list limit $limit next $next] {
+            if {$load eq ""} {
+                error "max_capacitance of $output is the last table load, so nothing lies past it"
+            }
+            lappend copies [list load_$kind $code $output [deck::pulse 1.6 0.1 0.0375 0.15] [dict create X $load X_N $load]]
+        }
+        if {[lindex $code 0] == 0} {
+            set next [lindex $cells::slews [lsearch -exact $cells::slews $slew]+1]
+            foreach {kind value} [list limit $slew next $next] {
+                set points [deck::narrow_pulse 1.6 0.1 [deck::ramp_of_slew $value] 0.15]
+                lappend copies [list slew_$kind $code $output $points $loads]
+            }
+        }
+    }
+
+    set deck [file join $folder second.spice]
+    set handle [open $deck w]
+    puts $handle "* srdr_and2_1 load and slew limit check"
+    puts $handle ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" ss"
+    puts $handle ".include \"[file join $root views cdl srdr_and2_1.cdl]\""
+    puts $handle ".temp 100"
+    puts $handle "vpwr vpwr 0 1.6"
+    puts $handle "vlow low 0 0"
+    set index 0
+    foreach copy $copies {
+        lassign $copy kind code output points load
+        incr index
+        set pwl [join [lmap {t v} $points {string cat ${t}n " " $v}] " "]
+        puts $handle "vp$index p$index 0 pwl($pwl)"
+        set pins [lmap pin {A A_N B B_N} {expr {[dict get [cells::vector srdr_and2_1 $code] $pin] ? "p$index" : "low"}}]
+        puts $handle "xdut$index [join $pins] low low vpwr vpwr x$index xn$index srdr_and2_1"
+        puts $handle "cx$index x$index 0 [expr {[dict get $load X] * 1e3}]f"
+        puts $handle "cxn$index xn$index 0 [expr {[dict get $load X_N] * 1e3}]f"
+        set rail [expr {$output eq "X" ? "x$index" : "xn$index"}]
+        set other [expr {$output eq "X" ? "xn$index" : "x$index"}]
+        puts $handle ".meas tran peak$index max v($rail)"
+        puts $handle ".meas tran end$index find v($rail) at=1.999n"
+        puts $handle ".meas tran other$index find v($other) at=1.999n"
+    }
+    puts $handle ".tran 2p 2n"
     puts $handle ".end"
     close $handle
     set env(OMP_NUM_THREADS) 1
     catch {exec ngspice -b $deck 2>@1} output
-    if {![regexp -line {^low1\s*=\s*(\S+)} $output -> low1] || ![regexp -line {^low2\s*=\s*(\S+)} $output -> low2]} {
-        error "the capacitance deck gave no levels: $output"
+    set full [dict create]
+    set index 0
+    foreach copy $copies {
+        incr index
+        lassign $copy kind code
+        foreach name {peak end other} {
+            if {![regexp -line "^$name$index\\s*=\\s*(\\S+)" $output -> $name]} {
+                error "the limit deck gave no $name$index: $output"
+            }
+        }
+        dict lappend full $kind [cells::full $peak [list $end $other] 1.6]
     }
-    list [lindex $loads end] $next [expr {$low1 < 0.9}] [expr {$low2 < 0.9}]
-} -result {0.012 0.03 1 0}
+    list [lsort -unique [dict get $full load_limit]] [expr {0 in [dict get $full load_next]}] \
+        [lsort -unique [dict get $full slew_limit]] [expr {0 in [dict get $full slew_next]}]
+} -result {1 1 1 1}
 
 # Energy against a hand calculation
 
@@ -433,7 +636,7 @@ test pulse-1.2 {X_N completes its cycle at its max_capacitance and not at the ne
 test energy-1.1 {the firing and self-reset energies of a known cell are C V2 of its nodes within 5%} -body {
     dict set cells::cells capcell {inputs {A} outputs {X} pairs {} functions {X {A}} arcs {{A X {1}}} reset rstb}
     set folder [scratch capcell]
-    characterise capcell tt_025C_1v80 [file join $cases capcell.spice] $folder
+    characterise capcell tt_025C_1v80 [file join $cases capcell.spice] $folder energy
     set figures [results::read [file join $folder results.txt] capcell 1.8]
     set run [results::energies $figures A X 0.025 0.002]
     set fire [expr {10e-15 * 1.8 * 1.8}]

@@ -150,21 +150,64 @@ test liberty-1.9 {a firing energy of nothing fails, one just above it passes} -b
     list {*}$verdicts [string match {*fire energy of srdr_and2_1 from A to X at slew 0.01, load 0.0005 is 0 fJ, which is not positive*} $message]
 } -result {1 0 0}
 
-test liberty-1.10 {an output's max_capacitance and energy tables end at the last load below its first unfired run} -body {
-    set output [file join $scratch unfired.lib]
-    liberty::write tt_025C_1v80 $output [results_folder unfired 354 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.012 unfired v_peak=1.1}] srdr_and2_1
+# The fixture's lines with some replaced by index and a string map applied to
+# every line, in a results folder.
+proc mapped_folder {name edits map} {
+    set folder [results_folder $name]
+    set path [file join $folder srdr_and2_1 tt_025C_1v80 results.txt]
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    foreach {index text} $edits {
+        lset lines $index $text
+    }
+    set handle [open $path w]
+    puts $handle [string map $map [join $lines \n]]
+    close $handle
+    return $folder
+}
+
+proc liberty_text {folder name} {
+    set output [file join $::scratch $name.lib]
+    liberty::write tt_025C_1v80 $output $folder srdr_and2_1
     set handle [open $output]
     set text [read $handle]
     close $handle
-    list [regexp -all {max_capacitance : 0.005 ;} $text] [regexp -all {max_capacitance : 0.03 ;} $text] \
-        [regexp -all {index_2 \("0.0005, 0.002, 0.005"\)} $text] [regexp -all {index_2 \("0.0005, 0.002, 0.005, 0.012, 0.03"\)} $text]
-} -result {1 1 4 22}
+    return $text
+}
 
-test liberty-1.10b {an output that fires at one load only has no energy table and fails} -body {
-    set folder [results_folder unfired 352 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.002 unfired v_peak=1.1}]
-    catch {liberty::write tt_025C_1v80 [file join $scratch unfired.lib] $folder srdr_and2_1} message
+# In the fixture both outputs give a full pulse up to 5 fF, and line 425 is
+# code 01 into 5 fF, where X_N peaks at 1.626 V.
+test liberty-1.10 {each output's max_capacitance is its drive limit, and its energy tables end there} -body {
+    set text [liberty_text [mapped_folder limit {425 {drive A=0/A_N=1/B=1/B_N=0 0.005 peak_X=0.01 end_X=0 peak_X_N=1.6 end_X_N=0}} {load_X_N=0.005 load_X_N=0.002}] limit]
+    list [regexp -all {max_capacitance : 0.005 ;} $text] [regexp -all {max_capacitance : 0.002 ;} $text] \
+        [regexp -all {index_2 \("0.0005, 0.002"\)} $text] [regexp -all {index_2 \("0.0005, 0.002, 0.005"\)} $text] \
+        [regexp -all {index_2 \("0.0005, 0.002, 0.005, 0.015, 0.03"\)} $text]
+} -result {1 1 4 4 18}
+
+test liberty-1.10b {an output with a full pulse at its lightest load only has no energy table and fails} -body {
+    set folder [mapped_folder light {424 {drive A=0/A_N=1/B=1/B_N=0 0.002 peak_X=0.01 end_X=0 peak_X_N=1.6 end_X_N=0}} {load_X_N=0.005 load_X_N=0.0005}]
+    catch {liberty_text $folder light} message
     set message
-} -result {liberty: srdr_and2_1 does not fire X_N from A_N at slew 0.01, load 0.002 on the specification's pulse, so it has no energy table}
+} -result {liberty: srdr_and2_1 gives a full pulse on X_N only up to 0.0005 pF, so its energy tables would have one load}
+
+test liberty-1.10c {pulse and transition runs made at another load than max_capacitance fail} -body {
+    set folder [mapped_folder stale {425 {drive A=0/A_N=1/B=1/B_N=0 0.005 peak_X=0.01 end_X=0 peak_X_N=1.6 end_X_N=0}} {}]
+    catch {liberty_text $folder stale} message
+    set message
+} -match glob -result {results: a pulse run of srdr_and2_1 (A X 40) loads X_N with 0.005 pF, not its max_capacitance 0.002 pF}
+
+# Line 586 is code 11 at the 0.025 ns slew.
+test liberty-1.10d {each input pin gets its own max_transition} -body {
+    set text [liberty_text [mapped_folder slew {586 {transition A=1/A_N=0/B=1/B_N=0 0.025 load_X=0.005 load_X_N=0.005 peak_X=1.2 end_X=0 peak_X_N=0.01 end_X_N=0}} {}] slew]
+    lmap {- value} [regexp -all -inline -line {^\s+max_transition : ([0-9.]+) ;} $text] {set value}
+} -result {0.01 0.025 0.01 0.025}
+
+test liberty-1.10e {an energy run that does not fire within max_capacitance fails} -body {
+    set folder [results_folder unfired 353 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.005 unfired v_peak=1.1}]
+    catch {liberty_text $folder unfired} message
+    set message
+} -result {liberty: the energy run of srdr_and2_1 from A_N to X_N at slew 0.01, load 0.005 does not fire, within the max_capacitance of X_N}
 
 # Verilog
 

@@ -1,8 +1,9 @@
-/* min_pulse_width of srdr_and2_1 pins for the bench tests, with a second cell in front that must not be read. */
-library ("widths") {
+/* Load and pulse limits of srdr_and2_1 pins for the limits bench tests, with a second cell in front that must not be read. */
+library ("limits") {
   cell ("other") {
     pin ("A") {
       direction : input ;
+      max_transition : 0.35 ;
       timing () {
         related_pin : "A" ;
         timing_type : min_pulse_width ;
@@ -13,6 +14,7 @@ library ("widths") {
     }
     pin ("B") {
       direction : input ;
+      max_transition : 0.35 ;
       timing () {
         related_pin : "B" ;
         timing_type : min_pulse_width ;
@@ -23,6 +25,7 @@ library ("widths") {
     }
     pin ("X") {
       direction : output ;
+      max_capacitance : 0.03 ;
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
@@ -35,6 +38,7 @@ library ("widths") {
   cell ("srdr_and2_1") {
     pin ("A") {
       direction : input ;
+      max_transition : 0.06 ;
       timing () {
         related_pin : "A" ;
         timing_type : min_pulse_width ;
@@ -45,6 +49,7 @@ library ("widths") {
     }
     pin ("A_N") {
       direction : input ;
+      max_transition : 0.025 ;
       timing () {
         related_pin : "A_N" ;
         timing_type : min_pulse_width ;
@@ -55,6 +60,7 @@ library ("widths") {
     }
     pin ("B") {
       direction : input ;
+      max_transition : 0.06 ;
       timing () {
         related_pin : "B" ;
         timing_type : min_pulse_width ;
@@ -65,6 +71,7 @@ library ("widths") {
     }
     pin ("B_N") {
       direction : input ;
+      max_transition : 0.025 ;
       timing () {
         related_pin : "B_N" ;
         timing_type : min_pulse_width ;
@@ -75,8 +82,20 @@ library ("widths") {
     }
     pin ("X") {
       direction : output ;
+      max_capacitance : 0.005 ;
       timing () {
         related_pin : "A" ;
+        timing_type : combinational ;
+        cell_rise ("scalar") {
+          values ("0.5") ;
+        }
+      }
+    }
+    pin ("X_N") {
+      direction : output ;
+      max_capacitance : 0.002 ;
+      timing () {
+        related_pin : "A_N" ;
         timing_type : combinational ;
         cell_rise ("scalar") {
           values ("0.5") ;

@@ -1,0 +1,201 @@
+# The load and pulse limits that a corner's Liberty gives a cell, tried in a
+# second simulation of the extracted netlist. signoff runs this once for each
+# corner. It reads each output's max_capacitance and each input's
+# max_transition and min_pulse_width, runs every complete code into those
+# loads at the specification's edges and at each input's max_transition, and
+# scans each input's narrowest firing pulse into the same loads.
+#
+#   tclsh benches/limits.tcl CELL
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here gen.tcl]
+source [file join $here measure.tcl]
+source [file join [file dirname $here] char deck.tcl]
+
+namespace eval limits {}
+
+# max_capacitance, max_transition and min_pulse_width of every pin of a cell
+# in one of our Liberty files, which give one statement a line. Loads stay
+# in pF, slews in ns, and widths come back in ps.
+proc limits::liberty {path cell} {
+    if {![file readable $path]} {
+        error "limits: cannot read the Liberty $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set pins [dict create]
+    set current ""
+    set pin ""
+    set width 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^cell \("([^"]+)"\)} $line -> current]} {
+            continue
+        }
+        if {$current ne $cell} {
+            continue
+        }
+        if {[regexp {^pin \("([^"]+)"\)} $line -> pin]} {
+            dict set pins $pin {}
+            set width 0
+        } elseif {[string match "timing () *" $line]} {
+            set width 0
+        } elseif {$line eq "timing_type : min_pulse_width ;"} {
+            set width 1
+        } elseif {$width && [regexp {^values \("([^"]*)"\) ;$} $line -> value]} {
+            dict set pins $pin min_pulse_width [number $path $cell $pin min_pulse_width $value 1e3]
+            set width 0
+        } elseif {$pin ne "" && [regexp {^(max_capacitance|max_transition) : (\S+) ;$} $line -> name value]} {
+            dict set pins $pin $name [number $path $cell $pin $name $value 1]
+        }
+    }
+    return $pins
+}
+
+proc limits::number {path cell pin name value scale} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "limits: the $name of $cell pin $pin in $path is '$value'"
+    }
+    return [expr {$value * $scale}]
+}
+
+proc limits::get {pins cell pin name} {
+    if {![dict exists $pins $pin $name]} {
+        error "limits: the Liberty gives no $name of $cell pin $pin"
+    }
+    return [dict get $pins $pin $name]
+}
+
+# The code runs: every complete code once with the specification's pulse on
+# its inputs and once with each input's pulse at that input's max_transition.
+# Each is {name code edges}, edges giving each pulsed input's full ramp in s.
+proc limits::runs {cell pins params} {
+    set ramp [expr {[dict get $params t_edge] / 0.8}]
+    set runs {}
+    foreach code [cells::codes $cell] {
+        set pulsed [cells::high [cells::vector $cell $code]]
+        set edge [dict create]
+        set slow [dict create]
+        foreach pin $pulsed {
+            dict set edge $pin $ramp
+            dict set slow $pin [deck::ramp_of_slew [expr {[get $pins $cell $pin max_transition] * 1e-9}]]
+        }
+        lappend runs [list edge_code[join $code {}] $code $edge] [list transition_code[join $code {}] $code $slow]
+    }
+    return $runs
+}
+
+proc limits::write {cell pins params header netlist path} {
+    set info [bench::get $cell]
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    set period [dict get $params t_period]
+    set vdd [dict get $params vdd]
+    set lead $cells::lead
+
+    set lines [list \
+        "* ${cell}_limits: the Liberty's load and pulse limits, written by benches/limits.tcl" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "" \
+        {*}[gen::scan_parameters] \
+        "" "vpwr vpwr 0 {vdd}" "vgnd vgnd 0 0"]
+    foreach pin $inputs {
+        lappend lines "[gen::source_name $pin] [bench::node $pin] 0 pwl(0 0 1 0)"
+    }
+    lappend lines [gen::instance $cell [gen::ports $cell $netlist]]
+    foreach pin $outputs {
+        lappend lines "cload_[bench::node $pin] [bench::node $pin] 0 [format %.6g [expr {[get $pins $cell $pin max_capacitance] * 1e-12}]]"
+    }
+    lappend lines "" .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+
+    foreach run [runs $cell $pins $params] {
+        lassign $run name code edges
+        lappend lines "* $name"
+        foreach pin $inputs {
+            if {[dict exists $edges $pin]} {
+                set points [deck::narrow_pulse $vdd $lead [dict get $edges $pin] [dict get $params w_in]]
+            } else {
+                set points {0 0 1 0}
+            }
+            lappend lines [gen::alter $pin [lmap value $points {format %.6g $value}]]
+        }
+        lappend lines "tran $cells::step [format %.6g $period]" \
+            "wrdata $name [join [bench::scan_columns $cell] { }]"
+    }
+    lappend lines {*}[gen::scan_lines $cell [bench::input_scans $cell]] quit .endc .end
+
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Lowest peak of the firing rail and highest output at the end of the
+# period over the code runs, in % of vdd, then the narrowest firing pulse of
+# each input and its largest difference from the Liberty's min_pulse_width.
+proc limits::figures {cell pins params folder} {
+    set vdd [dict get $params vdd]
+    set period [dict get $params t_period]
+    set least Inf
+    set rest 0
+    foreach run [runs $cell $pins $params] {
+        lassign $run name code
+        set data [pulse::read [file join $folder $name] [bench::scan_columns $cell] $period]
+        set times [measure::column $data time]
+        set rail [cells::expected $cell $code]
+        set least [expr {min($least, [pulse::maximum $times [measure::column $data [measure::rail $rail]] 0 $period])}]
+        foreach pin [dict get [bench::get $cell] outputs] {
+            set rest [expr {max($rest, [pulse::at $times [measure::column $data [measure::rail $pin]] $period])}]
+        }
+    }
+    set figures [dict create limit_drive_pct [expr {100.0 * $least / $vdd}] limit_rest_pct [expr {100.0 * $rest / $vdd}]]
+
+    set scans [measure::scans $cell $folder $params [bench::input_scans $cell]]
+    dict unset scans fire_width_ps
+    set gap 0
+    foreach scan [bench::input_scans $cell] {
+        set pin [lindex $scan 1 0]
+        set fire [dict get $scans fire_[lindex $scan 0]_ps]
+        set gap [expr {max($gap, abs($fire - [get $pins $cell $pin min_pulse_width]))}]
+    }
+    return [dict merge $figures $scans [dict create fire_liberty_gap_ps $gap]]
+}
+
+proc limits::run {cell liberty params header netlist folder} {
+    set pins [liberty $liberty $cell]
+    set deck [file join $folder limits.spice]
+    write $cell $pins $params $header $netlist $deck
+    set ::env(OMP_NUM_THREADS) 1
+
+    # ngspice writes its waveforms in the folder it runs in
+    set saved [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b limits.spice > limits.log 2>@1} message]
+    cd $saved
+    if {$failed} {
+        error "limits: ngspice failed on $cell ($message); see [file join $folder limits.log]"
+    }
+    return [figures $cell $pins $params $folder]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/limits.tcl CELL"
+        exit 2
+    }
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($variable)]} {
+            puts stderr "limits: $variable is not set"
+            exit 2
+        }
+    }
+    set liberty [file join [file dirname $here] views lib skril__$env(SIGNOFF_CORNER).lib]
+    if {[catch {
+        set figures [limits::run [lindex $argv 0] $liberty [measure::parameters] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
+        measure::print $figures
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
