@@ -1,7 +1,7 @@
-# One ngspice deck for a cell at a corner: every arc, energy, capacitance,
-# leakage and pulse-width run in one session, so that the models load once. Each run
-# alters the input sources and the loads, simulates, measures, and echoes one
-# RESULT line that results.tcl reads back.
+# An ngspice deck for a cell at a corner: the runs of the kinds asked for in
+# one session, so that the models load once. Each run alters the input
+# sources and the loads, simulates, measures, and echoes one RESULT line that
+# results.tcl reads back.
 
 source [file join [file dirname [info script]] cells.tcl]
 

@@ -4,7 +4,8 @@ Design review
 This is the project's record of the faults found in the plan and how each is
 handled. The first table is the design review of the architecture (findings
 DR1 to DR13), the second the cases of the second review of the plan (R1 to R3),
-and the third the review of the change after the first cell (DR14 to DR18).
+the third the review of the change after the first cell (DR14 to DR18), and
+the fourth the review of the drive requirement (DR19 to DR22).
 A row says *covered* only where the test or run it names exists and has been
 run; every other row says what is still missing, and the missing part stands
 in ``signoff/pending``.
@@ -89,11 +90,10 @@ First review
        load. In the signoff run of ``make test`` fire_width_ps is 90 ps at tt
        and 130 ps at ss_100C_1v60, where B_N alone and code 10 need 130 ps,
        A_N 125 ps, B 120 ps and A 90 ps, against the 110 ps limit. The
-       Liberty's min_pulse_width at ss gives the same four widths, since the
-       characterisation deck runs the same scan, and the project row
-       ``srdr_and2_1_fire_liberty_gap_ps`` reads 0 ps at both corners. The row
-       ``skril:spec:srdr_and2_1_fire_width_ps`` stays in ``signoff/pending``
-       until the sizing study.
+       Liberty's min_pulse_width is now taken into max_capacitance (DR21)
+       and is wider still at ss, 110, 125, 150 and 130 ps for A, A_N, B and
+       B_N. The row ``skril:spec:srdr_and2_1_fire_width_ps`` stays in
+       ``signoff/pending`` until the sizing study.
    * - DR10
      - A vdd/3 glitch of 500 ps does not show a missing keeper.
      - high
@@ -249,3 +249,78 @@ the changed plan found these faults.
        by the late-input case.
      - Not done yet: the sizing study is its own issue, and fire_width_ps at
        ss stands in ``signoff/pending``.
+
+Review of the drive requirement
+-------------------------------
+
+A second simulation of srdr_and2_1 with heavier loads found that X_N does not
+fire into 10 fF at ss and that the Liberty's max_capacitance counted a cycle
+that peaks at 1.27 V. The plan gained a drive requirement, and a review of the
+changed plan found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - DR19
+     - A drive load of 10 fF is below the block's carries, which hang 9 to
+       14 fF on an ao21 output, and a runt on c3 can release the g2 and p2
+       stretchers while s3 never fires.
+     - high
+     - The _1 drive load is 15 fF and the _2 drive load 30 fF, and the _2
+       cells go on the heaviest and2 and xor2 nets by routed load.
+     - Built for srdr_and2_1 and not met. ``srdr_and2_1_tb`` replays its 17
+       evaluations with 15 fF on each output, and the rows
+       ``srdr_and2_1_drive_pct`` and ``srdr_and2_1_drive_rest_pct`` judge
+       them at both corners in the signoff run of ``make test``. drive_pct
+       reads 64.7% of vdd at tt and 21.6% at ss against 90, and stands in
+       ``signoff/pending`` for the stage study. drive_rest_pct passes. The
+       measure's tests (``drive-1.1`` to ``drive-1.8``) run in ``make test``.
+       The _2 cells and the routed load check are not built yet.
+   * - DR20
+     - With table loads of 0.5, 2, 5, 12 and 30 fF, a cell that passes at the
+       drive load would get a max_capacitance of 5 fF, and a max_capacitance
+       taken over every table slew counts ramps whose 150 ps pulse stays
+       above 90% for a shorter time than drive_pct's.
+     - high
+     - 15 fF is a table load. max_capacitance is measured on the
+       specification's pulse as drive_pct is, and each input's
+       max_transition is the largest slew that still fires every code into
+       max_capacitance.
+     - Covered. The table loads are 0.5, 2, 5, 15 and 30 fF. ``pulse-1.2``
+       characterises the schematic netlist at ss and finds, in a deck of its
+       own, every code full at each output's max_capacitance and at A_N's
+       max_transition, and some code short of full one grid step past each.
+       ``results-4.3`` to ``results-4.8`` hold the picks to peaks of 89.9 and
+       90.1% and to failing codes in both orders. The limits bench
+       ``srdr_and2_1_limits`` runs every code into the Liberty's
+       max_capacitance at each input's max_transition on the extracted
+       netlist, and limit_drive_pct reads 91.1% at tt and 95.0% at ss in the
+       signoff run of ``make test``.
+   * - DR21
+     - min_pulse_width taken at 2 fF is up to 36% optimistic at legal loads.
+     - medium
+     - min_pulse_width is measured at max_capacitance, the heaviest legal
+       load.
+     - Covered. The characteriser's pulse scans load each output with its
+       max_capacitance, and the Liberty writer refuses scans made at any
+       other load (``liberty-1.10c``). ``pulse-1.1`` fires A at its scanned
+       width into max_capacitance in a deck of its own and not 5 ps below
+       it. The limits bench scans each input into the Liberty's
+       max_capacitance, and ``srdr_and2_1_fire_liberty_gap_ps`` reads 0 ps at
+       both corners in the signoff run of ``make test``.
+   * - DR22
+     - The flow's repair_design buffers SRDR nets over max_capacitance with
+       hs buffers, so the routed netlist no longer matches the schematic and
+       a load check on it finds nothing.
+     - high
+     - Every SRDR instance and net is dont_touch before the resize step,
+       SKIP_INCREMENTAL_REPAIR=1, the load check reads both corners'
+       Liberty, and a test holds the routed netlist to the structural
+       Verilog's instances.
+     - Not built yet (``library:block:srdr_cla4``).

@@ -209,6 +209,84 @@ test liberty-1.10e {an energy run that does not fire within max_capacitance fail
     set message
 } -result {liberty: the energy run of srdr_and2_1 from A_N to X_N at slew 0.01, load 0.005 does not fire, within the max_capacitance of X_N}
 
+# One cell driving another
+
+# The input pins of the chain case whose slew passes their max_transition in
+# OpenSTA, each as {pin limit slew}, with the specification's edges (22.5 ps
+# from 20 to 80%) at the primary inputs and 2 fF on the outputs.
+proc chain_slews {liberty} {
+    file mkdir $::scratch
+    set script [file join $::scratch chain.tcl]
+    set handle [open $script w]
+    puts $handle [list read_liberty $liberty]
+    puts $handle [list read_verilog [file join $::cases srdr_and2_1_chain.v]]
+    puts $handle "link_design srdr_and2_1_chain"
+    puts $handle "set_input_transition 0.0225 \[all_inputs\]"
+    puts $handle "set_load 0.002 \[all_outputs\]"
+    puts $handle "report_check_types -max_slew -violators -digits 4"
+    puts $handle {puts "chain: done"}
+    puts $handle exit
+    close $handle
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+        error "chain: OpenSTA failed: $output"
+    }
+    if {![regexp -line {^chain: done$} $output]} {
+        error "chain: OpenSTA stopped before the end of its script: $output"
+    }
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+-[0-9.]+ \(VIOLATED\)$} $line -> pin limit slew]} {
+            lappend found [list $pin $limit $slew]
+        } elseif {[string match *VIOLATED* $line]} {
+            error "chain: cannot read '$line'"
+        }
+    }
+    return $found
+}
+
+# Whether signoff/pending lists an item as a miss of our own.
+proc listed_miss {item} {
+    set handle [open [file join $::root signoff pending]]
+    set text [read $handle]
+    close $handle
+    return [regexp -line "^library:miss:[string map {. \\.} $item]\\s" $text]
+}
+
+test chain-1.1 {the chain check finds a slew past a tight max_transition and none under a loose one} -body {
+    set handle [open [file join $root views lib skril__tt_025C_1v80.lib]]
+    set text [read $handle]
+    close $handle
+    file mkdir $scratch
+    set found {}
+    foreach {name limit} {tight 0.001 loose 10} {
+        set path [file join $scratch $name.lib]
+        set handle [open $path w]
+        puts $handle [regsub -all {(\n\s+)max_transition : [0-9.]+ ;} $text "\\1max_transition : $limit ;"]
+        close $handle
+        lappend found [lsort [lmap violation [chain_slews $path] {lindex $violation 0}]]
+    }
+    set found
+} -result {{first/A first/A_N first/B first/B_N second/A second/A_N second/B second/B_N} {}}
+
+# The library's cells meet only each other. Where the slew of one cell's
+# output passes the next cell's max_transition, the miss stands in
+# signoff/pending, and the test fails once the row is listed and nothing
+# passes the limit any more, so that the row is dropped.
+test chain-1.2 {where one srdr_and2_1 drives another, every input slew is within its max_transition at both corners, or the miss is listed} -body {
+    set found {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        foreach violation [chain_slews [file join $root views lib skril__$corner.lib]] {
+            lappend found [list $corner {*}$violation]
+        }
+    }
+    set listed [listed_miss srdr_and2_1_chain_max_transition]
+    if {$listed != ([llength $found] > 0)} {
+        error "the miss is [expr {$listed ? {} : {not }}]listed, and the slews past max_transition are: $found"
+    }
+    puts "chain-1.2: [expr {$listed ? "listed miss, $found" : "no slew past max_transition"}]"
+    return consistent
+} -result consistent
+
 # Verilog
 
 test verilog-1.1 {a lookup on a grid point is the table's value} -body {

@@ -13,7 +13,7 @@ layout, LEF, Liberty at each corner, Verilog and benches.
 
 | cell | pins | function | state |
 |---|---|---|---|
-| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its pulse bench, signoff open on fire_width_ps at ss |
+| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its pulse bench, signoff open on fire_width_ps at ss and drive_pct at both corners |
 
 The other cells of the plan (xor2, ao21, the stretcher, the drive and entry
 cells, the capture latch and the clocked domino cell) and the 4-bit block are
@@ -106,11 +106,11 @@ CI prints on every run. The specification is the locked
 
 On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty, logic,
 arcs, rebuilt and faults checks pass in the run that `make test` makes, and so
-does every spec row of its pulse bench, its reset rule and the project's own
-deck `benches/srdr_and2_1_cases.spice` (the second review's glitch and
-late-input cases) at both corners, except fire_width_ps at ss_100C_1v60. That
-row, and every row of the cells and block not built yet, stand open in
-`signoff/pending`.
+does every spec row of its pulse bench, its limits bench, its reset rule and
+the project's own deck `benches/srdr_and2_1_cases.spice` (the second review's
+glitch and late-input cases) at both corners, except fire_width_ps at
+ss_100C_1v60 and drive_pct at both corners. Those rows, and every row of the
+cells and block not built yet, stand open in `signoff/pending`.
 
 signoff compares neither energy nor leakage with our Liberty, because
 `[models] differs` in `signoff/skril.toml` names both, with the reason and the
@@ -126,24 +126,47 @@ cells. It tries a pulse width only where the pulse leaves a lasting change in
 the outputs, and a combinational model never shows one, so it lists the four
 entries as not simulated. The pending row
 `library:tool:min_pulse_width_unsimulated` keeps that open, and our own row
-srdr_and2_1_fire_liberty_gap_ps stands in for it by holding each entry to the
-bench's scan of the same input.
+srdr_and2_1_fire_liberty_gap_ps stands in for it by holding each entry to a
+second scan of the same input in the limits bench. signoff does not judge
+max_capacitance or max_transition either, and the limits bench holds both to
+a second simulation (see Limits bench below).
 
 ## Characterisation
 
-`char/` writes one ngspice deck per cell and corner that loads the models once
-and runs every arc, energy, capacitance, leakage and pulse-width measurement
-in one session on one thread. Arcs are characterised from DC-held inputs, with a
-`when` on every arc that holds the complement rails of its side inputs low, and
-with the slowest side state that the `when` allows. Tables are 5 slews (10 to
-350 ps, 20 to 80%) by 5 loads (0.5 to 30 fF). Each input's min_pulse_width is
-the narrowest pulse, scanned in 5 ps steps, from which every wider one drives
-the output past 90% of vdd with the side inputs held. It is the bench's scan
-of that input run in the characterisation deck, with the specification's
-30 ps edges (10 to 90%), 2 fF on each output, and the bench's lead, time step
-and stop time, all taken from `char/cells.tcl`. The project row
-srdr_and2_1_fire_liberty_gap_ps holds the two to one scan step at both
-corners.
+`char/` characterises each cell and corner in two ngspice decks, each of which
+loads the models once and runs on one thread. The first runs every arc,
+energy, capacitance and leakage measurement and the drive runs, and the second
+the runs that need each output's max_capacitance, which the drive runs give.
+Arcs are characterised from DC-held inputs, with a `when` on every arc that
+holds the complement rails of its side inputs low, and with the slowest side
+state that the `when` allows. Tables are 5 slews (10 to 350 ps, 20 to 80%) by
+5 loads (0.5, 2, 5, 15 and 30 fF), so that the drive loads of the _1 and _2
+cells are grid points.
+
+The pin limits all count a full pulse, which is a firing rail that passes 90%
+of vdd and outputs that are back under 10% of vdd at the end of the 2 ns
+period. A pulse that only completes the cycle at a lower peak does not count,
+because the next stage may not fire on it.
+
+| limit | how it is measured |
+|---|---|
+| max_capacitance of an output | the heaviest table load up to which every code that fires the output gives a full pulse, on the specification's pulse (150 ps at half swing, 30 ps edges from 10 to 90%) with that load on each output |
+| max_transition of an input | the largest table slew up to which every code that pulses the input gives a full pulse, with all of that code's inputs at the slew, 150 ps wide at half swing, and each output at its max_capacitance |
+| min_pulse_width of an input | the narrowest pulse, scanned from 40 to 200 ps in 5 ps steps, from which every wider one gives a full pulse with the side inputs held, at the specification's edges and with each output at its max_capacitance |
+
+Where a slow slew makes the ramp longer than 150 ps, the pulse turns at its
+middle and never reaches vdd, as a slow upstream edge does. The pulse-width
+scan is the bench's scan of the same input, with the bench's lead, time step
+and stop time, all taken from `char/cells.tcl`. The Liberty writer refuses a
+results file whose pulse or transition runs were made at a load other than
+the max_capacitance that its drive runs give.
+
+On srdr_and2_1 as drawn these limits are tight. Its outputs rise more slowly
+than its inputs' max_transition allows, so where one srdr_and2_1 drives
+another, OpenSTA finds the slew at the second cell's A at 0.092 ns against
+0.06 ns at tt, and at 0.128 ns against 0.025 ns at ss. The unit test
+chain-1.2 runs that case on the committed Liberty of both corners, and the
+miss stands in `signoff/pending` for the stage study.
 
 The rising arc of each input is the evaluation edge. The falling arc is the
 self-reset after the input falls: the input is held until the cell has
@@ -178,15 +201,10 @@ At tt the A to X arc at 22.5 ps and 2 fF gives 26.0 fJ before rstb falls and
 73 fJ at the 350 ps slew, where the input stays high long after the cell has
 fired and the precharge fights the stack meanwhile.
 
-A run in which rstb never falls has not evaluated. X_N does not complete its
-cycle on the specification's pulse into 30 fF at tt, nor into 5 fF at the
-60 ps slew at ss, because its single pull-down device only partly wins
-against the precharge before the input falls. Each output's max_capacitance is
-therefore the largest table load at which every arc into it completes its
-cycle at every slew, and its energy tables stop there: X 30 fF at both
-corners, X_N 12 fF at tt and 2 fF at ss. Where the cycle completes, the output
-still may not reach vdd. X into 30 fF at the 10 ps slew peaks at 1.27 V at tt, and X_N at the
-60 ps slew into 2 fF at 81% of vdd at ss. The sizing study takes these up.
+The energy tables of an output stop at its max_capacitance, since beyond it
+the cell gives no full pulse in pulse operation. The writer fails on an
+energy run within that range in which rstb never falls, because such a run
+has not evaluated.
 
 The cell leakage is that of the all-low spacer state, in which the cell rests
 between evaluations. A held state that evaluates draws the precharge fight
@@ -243,10 +261,12 @@ code follows every code once (17 evaluations on srdr_and2_1), then an idle
 window, the partial codes A alone and B alone, the charge-sharing pair (B
 without A, then A without B), and the vdd/2 glitch on A and B after an X
 evaluation. A rail counts in a window when it rises through half swing there,
-so a rail stuck high from the window before counts as nothing. Three more runs
-follow in the same session: 10 us with every input at 10% of vdd, the spacer
-state's operating point for leakage, and a scan of input pulses from 40 to
-200 ps in 5 ps steps. The scan pulses each input with its side inputs held as
+so a rail stuck high from the window before counts as nothing. Four more runs
+follow in the same session. The drive run replays the main run's first idle
+window and its 17 evaluations with 15 fF on each output, the load that the
+heaviest nets of a routed block put on a _1 cell. Then come 10 us with every
+input at 10% of vdd, the spacer state's operating point for leakage, and a
+scan of input pulses from 40 to 200 ps in 5 ps steps. The scan pulses each input with its side inputs held as
 in characterisation, and each complete code with all its inputs pulsed.
 fire_width_ps is the worst over both kinds.
 
@@ -256,12 +276,18 @@ fire_width_ps is the worst over both kinds.
 | energy_fire_fj, energy_reset_fj | that evaluation's supply energy before and after rstb falls, each less the load's charge in that phase |
 | power_uw | mean VPWR power over the evaluation windows of the main run |
 | width_ps, delay_ps | narrowest output pulse at half swing, and the longest delay from the inputs' to the output's half-swing crossing |
+| drive_pct, drive_rest_pct | lowest peak of the firing rail over the evaluations of the drive run, and the highest output level at the end of their windows |
 | share_internal_pct | st1 as the first input of each evaluation passes 10% of vdd, lowest over all evaluations |
 | glitch_node_pct | dt 1 ns after the glitch's inputs are back at 0 |
 | leak_pw | VPWR current at the all-low operating point |
 
-The bench also prints the energy of each code (energy_code00_fj and so on) and
-each scan's narrowest width (fire_a_ps, fire_code11_ps and so on).
+The bench also prints the energy of each code (energy_code00_fj and so on),
+the lowest peak of each code in the drive run (drive_code00_pct and so on) and
+each scan's narrowest width (fire_a_ps, fire_code11_ps and so on). The drive
+run and the characteriser's drive runs are two simulations of the same
+evaluations written by different code. At tt, code 10 into 15 fF peaks at
+64.72% of vdd in the bench (the signoff run of `make test`) and at 64.73% in
+the characterisation deck (`make`, `build/char/srdr_and2_1/tt_025C_1v80`).
 `benches/reset_rule.tcl`, the bench srdr_and2_1_rule, solves the extracted
 netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
 X and X_N, directly or through one non-inverting buffer, and every pfet from
@@ -273,6 +299,27 @@ with each net's capacitance taken from the extracted netlist's wiring and the
 kit's tt gate and junction values. At tt the hand sum is 61.4 fJ against the
 bench's 69.2 fJ, the rest being the precharge fight and the inverters'
 crowbar current, and the row allows 0.75 to 1.5.
+
+### Limits bench
+
+`benches/limits.tcl`, the bench srdr_and2_1_limits, tries what the Liberty of
+each corner promises in a simulation of its own. signoff runs it once for each
+corner. It reads each output's max_capacitance and each input's
+max_transition and min_pulse_width from `views/lib/skril__CORNER.lib`, writes
+a deck around signoff's model header and extracted netlist with each output
+loaded by its max_capacitance, and runs every complete code twice, once at the
+specification's edges and once with each input at its own max_transition. It
+then scans each input's narrowest firing pulse into the same loads, as the
+characteriser does.
+
+| figure | how it is taken | tt | ss |
+|---|---|---|---|
+| limit_drive_pct | lowest peak of the firing rail over the code runs | 91.1% | 95.0% |
+| limit_rest_pct | highest output level at the end of the code runs | 0.0% | 0.0% |
+| fire_liberty_gap_ps | largest difference between an input's narrowest firing pulse and its min_pulse_width | 0 | 0 |
+
+The values are those of the signoff run of `make test`, and the rows are in
+`signoff/skril.toml`.
 
 ### Planted faults
 
@@ -305,10 +352,13 @@ the copy.
 | fall delay A to X, same point (ps) | 135.0 | 75.5 | `make compare` |
 | input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
-| max_capacitance of X, X_N at tt (pF) | 0.03, 0.012 | | `make`, Liberty at tt_025C_1v80 |
-| max_capacitance of X, X_N at ss (pF) | 0.03, 0.002 | | `make`, Liberty at ss_100C_1v60 |
-| min_pulse_width of A, A_N, B, B_N at tt (ps) | 70, 90, 85, 90 | | `make`, Liberty at tt_025C_1v80 |
-| min_pulse_width of A, A_N, B, B_N at ss (ps) | 90, 125, 120, 130 | | `make`, Liberty at ss_100C_1v60 |
+| max_capacitance of X, X_N at tt (pF) | 0.005, 0.005 | | `make`, Liberty at tt_025C_1v80 |
+| max_capacitance of X, X_N at ss (pF) | 0.005, 0.002 | | `make`, Liberty at ss_100C_1v60 |
+| max_transition of every input at tt and ss (ns) | 0.06, 0.025 | | `make`, Liberty of each corner |
+| min_pulse_width of A, A_N, B, B_N at tt, into max_capacitance (ps) | 100, 120, 125, 120 | | `make`, Liberty at tt_025C_1v80 |
+| min_pulse_width of A, A_N, B, B_N at ss, into max_capacitance (ps) | 110, 125, 150, 130 | | `make`, Liberty at ss_100C_1v60 |
+| peak of the firing rail with 15 fF on each output, codes 00, 01, 10, 11 at tt (% of vdd) | 79.1, 66.6, 64.7, 80.8 | | the signoff run of `make test`, srdr_and2_1_tb's post.log |
+| the same at ss (% of vdd) | 78.9, 22.6, 21.6, 82.1 | | the same run, against 90 |
 | energy per evaluation, worst code, tt (fJ) | 69.2 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
 | energy of codes 00, 01, 10, 11 at tt (fJ) | 50.6, 65.0, 51.1, 69.2 | | the same run, srdr_and2_1_tb's post.log |
 | output pulse width for a 150 ps input, tt and ss (ps) | 198, 324 | | the same run |
