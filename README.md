@@ -78,6 +78,7 @@ the ones just built.
 | Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
 | Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/`, each path under its arc's condition |
 | pulse bench | `benches/bench.tcl` | `benches/gen.tcl` into `benches/CELL_tb.spice` |
+| limits bench | the Liberty of the corner | `benches/limits.tcl`, written and run in signoff's run folder |
 
 We draw the layout with KLayout's Python module rather than in Magic, because
 the template asks for full-width nsdm, psdm and hvtp bands that Magic derives
