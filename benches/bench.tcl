@@ -22,7 +22,7 @@ dict set bench::cells srdr_and2_1 {
     nodes {X dt X_N df}
     internal {st1}
     stack {X {A B}}
-    switched {X dt st1 rstb nor1}
+    switched {X dt st1 rstb nor1 kt}
     drive_load 15e-15
 }
 

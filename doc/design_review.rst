@@ -84,16 +84,16 @@ First review
      - A 0.42/0.15 keeper on the two-high stack stops the cell firing on a
        150 ps pulse at ss.
      - high
-     - The true-rail keeper is 0.42/0.75. The stack is 0.84 um wide.
-     - Not met. ``srdr_and2_1_tb`` scans each input with its side inputs
-       held and each complete code, with the specification's edges and
-       load. In the signoff run of ``make test`` fire_width_ps is 90 ps at tt
-       and 130 ps at ss_100C_1v60, where B_N alone and code 10 need 130 ps,
-       A_N 125 ps, B 120 ps and A 90 ps, against the 110 ps limit. The
-       Liberty's min_pulse_width is now taken into max_capacitance (DR21)
-       and is wider still at ss, 110, 125, 150 and 130 ps for A, A_N, B and
-       B_N. The row ``skril:spec:srdr_and2_1_fire_width_ps`` stays in
-       ``signoff/pending`` until the sizing study.
+     - The true-rail keeper is 0.42/0.15 on X in series with 0.42/0.75 on
+       VGND. The stack is 0.84 um over 1.05 um.
+     - Met. ``srdr_and2_1_tb`` scans each input with its side inputs held
+       and each complete code, with the specification's edges and load. In
+       the signoff run of ``make test`` fire_width_ps is 60 ps at tt and
+       85 ps at ss_100C_1v60 against 110. The sizing steps ``r5_mb105``
+       (Mb at 1.05 um, 110 to 95 ps at ss) and ``r3_k45`` and ``r3_k90``
+       (the series device's length bounded from both sides) of
+       ``doc/sizing.rst`` cover it. The Liberty's min_pulse_width into
+       max_capacitance (DR21) is 95 to 110 ps at ss.
    * - DR10
      - A vdd/3 glitch of 500 ps does not show a missing keeper.
      - high
@@ -247,8 +247,12 @@ the changed plan found these faults.
      - The least-load keeper is chosen only among those that pass every
        margin and pulse row at both corners, and the st1 keeper is bounded
        by the late-input case.
-     - Not done yet: the sizing study is its own issue, and fire_width_ps at
-       ss stands in ``signoff/pending``.
+     - Done in ``doc/sizing.rst``. Each keeper form was kept only where
+       every margin and pulse row held at both corners: the series forms of
+       steps ``r2_keep`` to ``r4_kt90``, the df keeper of ``r3_an_kf30``,
+       ``r3_an_kf15`` and ``r6_kf30``, and the st1 refill of ``r2_refill``
+       and ``f1_refill`` to ``f3_refill63``, which the late-input case
+       bounds (91.9% at ss in the signoff run of ``make test``).
 
 Review of the drive requirement
 -------------------------------
@@ -274,14 +278,15 @@ changed plan found these faults.
      - high
      - The _1 drive load is 15 fF and the _2 drive load 30 fF, and the _2
        cells go on the heaviest and2 and xor2 nets by routed load.
-     - Built for srdr_and2_1 and not met. ``srdr_and2_1_tb`` replays its 17
-       evaluations with 15 fF on each output, and the rows
-       ``srdr_and2_1_drive_pct`` and ``srdr_and2_1_drive_rest_pct`` judge
-       them at both corners in the signoff run of ``make test``. drive_pct
-       reads 64.7% of vdd at tt and 21.6% at ss against 90, and stands in
-       ``signoff/pending`` for the stage study. drive_rest_pct passes. The
-       measure's tests (``drive-1.1`` to ``drive-1.8``) run in ``make test``.
-       The _2 cells and the routed load check are not built yet.
+     - Met for srdr_and2_1. ``srdr_and2_1_tb`` replays its 17 evaluations
+       with 15 fF on each output, and the rows ``srdr_and2_1_drive_pct`` and
+       ``srdr_and2_1_drive_rest_pct`` judge them at both corners in the
+       signoff run of ``make test``. drive_pct reads 94.6% of vdd at tt and
+       95.6% at ss against 90, from the output pfets of step ``r1_out`` and
+       the keepers and single devices of steps ``r2_keep`` to ``r6_kf30`` of
+       ``doc/sizing.rst``. drive_rest_pct passes. The measure's tests
+       (``drive-1.1`` to ``drive-1.8``) run in ``make test``. The _2 cells
+       and the routed load check are not built yet.
    * - DR20
      - With table loads of 0.5, 2, 5, 12 and 30 fF, a cell that passes at the
        drive load would get a max_capacitance of 5 fF, and a max_capacitance
@@ -300,8 +305,11 @@ changed plan found these faults.
        90.1% and to failing codes in both orders. The limits bench
        ``srdr_and2_1_limits`` runs every code into the Liberty's
        max_capacitance at each input's max_transition on the extracted
-       netlist, and limit_drive_pct reads 91.1% at tt and 95.0% at ss in the
-       signoff run of ``make test``.
+       netlist, and limit_drive_pct reads 93.0% at tt and 92.1% at ss in the
+       signoff run of ``make test``. A cell whose inputs get unequal
+       max_transition values can fail there, since max_transition is taken
+       with every input of a code at one slew; the 1.5 um outputs of step
+       ``refill150`` in ``doc/sizing.rst`` did, at 85.5% at ss.
    * - DR21
      - min_pulse_width taken at 2 fF is up to 36% optimistic at legal loads.
      - medium
@@ -313,7 +321,12 @@ changed plan found these faults.
        width into max_capacitance in a deck of its own and not 5 ps below
        it. The limits bench scans each input into the Liberty's
        max_capacitance, and ``srdr_and2_1_fire_liberty_gap_ps`` reads 0 ps at
-       both corners in the signoff run of ``make test``.
+       tt and 5 ps, one scan step, at ss in the signoff run of ``make test``.
+       Into the 15 fF that both outputs now take, min_pulse_width is 85 to
+       95 ps at tt and 95 to 110 ps at ss. With A held high, a pulse on B
+       found no full pulse into 15 fF while the st1 refill was gated by B
+       alone (step ``drawn150`` and its note in ``doc/sizing.rst``), and the
+       refill gained a device gated by A for it.
    * - DR22
      - The flow's repair_design buffers SRDR nets over max_capacitance with
        hs buffers, so the routed netlist no longer matches the schematic and

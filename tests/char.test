@@ -355,7 +355,7 @@ test results-3.4 {a scan in which everything fires fails, since it does not find
 test results-3.5 {the good file gives the narrowest firing pulse of each input} -body {
     set figures [results::read $good srdr_and2_1 1.8]
     lmap pair {{A X} {B X} {A_N X_N} {B_N X_N}} {results::pulse_width $figures {*}$pair 1.8}
-} -result {100 130 110 110}
+} -result {150 190 50 50}
 
 # Drive and transition runs
 
@@ -474,8 +474,8 @@ test results-4.9 {runs made at a load other than the max_capacitance fail, and t
     set figures [results::read $good srdr_and2_1 1.8]
     set limits [dict create X [results::max_capacitance $figures srdr_and2_1 X 1.8] X_N [results::max_capacitance $figures srdr_and2_1 X_N 1.8]]
     list $limits [catch {results::check_loads $figures srdr_and2_1 $limits}] \
-        [fails {results::check_loads $figures srdr_and2_1 {X 0.005 X_N 0.002}} {*loads X_N with 0.005 pF, not its max_capacitance 0.002 pF}]
-} -result {{X 0.005 X_N 0.005} 0 1}
+        [fails {results::check_loads $figures srdr_and2_1 {X 0.015 X_N 0.002}} {*loads X_N with 0.005 pF, not its max_capacitance 0.002 pF}]
+} -result {{X 0.015 X_N 0.005} 0 1}
 
 # Energy against the deck's timing constants
 
@@ -545,7 +545,7 @@ test pulse-1.1 {the scanned pulse width of A fires into max_capacitance in a sep
         error "the pulse deck gave no peaks: $output"
     }
     list $width [expr {$peak1 >= 1.62}] [expr {$peak2 >= 1.62}]
-} -result {100 1 0}
+} -result {150 1 0}
 
 # max_capacitance and max_transition against a second simulation at ss. The
 # drive and transition runs of the schematic netlist give each limit, and a

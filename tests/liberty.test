@@ -66,7 +66,7 @@ test liberty-1.3 {area comes from the LEF size, and the spacer state is the cell
     set handle [open [file join $scratch tt.lib]]
     set text [read $handle]
     close $handle
-    list [regexp {area : 19.1808 ;} $text] [regexp {cell_leakage_power : 0.0351\d* ;} $text] \
+    list [regexp {area : 19.1808 ;} $text] [regexp {cell_leakage_power : 0.04126\d* ;} $text] \
         [regexp -all {leakage_power \(\)} $text] [regexp -all {timing_type : combinational ;} $text] \
         [regexp -all {timing_type : min_pulse_width ;} $text]
 } -result {1 1 0 4 4}
@@ -180,8 +180,8 @@ proc liberty_text {folder name} {
 # code 01 into 5 fF, where X_N peaks at 1.626 V.
 test liberty-1.10 {each output's max_capacitance is its drive limit, and its energy tables end there} -body {
     set text [liberty_text [mapped_folder limit {425 {drive A=0/A_N=1/B=1/B_N=0 0.005 peak_X=0.01 end_X=0 peak_X_N=1.6 end_X_N=0}} {load_X_N=0.005 load_X_N=0.002}] limit]
-    list [regexp -all {max_capacitance : 0.005 ;} $text] [regexp -all {max_capacitance : 0.002 ;} $text] \
-        [regexp -all {index_2 \("0.0005, 0.002"\)} $text] [regexp -all {index_2 \("0.0005, 0.002, 0.005"\)} $text] \
+    list [regexp -all {max_capacitance : 0.015 ;} $text] [regexp -all {max_capacitance : 0.002 ;} $text] \
+        [regexp -all {index_2 \("0.0005, 0.002"\)} $text] [regexp -all {index_2 \("0.0005, 0.002, 0.005, 0.015"\)} $text] \
         [regexp -all {index_2 \("0.0005, 0.002, 0.005, 0.015, 0.03"\)} $text]
 } -result {1 1 4 4 18}
 
@@ -199,9 +199,9 @@ test liberty-1.10c {pulse and transition runs made at another load than max_capa
 
 # Line 586 is code 11 at the 0.025 ns slew.
 test liberty-1.10d {each input pin gets its own max_transition} -body {
-    set text [liberty_text [mapped_folder slew {586 {transition A=1/A_N=0/B=1/B_N=0 0.025 load_X=0.005 load_X_N=0.005 peak_X=1.2 end_X=0 peak_X_N=0.01 end_X_N=0}} {}] slew]
+    set text [liberty_text [mapped_folder slew {586 {transition A=1/A_N=0/B=1/B_N=0 0.025 load_X=0.015 load_X_N=0.005 peak_X=1.2 end_X=0 peak_X_N=0.01 end_X_N=0}} {}] slew]
     lmap {- value} [regexp -all -inline -line {^\s+max_transition : ([0-9.]+) ;} $text] {set value}
-} -result {0.01 0.025 0.01 0.025}
+} -result {0.01 0.15 0.01 0.15}
 
 test liberty-1.10e {an energy run that does not fire within max_capacitance fails} -body {
     set folder [results_folder unfired 353 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.005 unfired v_peak=1.1}]

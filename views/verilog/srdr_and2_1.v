@@ -14,10 +14,10 @@ module srdr_and2_1 (X, X_N, A, A_N, B, B_N);
   assign X_N = A_N | B_N;
 
   specify
-    if (B && ~A_N && ~B_N) (A => X) = (0.1310, 0.1369);
-    if (A && ~A_N && ~B_N) (B => X) = (0.1409, 0.1267);
-    if (~A && ~B_N) (A_N => X_N) = (0.1167, 0.1223);
-    if (~B && ~A_N) (B_N => X_N) = (0.1161, 0.1204);
+    if (B && ~A_N && ~B_N) (A => X) = (0.0750, 0.1649);
+    if (A && ~A_N && ~B_N) (B => X) = (0.0817, 0.1489);
+    if (~A && ~B_N) (A_N => X_N) = (0.0823, 0.1617);
+    if (~B && ~A_N) (B_N => X_N) = (0.0818, 0.1597);
   endspecify
 endmodule
 `endcelldefine

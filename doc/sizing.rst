@@ -1,0 +1,360 @@
+Sizing of the SRDR stage
+========================
+
+This note sets out how srdr_and2_1 is sized, and why. Every later SRDR cell
+copies its stage, so the devices below are the library's starting point for
+xor2, ao21 and the stretcher. The sizing has two jobs that pull apart. Each
+rail must fire a full pulse into the 15 fF drive load on the specification's
+150 ps pulse at both corners, and the worst code should take as little
+energy as it can at 2 fF. We sized by simulation of the extracted cell,
+one step at a time, and kept a change only where every row of the cell
+still held at both corners.
+
+The stage
+---------
+
+Each rail has a dynamic node (dt for X, df for X_N), its pull-down network,
+a precharge gated by rstb, a keeper gated by its own output, and a HI-skew
+inverter. rstb is the NOR of X and X_N. The stack node st1 between A and B
+has a precharge gated by rstb and a refill that works while A and B are both
+low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - device
+     - W/L (um)
+     - why this size
+   * - Ma, Mb, the A over B stack
+     - 0.84/0.15, 1.05/0.15
+     - Mb is wider than Ma because a pulse on B with A held high must
+       discharge both st1 and dt; it took fire_width_ps at ss from 110 to
+       95 ps on the fifth round (run ``r5_mb105``)
+   * - Man, Mbn, the single A_N and B_N devices
+     - 0.55/0.15
+     - X_N reaches 90% into 15 fF through either device alone
+   * - Mpt, Mps1, Mpf, the precharges
+     - 0.42/0.15
+     - minimum; longer ones gave nothing back (``r5_pt``)
+   * - Mkt with Mkt2, the dt keeper
+     - 0.42/0.15 gated by X, in series with 0.42/0.75 gated by VGND
+     - weak as a 0.42/0.9 device, with a minimum gate on X
+   * - Mkf, the df keeper
+     - 0.42/0.3
+     - strong enough for the glitch on A_N and B_N together
+   * - Mfs1 with Mfa, the st1 refill
+     - 0.63/0.15 gated by B, in series with 0.63/0.15 gated by A
+     - fills st1 after a late B, and never while either input is high
+   * - Mxp, Myp, the output pfets
+     - 1.68/0.15 in two fingers
+     - the least that passes the drive row and the limits bench
+   * - Mxn, Myn, the output nfets
+     - 0.42/0.15
+     - minimum, HI-skew
+   * - Mr1 to Mr4, the reset NOR
+     - 0.42/0.15
+     - minimum
+
+The cell is 17 sites wide, 27.17 um², against 13 sites and 20.78 um² for the
+first one.
+
+The logical-effort path
+-----------------------
+
+The evaluation path runs from A through the stack to dt, and through the
+inverter to X. We take gate capacitance as the kit's oxide and overlap give
+it (1.738 fF per um of nfet width and 1.358 fF per um of pfet width at
+L = 0.15 um, the values of ``benches/netlist.tcl``) and a reference inverter
+with a pfet twice the nfet's width. The other capacitances are those of the
+final extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - quantity
+     - 2 fF load
+     - 15 fF load
+   * - gate capacitance on A (Ma and Mfa), fF
+     - 2.32
+     - 2.32
+   * - logical effort of A, stack as one 0.47 um nfet
+     - 1.12
+     - 1.12
+   * - branching at dt, C(dt) 4.97 fF over the inverter's gates 3.01 fF
+     - 1.65
+     - 1.65
+   * - logical effort of the HI-skew inverter, rising
+     - 0.80
+     - 0.80
+   * - load on X, its own 4.44 fF and the load, fF
+     - 6.44
+     - 19.44
+   * - path effort F
+     - 4.1
+     - 12.4
+   * - best stage effort, F to the half
+     - 2.0
+     - 3.5
+   * - stage effort of the stack
+     - 2.4
+     - 2.4
+   * - stage effort of the inverter
+     - 1.7
+     - 5.2
+
+The inverter's skew is 4 to 1 (1.68 um over 0.42 um), so its rising effort
+is 0.80 and its falling effort 1.61; the falling edge is the self-reset and
+is never on the path. At 2 fF the two stages are close to the best split.
+At 15 fF the inverter carries 5.2 against a best of 3.5, and logical effort
+would want it about half as large again. We do not do that, because the drive
+row asks for amplitude within the pulse rather than delay, and the 1.4 fF
+more on dt would cost about 4.6 fJ in every evaluation at 2 fF. More than a
+third of A's logical effort is the refill's Mfa, whose gate adds 0.86 fF to
+A (0.70 without it).
+A also carries 1.07 fF of wiring, mostly the met1 from its pin to Mfa, so its
+input capacitance in the Liberty at tt is 2.57 fF against 1.27 fF on the
+first cell. The Magic redraw should bring that wire down.
+
+The rstb loop
+-------------
+
+X rising trips Mr3, which pulls rstb (3.82 fF) low. The precharges turn on,
+and dt returns high as soon as the stack lets go. X then falls through its
+0.42 um nfet, and rstb recovers through the NOR's two series 0.42 um pfets.
+Where an input is still high when rstb falls, the precharge fights the stack
+until the input ends, at about 0.2 fJ for each ps by the architecture's
+estimate. That fight and the inverters' crowbar make up the 3.5 to 8.5 fJ of
+each code that no node's C·V² accounts for (the budget below). The loop gives a 234 ps output pulse at tt
+and 376 ps at ss for the 150 ps input (``width_ps`` in the signoff run of
+``make test``). A NOR that trips later (nfets of 0.42/0.3, runs ``r2_nor``
+and ``d3_nor30``) adds about 1.5% of drive at 0.6 to 1.5 fJ; wider NOR pfets
+for a faster rstb recovery (``d2_norp84``) cost 3 fJ and bought nothing that
+a row asks for. Both stay at minimum.
+
+Energy budget
+-------------
+
+``doc/sizing/budget.tcl`` takes the capacitance of each node from the
+extracted netlist, with every wiring capacitor, gate, overlap and junction on
+it (``netlist::capacitance``), and adds up C·V² of the nodes that swing once
+in each code, with the 2 fF load on the firing rail. Code 11 swings X, dt,
+st1, rstb, nor1 and kt; codes 00 and 10 swing X_N, df and rstb; code 01 adds
+st1. Against it stands the bench's supply energy over the 2 ns window
+(``energy_codeXX_fj`` of run ``final``, which is also the signoff run of
+``make test``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - C, final (fF)
+     - C·V² at tt (fJ)
+     - C·V² at ss (fJ)
+     - C, first cell (fF)
+   * - X
+     - 4.44
+     - 14.4
+     - 11.4
+     - 7.80
+   * - X_N
+     - 4.86
+     - 15.8
+     - 12.5
+     - 4.22
+   * - dt
+     - 4.97
+     - 16.1
+     - 12.7
+     - 3.65
+   * - df
+     - 4.95
+     - 16.0
+     - 12.7
+     - 3.50
+   * - rstb
+     - 3.82
+     - 12.4
+     - 9.8
+     - 3.70
+   * - st1
+     - 1.88
+     - 6.1
+     - 4.8
+     - 1.56
+   * - nor1, kt
+     - 0.28, 0.37
+     - 0.9, 1.2
+     - 0.7, 0.9
+     - 0.25, none
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - nodes at tt (fJ)
+     - bench at tt (fJ)
+     - fight and crowbar at tt (fJ)
+     - nodes at ss (fJ)
+     - bench at ss (fJ)
+     - fight and crowbar at ss (fJ)
+   * - 00
+     - 50.6
+     - 58.1
+     - 7.5
+     - 40.0
+     - 44.4
+     - 4.3
+   * - 01
+     - 56.7
+     - 65.1
+     - 8.3
+     - 44.8
+     - 50.8
+     - 6.0
+   * - 10
+     - 50.6
+     - 56.0
+     - 5.4
+     - 40.0
+     - 43.5
+     - 3.5
+   * - 11
+     - 57.6
+     - 66.1
+     - 8.5
+     - 45.5
+     - 51.3
+     - 5.8
+
+The hand sum and the bench agree within 15% in every code, which would catch
+a factor of 2 or a missing node. The bench's own row
+``srdr_and2_1_energy_hand_ratio`` makes the same comparison for code 11 at tt
+in every signoff run and reads 1.148 (limits 0.75 and 1.5).
+
+On the first cell, the keepers' gates put 5.2 fF on X, and code 01 spent
+16.5 fJ beyond its nodes because B discharged st1 against the X-gated st1
+keeper. The final X carries 1.9 fF of gates. The output pfets that the drive
+row needs add 1.1 fF of gate to each dynamic node, and the refill adds its
+junction to st1.
+
+The steps
+---------
+
+The probe ``doc/sizing/probe.tcl`` runs one step. It edits the device lines
+of an extracted netlist as the step says (sizes, a terminal moved, a gate
+changed, a device added or removed) and leaves the wiring capacitors alone.
+Then it runs the cell's pulse bench and case bench under ``signoff sim`` at
+both corners, and judges every row of srdr_and2_1 that those benches print.
+The steps and their edits are in ``doc/sizing/steps.tcl``, and each is run as
+``tclsh doc/sizing/probe.tcl run STEP EXTRACTED CDL``. The table comes from
+``tclsh doc/sizing/probe.tcl rst doc/sizing/steps.rst``.
+
+The runs fall into three groups by the netlist they edit. Steps ``base`` to
+``r6_kf30`` edit the extraction of the first cell, at commit ba8afd4, so their
+wiring is that of the first drawing. ``drawn168`` and its ``d`` steps edit
+the extraction of the fifth round drawn with 1.68 um outputs, and ``refill150``
+and the ``f`` steps that of the drawing with 1.5 um outputs; neither drawing
+was committed, and the generator of this commit gives each of them from the
+sizes the table names. ``final`` and ``final_sp`` edit the extraction of this
+commit. Area is that of the drawing a step edits, as signoff's lvs reported
+it.
+
+The columns are the energy of each code (E00 to E11, fJ), the evaluation
+delay, the narrowest output pulse and fire_width_ps (ps), drive_pct, the
+lowest dynamic node and the highest output under any glitch case, share_node
+and share_internal, st1 after the late input, and the lowest node over the
+hold, all in % of vdd.
+
+.. include:: sizing/steps.rst
+
+Notes on the steps
+------------------
+
+Output pfets set the drive. The first cell's 0.84 um pfets gave 64.7% of vdd
+at tt and 21.6% at ss into 15 fF. 1.68 um reached the row on every code with
+a df keeper of 0.42/0.75 (``r1_arch``), which is the architecture's probe,
+at 73.4 fJ. 1.26 um fails on both wirings (``r2_out126``, ``d5_out126``), and
+1.5 um passed the pulse and case benches (``d1_out150``, ``refill150``) but
+not the limits bench, as the last part of this section tells.
+
+Keepers are weakened by a series device rather than by length. A long keeper
+puts its whole gate on the output, so the dt keeper became 0.42/0.15 on X in
+series with 0.42/0.75 on VGND, which holds the glitch rows and leaves 0.5 fF
+on X. The series device's length is bounded on both sides: at 0.45 um the
+keeper slows dt enough that X reaches only 75.8% into 15 fF at ss
+(``r3_k45``), and 0.9 um on both
+rails lets the glitch on A_N and B_N through (``r3_k90``). The df keeper
+needs more strength than the dt keeper, because the glitch case drives A_N
+and B_N together while the drive row fires through one of them; a single
+0.42/0.3 device gave the same figures as a series pair (``r6_kf30``) and
+needs no gate on VGND. The probes with the series device at 0.45 and 0.6 um
+ran on signoff's continuous models; the corner models that characterisation
+uses reject a pfet_01v8_hvt of W = 0.42 um with L from 0.45 to 0.6 um at ss,
+so the drawn cell stays clear of that bin.
+
+The st1 refill went through three forms. An X-gated keeper (the first cell)
+fights B on code 01. A pfet gated by B (``r2_refill``) costs nothing on the
+partial codes, but with A held high it pulls dt up through A as soon as B
+falls, so a pulse on B with A held found no full pulse into 15 fF up to
+200 ps, and the characteriser refused to write min_pulse_width. A pfet gated
+by A in series (``f1_refill``) stops that, and at 0.63 um each
+(``f3_refill63``) it fills st1 to 92% of vdd at ss within the 225 ps that
+the late-input case leaves; 0.42 um gave 70%.
+
+The wider A_N and B_N devices (``r3_an``) failed the glitch on both together
+until the df keeper was made stronger again (``r3_an_kf15``). Mb at 1.05 um
+took fire_width_ps at ss from 110 to 95 ps; 1.26 um gave 5 ps more for more
+input load on B.
+
+The drawing with 1.5 um outputs and the refill (``refill150``) passed every
+row of the pulse and case benches. Its Liberty at ss gave A and B_N a
+max_transition of 0.025 ns and A_N and B one of 0.06 ns, because code 10 at
+the 0.06 ns slew peaked at 89.7% of vdd. The limits bench runs each input
+at its own max_transition, and pulses that start together at unequal slews
+overlap for only 120 ps at half swing, so code 11 peaked at 85.5% at ss.
+With the outputs back at 1.68 um every input has a max_transition of
+0.06 ns at both corners, and limit_drive_pct reads 93.0% at tt and 92.1% at
+ss. The characteriser's max_transition comes from runs with every input of a
+code at one slew, and never tries unequal slews; the final cell does not
+depend on it, since its inputs share one value at each corner.
+
+Result
+------
+
+The final cell passes every row of srdr_and2_1 at both corners in the
+signoff run of ``make test``. Both outputs have a max_capacitance of 15 fF
+at both corners, drive_pct reads 94.6% at tt and 95.6% at ss, and
+fire_width_ps 60 and 85 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt, 2 fF, signoff run of ``make test``
+     - first cell
+     - final cell
+   * - energy of codes 00, 01, 10 and 11 (fJ)
+     - 50.6, 65.0, 51.1, 69.2
+     - 58.1, 65.1, 56.0, 66.1
+   * - evaluation delay (ps)
+     - 145
+     - 86
+   * - output pulse width (ps)
+     - 198
+     - 234
+   * - drive_pct at tt and ss (%)
+     - 64.7, 21.6
+     - 94.6, 95.6
+   * - area (um²)
+     - 20.78
+     - 27.17
+
+The worst code takes 66.1 fJ, 4.5% below the first cell, against the study's
+target of 48.2 fJ, and it evaluates in 86 ps against at most 147 ps. The
+energy target is not met, and ``library:miss:srdr_and2_1_energy_target``
+holds it in ``signoff/pending``. The budget shows why: 57.6 fJ of code 11 is
+C·V² of nodes that must swing, of which the 2 fF load is 6.5 fJ, and the
+rest is the fight. Reaching 48 fJ would take about 3 fF less on the swinging
+nodes as well as an end to the fight, while the drive row has already added
+1.1 fF of gate to each dynamic node.

@@ -13,7 +13,7 @@ layout, LEF, Liberty at each corner, Verilog and benches.
 
 | cell | pins | function | state |
 |---|---|---|---|
-| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its pulse bench, signoff open on fire_width_ps at ss and drive_pct at both corners |
+| srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its benches, every row of the cell met at both corners |
 
 The other cells of the plan (xor2, ao21, the stretcher, the drive and entry
 cells, the capture latch and the clocked domino cell) and the 4-bit block are
@@ -28,23 +28,26 @@ high and rstb is high. When a complete code arrives, one pull-down discharges
 its node and that output rises, rstb falls, both nodes precharge, the output
 falls and rstb returns high. The pull-downs overpower the precharge, so a
 held input leaves the cell settled with a static fight current rather than
-ringing.
+ringing. The stack node st1 has a precharge gated by rstb and a refill that
+works only while A and B are both low.
 
 | device | W/L (um) | why |
 |---|---|---|
-| A over B stack (nfet_01v8) | 0.84/0.15 | fires on a short pulse at ss against the keeper |
-| A_N, B_N pull-downs | 0.42/0.15 | one device each |
+| A over B stack (nfet_01v8) | 0.84/0.15 over 1.05/0.15 | B's pulse with A held high discharges st1 and dt together |
+| A_N, B_N pull-downs | 0.55/0.15 | one device each, into 15 fF |
 | precharges of dt, df and st1 | 0.42/0.15 | minimum |
-| dt keeper | 0.42/0.75 | weak by length, so the two-high stack still fires at ss |
-| df keeper | 0.42/0.15 | holds df when the glitch lands on A_N and B_N together |
-| st1 keeper, gated by X | 0.42/0.35 | refills st1 after a bottom input that falls late |
-| output inverters | pfet 0.84/0.15, nfet 0.42/0.15 | HI-skew |
+| dt keeper | 0.42/0.15 gated by X, in series with 0.42/0.75 gated by VGND | weak, with a minimum gate on X |
+| df keeper | 0.42/0.3 | holds df when the glitch lands on A_N and B_N together |
+| st1 refill | 0.63/0.15 gated by B, in series with 0.63/0.15 gated by A | fills st1 after a bottom input that falls late, and never fights an input |
+| output inverters | pfet 1.68/0.15 in two fingers, nfet 0.42/0.15 | HI-skew, full pulses into 15 fF |
 | reset NOR | 0.42/0.15 | minimum |
 
-The df and st1 keepers come from the second review of the plan, whose cases
-and our simulations are in `doc/design_review.rst`. One pfet_01v8_hvt bin
-(W = 0.42 um with L from 0.45 to 0.6 um) fails the model's parameter check at
-ss, so no keeper uses those lengths.
+`doc/sizing.rst` tells how these sizes were found, step by step with the run
+of each, and gives the logical-effort path, the rstb loop and the energy
+budget by node. The df keeper and the st1 refill answer the second review of
+the plan, whose cases and our simulations are in `doc/design_review.rst`. One
+pfet_01v8_hvt bin (W = 0.42 um with L from 0.45 to 0.6 um) fails the corner
+models' parameter check at ss, so no device uses those lengths.
 
 ## Building and testing
 
@@ -109,15 +112,14 @@ On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty, logic,
 arcs, rebuilt and faults checks pass in the run that `make test` makes, and so
 does every spec row of its pulse bench, its limits bench, its reset rule and
 the project's own deck `benches/srdr_and2_1_cases.spice` (the second review's
-glitch and late-input cases) at both corners, except fire_width_ps at
-ss_100C_1v60 and drive_pct at both corners. Those rows, and every row of the
-cells and block not built yet, stand open in `signoff/pending`.
+glitch and late-input cases) at both corners. Every row of the cells and
+block not built yet stands open in `signoff/pending`.
 
 signoff compares neither energy nor leakage with our Liberty, because
 `[models] differs` in `signoff/skril.toml` names both, with the reason and the
 numbers seen. signoff re-simulates energy from held-input ramps, which gave
-34.8 fJ from A to X at 10 ps and 0.5 fF at tt against 63.6 fJ in our
-pulse-mode tables, and its leakage runs include held states that draw the
+about half of our pulse-mode tables (the numbers are in
+`signoff/skril.toml`), and its leakage runs include held states that draw the
 precharge fight current. `differs` applies to every cell of the library, so
 `make power`, the last step of `make test`, holds each cell's power model to
 its own bench instead (see Power model below).
@@ -162,18 +164,22 @@ and stop time, all taken from `char/cells.tcl`. The Liberty writer refuses a
 results file whose pulse or transition runs were made at a load other than
 the max_capacitance that its drive runs give.
 
-On srdr_and2_1 as drawn these limits are tight. Its outputs rise more slowly
-than its inputs' max_transition allows, so where one srdr_and2_1 drives
-another, OpenSTA finds the slew at the second cell's A at 0.092 ns against
-0.06 ns at tt, and at 0.128 ns against 0.025 ns at ss. The unit test
-chain-1.2 runs that case on the committed Liberty of both corners, and the
-miss stands in `signoff/pending` for the stage study.
+On srdr_and2_1 these limits are still tight. Its outputs rise more slowly
+into the drive load than its inputs' max_transition allows, so where one
+srdr_and2_1 drives another, OpenSTA finds the slew at the second cell's A at
+0.070 ns against 0.06 ns at tt, and at 0.116 ns against 0.06 ns at ss. The
+unit test chain-1.2 runs that case on the committed Liberty of both corners,
+and the miss stands in `signoff/pending`. max_transition comes from runs with
+every input of a code at one slew. Pulses at unequal slews that start
+together overlap for less than 150 ps, so a cell whose inputs got different
+max_transition values could fail the limits bench at them; on srdr_and2_1
+every input has 0.06 ns at both corners.
 
 The rising arc of each input is the evaluation edge. The falling arc is the
 self-reset after the input falls: the input is held until the cell has
 settled, with the precharge fighting the stack, and the table gives the delay
 from the input's fall to the output's fall. In pulse operation the output
-falls on its own through the cell's reset, width_ps after it rose (198 ps at
+falls on its own through the cell's reset, width_ps after it rose (234 ps at
 tt for a 150 ps input in the signoff run of `make test`). The falling arc
 gives the output's fall only for an input held high past that reset, and then
 the output falls that delay after the input.
@@ -197,9 +203,9 @@ C·V² of its nodes within 5% (energy-1.1), move the deck's lead time by 0.3 ns
 and find no figure moving by 1 fJ (energy-1.2), and check that every energy
 stimulus reaches vdd at its width (deck-1.6).
 
-At tt the A to X arc at 22.5 ps and 2 fF gives 26.0 fJ before rstb falls and
-36.7 fJ after it, 69.1 fJ with the load, and the self-reset phase grows to
-73 fJ at the 350 ps slew, where the input stays high long after the cell has
+At tt the A to X arc at 22.5 ps and 2 fF gives 17.8 fJ before rstb falls and
+41.6 fJ after it, 65.9 fJ with the load, and the self-reset phase grows to
+96 fJ at the 350 ps slew (the Liberty that `make` writes), where the input stays high long after the cell has
 fired and the precharge fights the stack meanwhile.
 
 The energy tables of an output stop at its max_capacitance, since beyond it
@@ -237,14 +243,17 @@ power check can stand as a `library:miss:power/CELL/CORNER/ITEM` row in
 
 | item, run of `make power` in CI | tt model | tt bench | ss model | ss bench |
 |---|---|---|---|---|
-| rise_power, A to X (fJ) | 25.97 | 25.95 | 21.06 | 21.06 |
-| fall_power, A to X (fJ) | 36.68 | 36.67 | 27.83 | 27.83 |
-| energy with the load (fJ) | 69.13 | 69.16 | 54.01 | 54.02 |
-| leakage (pW) | 34.99 | 34.99 | 41.44 | 41.44 |
-| report_power (uW) | 30.41 | 29.48 | | |
+| rise_power, A to X (fJ) | 17.79 | 17.77 | 19.83 | 19.81 |
+| fall_power, A to X (fJ) | 41.61 | 41.59 | 26.13 | 26.14 |
+| energy with the load (fJ) | 65.88 | 66.08 | 51.07 | 51.28 |
+| leakage (pW) | 47.04 | 47.04 | 51.36 | 55.53 |
+| report_power (uW) | 30.85 | 30.66 | | |
 
-The planted swap moves the rise item to 1.41 and the fall item to 0.71 of the
-bench at tt (1.32 and 0.76 at ss), and the doubled leakage to 2.00 at both.
+The Liberty's leakage at ss comes from the corner models that characterisation
+loads and the bench's from signoff's, and they differ by 7.5% there. The
+planted swap moves the rise item to 2.34 and the fall item to 0.43 of the
+bench at tt (1.32 and 0.76 at ss), and the doubled leakage to 2.00 at tt and
+1.85 at ss.
 
 ## Pulse and margin bench
 
@@ -287,19 +296,23 @@ the lowest peak of each code in the drive run (drive_code00_pct and so on) and
 each scan's narrowest width (fire_a_ps, fire_code11_ps and so on). The drive
 run and the characteriser's drive runs are two simulations of the same
 evaluations written by different code. At tt, code 10 into 15 fF peaks at
-64.72% of vdd in the bench (the signoff run of `make test`) and at 64.73% in
+94.63% of vdd in the bench (the signoff run of `make test`) and at 94.63% in
 the characterisation deck (`make`, `build/char/srdr_and2_1/tt_025C_1v80`).
 `benches/reset_rule.tcl`, the bench srdr_and2_1_rule, solves the extracted
 netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
-X and X_N, directly or through one non-inverting buffer, and every pfet from
-VPWR to dt, df or st1 is a keeper gated by an output rail or a precharge gated
-by rstb. A project row beside the locked ones, energy_hand_ratio, holds the
+X and X_N, directly or through one non-inverting buffer, and every pfet
+directly between VPWR and dt, df or st1 is a keeper gated by an output rail,
+a dummy gated by VPWR or a precharge gated by rstb. It does not look at
+chains of two pfets, such as the dt keeper with its series device or the st1
+refill. A project row beside the locked ones, energy_hand_ratio, holds the
 bench's code 11 energy to C·V² of the
-nets that swing in that evaluation (X with its load, dt, st1, rstb and nor1),
+nets that swing in that evaluation (X with its load, dt, st1, rstb, nor1 and
+the keeper's inner node kt),
 with each net's capacitance taken from the extracted netlist's wiring and the
-kit's tt gate and junction values. At tt the hand sum is 61.4 fJ against the
-bench's 69.2 fJ, the rest being the precharge fight and the inverters'
-crowbar current, and the row allows 0.75 to 1.5.
+kit's tt gate and junction values. At tt the hand sum is 57.6 fJ against the
+bench's 66.1 fJ, the rest being the precharge fight and the inverters'
+crowbar current, and the row allows 0.75 to 1.5. `doc/sizing.rst` makes the
+same sum for every code at both corners.
 
 ### Limits bench
 
@@ -315,9 +328,9 @@ characteriser does.
 
 | figure | how it is taken | tt | ss |
 |---|---|---|---|
-| limit_drive_pct | lowest peak of the firing rail over the code runs | 91.1% | 95.0% |
+| limit_drive_pct | lowest peak of the firing rail over the code runs | 93.0% | 92.1% |
 | limit_rest_pct | highest output level at the end of the code runs | 0.0% | 0.0% |
-| fire_liberty_gap_ps | largest difference between an input's narrowest firing pulse and its min_pulse_width | 0 | 0 |
+| fire_liberty_gap_ps | largest difference between an input's narrowest firing pulse and its min_pulse_width | 0 | 5 |
 
 The values are those of the signoff run of `make test`, and the rows are in
 `signoff/skril.toml`.
@@ -330,45 +343,48 @@ plants it in a copy and expects a row to fail.
 
 | fault | row that catches it | value in the faults check of `make test` |
 |---|---|---|
-| keepers of dt and st1 gated by VPWR | glitch_node_pct at tt | 80.7% (99.999% with the keepers) |
+| keeper of dt gated by VPWR | glitch_node_pct at tt | 85.6% (99.9% with the keeper) |
 | secondary precharge of st1 gated by VPWR | reset_rule | 0 |
 | reset NOR replaced by an inverter of X | rest_pct | 100% |
 | the same | rails_min | 0 |
 
 The secondary precharge fault was meant to fail share_internal_pct, and it
-does not, because the st1 keeper refills st1 well within the period. In a
-`signoff sim` run of srdr_and2_1_tb on a copy with the patch applied, st1
-started every evaluation at 100.01% of vdd at both corners. That miss stands
-in `signoff/pending`. In the layout the st1 keeper's gate and
-the secondary precharge's gate share their poly and contact with a
-neighbour's, so two of the patches move part of the cell and add a site in
-the copy.
+does not, because the st1 refill fills st1 whenever A and B are both low. With
+the same edit made to the extracted netlist (run `final_sp` of
+`doc/sizing.rst`), st1 started every evaluation at 100.0% of vdd at both
+corners. That miss stands in `signoff/pending`. In the layout the secondary
+precharge's gate shares its poly and contact with Mpt's, so its patch moves
+part of the cell and adds two sites in the copy.
 
 ## Results
 
 | figure | srdr_and2_1 | hs and2_1 | run |
 |---|---|---|---|
-| area (um²) | 20.78 | 7.99 | `make compare`, from the LEF size |
-| rise delay A to X, 30 ps slew (20 to 80%), 2 fF, tt (ps) | 133.6 | 66.1 | `make compare`, from the typical Liberty |
-| fall delay A to X, same point (ps) | 135.0 | 75.5 | `make compare` |
-| input capacitance of A, tt (fF) | 1.27 | 2.40 | `make compare` |
-| leakage, all inputs low, tt (nW) | 0.035 | 0.138 | `make compare` |
-| max_capacitance of X, X_N at tt (pF) | 0.005, 0.005 | | `make`, Liberty at tt_025C_1v80 |
-| max_capacitance of X, X_N at ss (pF) | 0.005, 0.002 | | `make`, Liberty at ss_100C_1v60 |
-| max_transition of every input at tt and ss (ns) | 0.06, 0.025 | | `make`, Liberty of each corner |
-| min_pulse_width of A, A_N, B, B_N at tt, into max_capacitance (ps) | 100, 120, 125, 120 | | `make`, Liberty at tt_025C_1v80 |
-| min_pulse_width of A, A_N, B, B_N at ss, into max_capacitance (ps) | 110, 125, 150, 130 | | `make`, Liberty at ss_100C_1v60 |
-| peak of the firing rail with 15 fF on each output, codes 00, 01, 10, 11 at tt (% of vdd) | 79.1, 66.6, 64.7, 80.8 | | the signoff run of `make test`, srdr_and2_1_tb's post.log |
-| the same at ss (% of vdd) | 78.9, 22.6, 21.6, 82.1 | | the same run, against 90 |
-| energy per evaluation, worst code, tt (fJ) | 69.2 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
-| energy of codes 00, 01, 10, 11 at tt (fJ) | 50.6, 65.0, 51.1, 69.2 | | the same run, srdr_and2_1_tb's post.log |
-| output pulse width for a 150 ps input, tt and ss (ps) | 198, 324 | | the same run |
-| evaluation delay, 30 ps edges, tt (ps) | 145 | 66 | `make compare`; hs from its Liberty |
-| spacer leakage, tt (pW) | 35.0 | 138.5 | `make compare` |
-| fire_width_ps at tt and ss (ps) | 90, 130 | | the same run, against 110 |
+| area (um²) | 27.17 | 7.99 | `make compare`, from the LEF size |
+| rise delay A to X, 30 ps slew (20 to 80%), 2 fF, tt (ps) | 77.8 | 66.1 | `make compare`, from the typical Liberty |
+| fall delay A to X, same point (ps) | 162.9 | 75.5 | `make compare` |
+| input capacitance of A, tt (fF) | 2.57 | 2.40 | `make compare` |
+| leakage, all inputs low, tt (nW) | 0.047 | 0.138 | `make compare` |
+| max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | `make`, Liberty of each corner |
+| max_transition of every input at tt and ss (ns) | 0.06 | | `make`, Liberty of each corner |
+| min_pulse_width of A, A_N, B, B_N at tt, into max_capacitance (ps) | 85, 95, 95, 95 | | `make`, Liberty at tt_025C_1v80 |
+| min_pulse_width of A, A_N, B, B_N at ss, into max_capacitance (ps) | 95, 110, 100, 110 | | `make`, Liberty at ss_100C_1v60 |
+| peak of the firing rail with 15 fF on each output, codes 00, 01, 10, 11 at tt (% of vdd) | 96.5, 95.1, 94.6, 95.3 | | the signoff run of `make test`, srdr_and2_1_tb's post.log, against 90 |
+| the same at ss (% of vdd) | 98.9, 96.2, 95.6, 96.2 | | the same run |
+| energy per evaluation, worst code, tt (fJ) | 66.1 | 27.8 | `make compare`, from the pulse bench in the signoff run of `make test`; hs: one full output pulse |
+| energy of codes 00, 01, 10, 11 at tt (fJ) | 58.1, 65.1, 56.0, 66.1 | | the same run, srdr_and2_1_tb's post.log |
+| energy of codes 00, 01, 10, 11 at ss (fJ) | 44.4, 50.8, 43.5, 51.3 | | the same run |
+| output pulse width for a 150 ps input, tt and ss (ps) | 234, 376 | | the same run |
+| evaluation delay, 30 ps edges, tt (ps) | 86 | 66 | `make compare`; hs from its Liberty |
+| spacer leakage, tt (pW) | 47.0 | 138.5 | `make compare` |
+| fire_width_ps at tt and ss (ps) | 60, 85 | | the same run, against 110 |
 
 srdr_and2_1 gives both rails of its result, so it does the work of an AND and
-an OR, and its delay includes no clocking overhead. Its energy per evaluation
-is still 2.5 times that of one static output pulse of hs and2_1, which the
-sizing study is to cut. The run times are in `reports/runtime.md`, and the
-review of the plan is in `doc/design_review.rst`.
+an OR, and its delay includes no clocking overhead. The sizing study of
+`doc/sizing.rst` made both rails fire full pulses into the 15 fF drive load
+at both corners and cut the worst code's energy from 69.2 to 66.1 fJ, which
+is still 2.4 times one static output pulse of hs and2_1. The study's target of
+48.2 fJ is not met and stands in `signoff/pending`, and the budget by node in
+`doc/sizing.rst` shows where the energy goes. The run times are in
+`reports/runtime.md`, and the review of the plan is in
+`doc/design_review.rst`.

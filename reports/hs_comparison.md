@@ -5,7 +5,7 @@ Typical corner, 30 ps input slew (20 to 80%) and 2 fF load. The evaluation delay
 
 | cell | area (um2) | input capacitance (fF) | rise delay (ps) | fall delay (ps) | leakage (nW) |
 |---|---|---|---|---|---|
-| srdr_and2_1 | 20.78 | 1.27 | 133.6 | 135.0 | 0.035 |
+| srdr_and2_1 | 27.17 | 2.57 | 77.8 | 162.9 | 0.047 |
 | sky130_fd_sc_hs__and2_1 | 7.99 | 2.40 | 66.1 | 75.5 | 0.138 |
 
 ## Pulse operation
@@ -14,5 +14,5 @@ Typical corner. The SKRIL figures are those of the cell's pulse bench in the sig
 
 | cell | energy per evaluation (fJ) | output width (ps) | evaluation delay (ps) | leakage (pW) |
 |---|---|---|---|---|
-| srdr_and2_1 | 69.2 | 198 | 145 | 35.0 |
+| srdr_and2_1 | 66.1 | 234 | 86 | 47.0 |
 | sky130_fd_sc_hs__and2_1 | 27.8 | | 66 | 138.5 |
