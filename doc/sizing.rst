@@ -308,6 +308,13 @@ until the df keeper was made stronger again (``r3_an_kf15``). Mb at 1.05 um
 took fire_width_ps at ss from 110 to 95 ps; 1.26 um gave 5 ps more for more
 input load on B.
 
+We did not manage to shorten the output wiring. The final drawing is four
+sites wider than the first, and its wiring capacitance, the sum of the
+extracted wiring capacitors on each net, is 1.77 fF on X and 1.68 fF on X_N
+against 1.89 and 1.62 fF on the first cell, while dt, df and rstb each
+gained 0.1 to 0.2 fF and A gained 0.7 fF for its met1 to Mfa. The Magic redraw
+is where we try again.
+
 The drawing with 1.5 um outputs and the refill (``refill150``) passed every
 row of the pulse and case benches. Its Liberty at ss gave A and B_N a
 max_transition of 0.025 ns and A_N and B one of 0.06 ns, because code 10 at
