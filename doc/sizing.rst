@@ -39,7 +39,7 @@ low.
      - minimum; longer ones gave nothing back (``r5_pt``)
    * - Mkt with Mkt2, the dt keeper
      - 0.42/0.15 gated by X, in series with 0.42/0.75 gated by VGND
-     - weak as a 0.42/0.9 device, with a minimum gate on X
+     - about as weak as a 0.42/0.9 device, with a minimum gate on X
    * - Mkf, the df keeper
      - 0.42/0.3
      - strong enough for the glitch on A_N and B_N together
@@ -48,7 +48,7 @@ low.
      - fills st1 after a late B, and never while either input is high
    * - Mxp, Myp, the output pfets
      - 1.68/0.15 in two fingers
-     - the least that passes the drive row and the limits bench
+     - the smallest we tried that passes the drive row and the limits bench
    * - Mxn, Myn, the output nfets
      - 0.42/0.15
      - minimum, HI-skew

@@ -117,7 +117,7 @@ probe::step f2_refill84 f1_refill "both refill devices 0.84 um" {
 } "passes"
 probe::step f3_refill63 f1_refill "both refill devices 0.63 um" {
     {size Mfs1 w 0.63} {size Mfa w 0.63}
-} "kept, the least that passes"
+} "kept, the narrowest tried that passes"
 
 # The refill drawn with 1.5 um outputs, not committed. Its Liberty at ss
 # gave A and B_N a max_transition of 0.025 ns and A_N and B one of 0.06 ns,
