@@ -244,7 +244,8 @@ The steps
 
 The probe ``doc/sizing/probe.tcl`` runs one step. It edits the device lines
 of an extracted netlist as the step says (sizes, a terminal moved, a gate
-changed, a device added or removed) and leaves the wiring capacitors alone.
+changed, a device added or removed) and leaves the wiring capacitors alone,
+except in ``final_wire``, which scales those of two nets.
 Then it runs the cell's pulse bench and case bench under ``signoff sim`` at
 both corners, and judges every row of srdr_and2_1 that those benches print.
 The steps and their edits are in ``doc/sizing/steps.tcl``, and each is run as
@@ -257,8 +258,8 @@ wiring is that of the first drawing. ``drawn168`` and its ``d`` steps edit
 the extraction of the fifth round drawn with 1.68 um outputs, and ``refill150``
 and the ``f`` steps that of the drawing with 1.5 um outputs; neither drawing
 was committed, and the generator of this commit gives each of them from the
-sizes the table names. ``final`` and ``final_sp`` edit the extraction of this
-commit. Area is that of the drawing a step edits, as signoff's lvs reported
+sizes the table names. ``final``, ``final_sp`` and ``final_wire`` edit the
+extraction of this commit. Area is that of the drawing a step edits, as signoff's lvs reported
 it.
 
 The columns are the energy of each code (E00 to E11, fJ), the evaluation
@@ -312,8 +313,11 @@ We did not manage to shorten the output wiring. The final drawing is four
 sites wider than the first, and its wiring capacitance, the sum of the
 extracted wiring capacitors on each net, is 1.77 fF on X and 1.68 fF on X_N
 against 1.89 and 1.62 fF on the first cell, while dt, df and rstb each
-gained 0.1 to 0.2 fF and A gained 0.7 fF for its met1 to Mfa. The Magic redraw
-is where we try again.
+gained 0.1 to 0.2 fF and A gained 0.7 fF for its met1 to Mfa. To see what
+shorter wires would buy, step ``final_wire`` scales every wiring capacitor on
+X and X_N to 70%: the worst code drops from 66.1 to 63.3 fJ and every row
+still holds. That is an estimate on the final netlist, not a drawing, and the
+Magic redraw is where we try for it.
 
 The drawing with 1.5 um outputs and the refill (``refill150``) passed every
 row of the pulse and case benches. Its Liberty at ss gave A and B_N a

@@ -68,6 +68,16 @@ test edit-1.4 {an added device gets the kit's junctions, takes later edits, and 
     list [line $text XMk2] [line $text X2]
 } -result {{XMk2 dt VGND kt VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1218 as=0.1218 pd=1.42 ps=1.42 w=0.42 l=0.6} {}}
 
+test edit-1.5 {a wiring edit scales every capacitor on the net, and the schematic has none to scale} -body {
+    list [line [probe::edit $extracted {{wiring X 0.7}} $names] Cw0] \
+        [expr {[probe::edit $schematic {{wiring X 0.7}} ""] eq [probe::edit $schematic {} ""]}]
+} -result {{Cw0 X VGND 7e-16} 1}
+
+test edit-2.5 {a wiring edit of a net with no capacitor, or with a bad factor, fails} -body {
+    list [fails {probe::edit $extracted {{wiring kt 0.5}} $names} {*no wiring capacitor on kt*}] \
+        [fails {probe::edit $extracted {{wiring X -1}} $names} {*not wiring NET FACTOR*}]
+} -result {1 1}
+
 test edit-2.1 {an edit of a device the netlist lacks fails} -body {
     fails {probe::edit $extracted {{size Mzz w 1}} $names} {*no device Mzz*}
 } -result 1

@@ -100,10 +100,12 @@ proc probe::number {value} {
 
 # Applies edits to a netlist's text. Device lines are found by the
 # schematic name that their identity maps to in names (extracted) or by
-# their own name (CDL).
+# their own name (CDL). A wiring edit scales every capacitor on a net, to
+# ask what a shorter wire would buy.
 proc probe::edit {text edits names} {
     variable cell
     set changes [dict create]
+    set scales [dict create]
     set added {}
     foreach edit $edits {
         set verb [lindex $edit 0]
@@ -135,6 +137,13 @@ proc probe::edit {text edits names} {
                 }
                 dict set changes $device g $net
             }
+            wiring {
+                lassign $edit - net factor
+                if {[llength $edit] != 3 || ![string is double -strict $factor] || $factor < 0} {
+                    error "probe: '$edit' is not wiring NET FACTOR"
+                }
+                dict set scales $net $factor
+            }
             remove {
                 if {[llength $edit] != 2} {
                     error "probe: '$edit' is not remove NAME"
@@ -156,6 +165,7 @@ proc probe::edit {text edits names} {
     }
 
     set seen {}
+    set scaled [dict create]
     set lines {}
     set inside 0
     foreach line [split $text \n] {
@@ -190,6 +200,25 @@ proc probe::edit {text edits names} {
                 lappend seen $name
             }
             set inside 0
+        }
+        if {$inside && [string match -nocase c* $head] && [llength $words] == 4} {
+            set factor 1.0
+            foreach net [lrange $words 1 2] {
+                if {[dict exists $scales $net]} {
+                    set factor [expr {$factor * [dict get $scales $net]}]
+                    dict set scaled $net 1
+                }
+            }
+            if {$factor != 1.0} {
+                set value [netlist::value [lindex $words 3]]
+                if {$value eq ""} {
+                    error "probe: cannot read the capacitor '$line'"
+                }
+                lset words 3 [number [expr {$value * $factor}]]
+                set line [join $words]
+            }
+            lappend lines $line
+            continue
         }
         if {!$inside || ![string match -nocase x* $head] || [llength $words] < 6} {
             lappend lines $line
@@ -248,6 +277,12 @@ proc probe::edit {text edits names} {
             lappend out $key=$value
         }
         lappend lines [join $out]
+    }
+    # The schematic has no wiring to scale.
+    foreach net [expr {$names eq "" ? {} : [dict keys $scales]}] {
+        if {![dict exists $scaled $net]} {
+            error "probe: the netlist has no wiring capacitor on $net"
+        }
     }
     foreach name [concat [dict keys $changes] [lmap device $added {lindex $device 0}]] {
         if {$name ni $seen && ![dict exists $changes $name remove]} {

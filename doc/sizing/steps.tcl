@@ -136,3 +136,8 @@ probe::area final 27.173
 probe::step final_sp final "the secondary-precharge fault, Mps1 gated by VPWR" {
     {gate Mps1 VPWR}
 } "fault not seen by share_internal_pct"
+
+# What shorter output wiring would buy, on the final cell
+probe::step final_wire final "every wiring capacitor on X and X_N at 70%" {
+    {wiring X 0.7} {wiring X_N 0.7}
+} "estimate only, not drawn"
