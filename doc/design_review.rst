@@ -112,10 +112,11 @@ First review
        integration window.
      - medium
      - Replaced by the pulse-mode power model (DR14 to DR16). The energy
-       tables no longer come from held-input runs, and ``[models] differs``
-       names energy, so signoff no longer compares them.
+       tables no longer come from held-input runs.
      - Closed by the change: the held-input definition is gone. The
-       pulse-mode tables are held to the bench by ``make power`` (DR15).
+       pulse-mode tables are held to the bench by ``make power`` (DR15), and
+       since the stage study signoff compares them too, without
+       ``[models] differs``.
    * - DR12
      - The plan's budget comes to 55 minutes on 2 cores before the block bench.
      - high
@@ -215,7 +216,9 @@ the changed plan found these faults.
      - Covered for srdr_and2_1, the only cell built: ``make power`` runs
        ``char/power.tcl`` for every cell in ``CELLS`` at both corners, and
        all nine items pass in the CI run. Each later cell joins it with its
-       bench.
+       bench. After the stage study signoff's own energy and leakage
+       comparison passes on srdr_and2_1, so ``[models] differs`` was taken
+       out and signoff compares every cell again.
    * - DR16
      - OpenSTA gave the same power for one srdr_and2_1 with its rise and fall
        tables swapped and nearly the same with its leakage 1000 times higher,

@@ -115,14 +115,15 @@ the project's own deck `benches/srdr_and2_1_cases.spice` (the second review's
 glitch and late-input cases) at both corners. Every row of the cells and
 block not built yet stands open in `signoff/pending`.
 
-signoff compares neither energy nor leakage with our Liberty, because
-`[models] differs` in `signoff/skril.toml` names both, with the reason and the
-numbers seen. signoff re-simulates energy from held-input ramps, which gave
-about half of our pulse-mode tables (the numbers are in
-`signoff/skril.toml`), and its leakage runs include held states that draw the
-precharge fight current. `differs` applies to every cell of the library, so
-`make power`, the last step of `make test`, holds each cell's power model to
-its own bench instead (see Power model below).
+signoff compares our Liberty's energy and leakage with its own simulation
+from held-input ramps. On the first srdr_and2_1 those ramps gave about half
+of the pulse-mode tables, and `[models] differs` in `signoff/skril.toml`
+stopped the comparison. On the cell as sized now they come within its
+tolerance (from A to X at 10 ps and 0.5 fF, 55.0 fJ at tt and 44.7 fJ at ss
+against 62.0 and 46.8 fJ in the Liberty, in a run of the arcs check without
+`differs`), so `differs` is gone and signoff compares both again. `make
+power`, the last step of `make test`, still holds each cell's power model to
+its own bench as well (see Power model below).
 
 signoff's arcs check does not simulate the min_pulse_width entries of these
 cells. It tries a pulse width only where the pulse leaves a lasting change in
