@@ -176,22 +176,22 @@ def draw(path):
 
     # VGND at Mkt2: a leg from its left end down past the dt wire to a
     # contact on the ground rail, clear of A's pad
-    leg = Rect(mkt2.left, 0, snap(mkt2.left + rules.POLY_WIDTH), 0)
-    if snap(a_pad.left - leg.right) < rules.POLY_SPACING:
+    leg_left, leg_right = mkt2.left, snap(mkt2.left + rules.POLY_WIDTH)
+    if snap(a_pad.left - leg_right) < rules.POLY_SPACING:
         raise ValueError("Mkt2's leg comes too close to A's pad")
-    vgnd_x = snap(leg.left + rules.POLY_WIDTH / 2)
+    vgnd_x = snap(leg_left + rules.POLY_WIDTH / 2)
     # The contact's npc keeps half the npc spacing from the cell's edge, which
     # also keeps its poly clear of the mirrored row's gates.
     vgnd_y = snap(t.vgnd_y + rules.NPC_SPACING / 2 + rules.NPC_LICON_ENCLOSURE + LICON / 2)
     vgnd_pad = d.poly_pad(vgnd_x, vgnd_y)
-    d.rect("poly", leg.left, vgnd_pad.top, leg.right, mkt2.bottom)
+    d.rect("poly", leg_left, vgnd_pad.top, leg_right, mkt2.bottom)
     vgnd_li = d.poly_contact(vgnd_x, vgnd_y)
     d.rect("li1", vgnd_li.left, t.vgnd_y, vgnd_li.right, vgnd_li.top)
 
     # X at Mkt, whose pad keeps poly spacing from the leg and from A's pad
     mkt_bottom = snap(a_pad.top + rules.POLY_SPACING)
     x_y = snap(mkt_bottom + POLY_PAD_HALF)
-    x_mkt_x = min(mkt.x, snap(leg.left - rules.POLY_SPACING - LICON / 2 - rules.POLY_LICON_ENCLOSURE))
+    x_mkt_x = min(mkt.x, snap(leg_left - rules.POLY_SPACING - LICON / 2 - rules.POLY_LICON_ENCLOSURE))
     column(mkt, mkt_bottom, mkt.bottom)
     x_mkt = d.poly_contact(x_mkt_x, x_y)
     li_run(x_p.li.left, x_mkt.right, x_y)

@@ -7,7 +7,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root benches netlist.tcl]
+source [file join $root doc sizing probe.tcl]
 
 namespace eval budget {
     variable cell srdr_and2_1
@@ -67,23 +67,6 @@ proc budget::codes {nets figures} {
     return $rows
 }
 
-proc budget::figures {path} {
-    if {![file readable $path]} {
-        error "budget: $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach line [split [string trim $text] \n] {
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
-            error "budget: $path: cannot read '$line'"
-        }
-        dict set figures {*}$line
-    }
-    return $figures
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh doc/sizing/budget.tcl EXTRACTED STEP"
@@ -97,7 +80,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [expr {$farads * 1.8 * 1.8 * 1e15}] [expr {$farads * 1.6 * 1.6 * 1e15}]]
     }
     puts "code  corner         nodes (fJ)  bench (fJ)  rest (fJ)"
-    foreach row [budget::codes $nets [budget::figures [file join $root build sizing $step figures.txt]]] {
+    cd $root
+    foreach row [budget::codes $nets [probe::load $step]] {
         lassign $row code corner nodes bench rest
         puts [format "%-5s %-14s %8.1f %10.1f %9.1f" $code $corner $nodes $bench $rest]
     }

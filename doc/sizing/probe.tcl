@@ -1,6 +1,6 @@
 # Sizing probes of an SRDR cell. A probe edits the device lines of an
-# extracted netlist (sizes, terminals, added devices) and leaves its wiring
-# capacitors alone, then runs the cell's pulse bench and case bench under
+# extracted netlist (sizes, terminals, added devices), or scales the wiring
+# of a net, then runs the cell's pulse bench and case bench under
 # signoff sim at both corners and judges every row of the cell. The steps
 # and their edits are in doc/sizing/steps.tcl.
 #
@@ -16,7 +16,7 @@ namespace eval probe {
     variable cell srdr_and2_1
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable steps [dict create]
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root $::root
     variable benches {srdr_and2_1_tb srdr_and2_1_cases}
 }
 
@@ -96,6 +96,24 @@ proc probe::junctions {width} {
 
 proc probe::number {value} {
     return [format %.6g $value]
+}
+
+# A device line's words with its gate and channel nets as a change gives
+# them.
+proc probe::rewire {words change name} {
+    if {[dict exists $change g]} {
+        lset words 2 [dict get $change g]
+    }
+    if {[dict exists $change move]} {
+        dict for {from to} [dict get $change move] {
+            set index [lsearch -exact [lrange $words 1 3] $from]
+            if {$index < 0} {
+                error "probe: $name has no terminal on $from"
+            }
+            lset words [expr {$index + 1}] $to
+        }
+    }
+    return $words
 }
 
 # Applies edits to a netlist's text. Device lines are found by the
@@ -178,18 +196,12 @@ proc probe::edit {text edits names} {
                 lassign $device name model drain gate source bulk width length
                 if {[dict exists $changes $name]} {
                     set change [dict get $changes $name]
-                    foreach {key variable} {w width l length g gate} {
+                    foreach {key variable} {w width l length} {
                         if {[dict exists $change $key]} {
                             set $variable [dict get $change $key]
                         }
                     }
-                    if {[dict exists $change move]} {
-                        dict for {from to} [dict get $change move] {
-                            if {$drain eq $from} { set drain $to } elseif {$source eq $from} { set source $to } else {
-                                error "probe: $name has no terminal on $from"
-                            }
-                        }
-                    }
+                    lassign [rewire [list $name $drain $gate $source] $change $name] - drain gate source
                 }
                 if {$names eq ""} {
                     lappend lines "X$name $drain $gate $source $bulk sky130_fd_pr__$model L=$length W=$width nf=1 m=1"
@@ -245,18 +257,7 @@ proc probe::edit {text edits names} {
         if {[dict exists $change remove]} {
             continue
         }
-        if {[dict exists $change g]} {
-            lset words 2 [dict get $change g]
-        }
-        if {[dict exists $change move]} {
-            dict for {from to} [dict get $change move] {
-                set index [lsearch -exact [lrange $words 1 3] $from]
-                if {$index < 0} {
-                    error "probe: $name has no terminal on $from"
-                }
-                lset words [expr {$index + 1}] $to
-            }
-        }
+        set words [rewire $words $change $name]
         set width [lindex [regexp -inline -nocase {\mw=([0-9.e+-]+)} $line] 1]
         set new $width
         if {[dict exists $change w]} {
@@ -269,7 +270,7 @@ proc probe::edit {text edits names} {
                 continue
             }
             switch -- [string tolower $key] {
-                w { set value $new }
+                w { set value [number $new] }
                 l { if {[dict exists $change l]} { set value [dict get $change l] } }
                 ad - as { if {[string is double -strict $value]} { set value [number [expr {$value * $new / $width}]] } }
                 pd - ps { if {[string is double -strict $value]} { set value [number [expr {$value + $new - $width}]] } }
