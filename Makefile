@@ -25,7 +25,6 @@ RESULTS_CASE := srdr_and2_1_$(TYPICAL).results
 # The bench figures of the last signoff run, which `make test` makes.
 VALUES := build/signoff/skril/spec/values.csv
 
-LAYOUT_LIBRARY := $(wildcard scripts/layout/*.py) tech/template.tcl
 BENCH := benches/gen.tcl benches/bench.tcl char/cells.tcl
 CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
 
@@ -40,13 +39,13 @@ all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CAS
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
 
-build/gds/%.gds: cells/$$*/$$*_layout.py $(LAYOUT_LIBRARY)
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) cells/$*/$*_layout.py $@
+build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl
+	@mkdir -p $(@D) build/magic/$*/gds
+	cd build/magic/$*/gds && CELL=$* GDS=../../../gds/$*.gds $(MAGIC) ../../../../scripts/magic/gds.tcl > gds.log 2>&1 || { cat gds.log; exit 1; }
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym tech/template.tcl scripts/magic/lef.tcl
-	@mkdir -p $(@D) build/magic/$*
-	cd build/magic/$* && CELL=$* GDS=../../gds/$*.gds LEF=../../lef/$*.lef $(MAGIC) ../../../scripts/magic/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+build/lef/%.lef: cells/$$*/$$*.mag cells/$$*/$$*.sym tech/template.tcl scripts/magic/lef.tcl
+	@mkdir -p $(@D) build/magic/$*/lef
+	cd build/magic/$*/lef && CELL=$* LEF=../../../lef/$*.lef $(MAGIC) ../../../../scripts/magic/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
 
 # signoff extract matches the layout to the committed CDL and writes the
 # netlist that signoff itself simulates, which is the one we characterise.

@@ -1,1 +1,0 @@
-"""Generators for SKRIL cell layouts, drawn with klayout.db."""
