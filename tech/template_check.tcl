@@ -413,8 +413,9 @@ proc template_check::polygon_through {data cell layer y} {
     return {}
 }
 
-# features: any of met1_rail li1_rail nwell nsdm psdm. The standardc
-# marker is always checked, since it gives the cell width.
+# features: any of met1_rail li1_rail nwell nsdm psdm bands. The standardc
+# marker is always checked, since it gives the cell width. bands holds our
+# own cells to the template's full-width nsdm, psdm and hvtp.
 proc template_check::check_gds_cell {values path cell features} {
     set data [read_gds $path [list $cell]]
     set unit [dict get $data dbu]
@@ -503,6 +504,24 @@ proc template_check::check_gds_cell {values path cell features} {
                 lassign $box x1 y1 x2 y2
                 lappend mismatches {*}[check_span $cell "$feature y" $y1 $y2 \
                     [units $values ${feature}_bottom $unit] [units $values ${feature}_top $unit] $unit]
+            }
+            bands {
+                set overhang [units $values implant_overhang $unit]
+                foreach implant {nsdm psdm hvtp} {
+                    set layer [dict get $values gds_$implant]
+                    set centre [expr {$implant eq "nsdm" ? $vgnd_y : $vpwr_y}]
+                    set span [band [shapes $data $cell slab $layer] $width $centre]
+                    if {$span eq {}} {
+                        lappend mismatches "$cell: no full-width $implant on $layer through y = [um $centre $unit]"
+                        continue
+                    }
+                    lassign $span y1 y2
+                    lappend mismatches {*}[check_span $cell "$implant y" $y1 $y2 \
+                        [units $values ${implant}_bottom $unit] [units $values ${implant}_top $unit] $unit]
+                    lassign [polygon_through $data $cell $layer $centre] x1 y1 x2 y2
+                    lappend mismatches {*}[check_span $cell "$implant x" $x1 $x2 \
+                        [expr {-$overhang}] [expr {$width + $overhang}] $unit]
+                }
             }
             default {
                 error "unknown feature $feature"

@@ -237,6 +237,87 @@ test missing-1.4 {unreadable GDS is caught by the helper as well} -body {
     template_check::check_gds_labels $values [file join $cases broken_stream.txt] $and2
 } -returnCodes error -match glob -result "reading GDS file $cases/broken_stream.txt failed:*"
 
+# Our cells, in the GDS that Magic writes from the .mag
+
+source [file join $tests_dir lib magic.tcl]
+set run [file join $root build tests template]
+file delete -force $run
+set ours srdr_and2_1
+set our_gds [file join $run $ours $ours.gds]
+set our_lef [file join $root views lef $ours.lef]
+set written [catch {magic_script gds.tcl [file join $run $ours] [list CELL $ours GDS $our_gds]} output]
+
+# Our cells carry full-width implant bands, which the hs cells notch.
+proc our_mismatches {values} {
+    concat [template_check::check_gds_cell $values $::our_gds $::ours {met1_rail li1_rail nwell bands}] \
+        [template_check::check_gds_labels $values $::our_gds $::ours]
+}
+
+test magic-1.1 {Magic writes srdr_and2_1's GDS from its .mag} -body {
+    list $written [file exists $our_gds]
+} -result {0 1}
+
+test magic-1.2 {srdr_and2_1's rails, well, bands and pin labels follow the template} -body {
+    our_mismatches $values
+} -result {}
+
+test magic-1.3 {srdr_and2_1's LEF has the template's size, rails and pin tracks} -body {
+    concat [template_check::check_lef_cell $values $our_lef $ours] \
+        [template_check::check_lef_pins $values $our_lef $ours]
+} -result {}
+
+set expected [dict create \
+    wrong_nsdm_top [list "$ours: nsdm y runs from -0.190 to 1.660, template -0.190 to 1.700"] \
+    wrong_psdm_bottom [list "$ours: psdm y runs from 1.660 to 3.520, template 1.700 to 3.520"] \
+    wrong_nwell_bottom [list "$ours: nwell y runs from 1.660 to 3.520, template 1.700 to 3.520"] \
+    wrong_nwell_overhang [list "$ours: nwell x runs from -0.190 to 8.350, template -0.180 to 8.340"] \
+    wrong_nwell_layer [list "$ours: no nwell on 64/21"] \
+    wrong_rail_width [list \
+        "$ours: met1 VGND rail runs from y = -0.245 to 0.245, template 0.480 wide centred on y = 0.000" \
+        "$ours: met1 VPWR rail runs from y = 3.085 to 3.575, template 0.480 wide centred on y = 3.330"] \
+    wrong_li1_rail_width [list \
+        "$ours: li1 VGND rail runs from y = -0.085 to 0.085, template 0.140 wide centred on y = 0.000" \
+        "$ours: li1 VPWR rail runs from y = 3.245 to 3.415, template 0.140 wide centred on y = 3.330"] \
+    wrong_site_width [list "$ours: width 8.160 is not a whole number of 0.460 sites"] \
+    wrong_li1_label_layer [list "$ours: no li1 pin labels on 67/20"]]
+set off_track {}
+foreach {pin x y} {A 2.160 1.295 A_N 6.960 0.925 B 3.600 1.665 B_N 6.000 0.925 X 0.720 1.295 X_N 6.960 2.035} {
+    lappend off_track "$ours: label $pin at ($x, $y) is off the li1 tracks"
+}
+foreach case {wrong_track_offset wrong_track_phase wrong_track_pitch} {
+    dict set expected $case $off_track
+}
+
+set index 0
+foreach case [lsort [glob -tails -directory $cases wrong_*.tcl]] {
+    set case [file rootname $case]
+    test magic-2.[incr index] "$case is reported on srdr_and2_1" -body {
+        our_mismatches [wrong $case]
+    } -result [dict get $expected $case]
+}
+
+test magic-2.0 {every wrong-template case has an expected report on srdr_and2_1} -body {
+    expr {$index == [dict size $expected]}
+} -result 1
+
+foreach {number case} {1 short_mask_hints 2 long_mask_hints} {
+    set gds_path [file join $run $case $case.gds]
+    set written_$number [catch {magic_script gds.tcl [file join $run $case] \
+        [list CELL $case GDS $gds_path MAG [file join $cases $case.mag]]} output]
+}
+
+test magic-3.1 {mask hints one grid step short of the cell's right edge and of the n-well top are reported} -body {
+    list $written_1 [template_check::check_gds_cell $values [file join $run short_mask_hints short_mask_hints.gds] \
+        short_mask_hints bands]
+} -result [list 0 [list \
+    "short_mask_hints: no full-width nsdm on 93/44 through y = 0.000" \
+    "short_mask_hints: hvtp y runs from 1.660 to 3.515, template 1.660 to 3.520"]]
+
+test magic-3.2 {a psdm mask hint one grid step past the cell's right edge is reported} -body {
+    list $written_2 [template_check::check_gds_cell $values [file join $run long_mask_hints long_mask_hints.gds] \
+        long_mask_hints bands]
+} -result [list 0 [list "long_mask_hints: psdm x runs from 0.000 to 0.965, template 0.000 to 0.960"]]
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {[info script] eq $::argv0} {

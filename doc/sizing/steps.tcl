@@ -83,7 +83,7 @@ probe::step r6_kf30 r5_mb105 "df keeper a single 0.42/0.3 device" {
 } "kept, the same figures with no VGND gate to draw"
 
 # The sizing drawn, with output pfets of 1.68 um in two fingers. This
-# drawing was not committed: the generator of the final commit gives it with
+# drawing was not committed: the KLayout generator of efb50d2 gives it with
 # Mxp and Myp at 0.84 um a finger and the single refill Mfs1 of 0.42 um.
 probe::step drawn168 "" "the fifth round drawn, output pfets 1.68 um" {} "drawn"
 probe::step d1_out150 drawn168 "output pfets 1.5 um" {

@@ -75,18 +75,55 @@ the ones just built.
 |---|---|---|
 | schematic and symbol | `cells/CELL/CELL.sch`, `.sym` | xschem |
 | CDL | schematic | `scripts/xschem/netlist.tcl` into `views/cdl/` |
-| layout | `cells/CELL/CELL_layout.py` | KLayout Python with `scripts/layout/`, GDS in `build/gds/` |
-| LEF | GDS | `scripts/magic/lef.tcl` into `views/lef/` |
+| layout | `cells/CELL/CELL.mag` | Magic, in the sky130A technology |
+| GDS | `.mag` | `scripts/magic/gds.tcl` into `build/gds/` |
+| LEF | `.mag` and symbol | `scripts/magic/lef.tcl` into `views/lef/` |
 | extracted netlist | GDS | `signoff extract`, in `build/extracted/` |
 | Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
 | Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/`, each path under its arc's condition |
 | pulse bench | `benches/bench.tcl` | `benches/gen.tcl` into `benches/CELL_tb.spice` |
 | limits bench | the Liberty of the corner | `benches/limits.tcl`, written and run in signoff's run folder |
 
-We draw the layout with KLayout's Python module rather than in Magic, because
-the template asks for full-width nsdm, psdm and hvtp bands that Magic derives
-from the devices on its own. Magic still writes the LEF, and signoff extracts
-and checks the GDS with Magic and Netgen.
+### Layout
+
+Each cell is a Magic .mag in the sky130A technology, and it is the only
+layout source. srdr_and2_1's .mag began as the GDS of the KLayout generator
+that drew the cell up to commit efb50d2, read into Magic, with its labels,
+ports and properties then written onto it. To open a cell for editing, from
+the top of the repository:
+
+```
+magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/srdr_and2_1/srdr_and2_1.mag
+```
+
+The devices are drawn as Magic's standard-cell types (scnmos and scpmoshvt),
+and every signal port is an flabel on locali whose centre is a crossing of the
+li1 pin tracks, with the port number, class and use of the xschem symbol's
+pin. `scripts/magic/lef.tcl` refuses a .mag whose ports differ from the
+symbol's pins. The cell's properties carry the rest of the row template.
+
+| property | value for srdr_and2_1 (Magic units of 5 nm) | in the GDS |
+|---|---|---|
+| FIXED_BBOX | 0 0 1632 666, the cell boundary | prBoundary 235/4, and the LEF size |
+| MASKHINTS_NSDM | 0 -38 1632 332 | nsdm 93/44, full width below the n-well edge |
+| MASKHINTS_PSDM | 0 332 1632 704 | psdm 94/20, full width over the n-well |
+| MASKHINTS_HVTP | 0 332 1632 704 | hvtp 78/44, as psdm |
+| MASKHINTS_STDCELL | 0 0 1632 666 | areaid.standardc 81/4 |
+| LEFclass, LEFsite, LEFsymmetry | CORE, unit, X Y | the LEF macro |
+
+Magic derives nsdm, psdm and hvtp around the devices on its own, and the mask
+hints add the template's full-width bands to them, so cells abut with no
+implant notch. A new cell takes the same properties with its own width. When
+Magic 8.3.629 loads a cell it prints "Mask-hint property number of values is
+not divisible by four. Truncated." once for each hint, and it still reads
+every rectangle whole. The template test (`tests/template.test`) writes the
+GDS with `scripts/magic/gds.tcl` and checks its rails, well, bands and pin
+labels against the template.
+
+signoff extracts and checks the GDS that Magic writes, with Magic and Netgen
+and the kit's KLayout deck, and it runs DRC on each cell between the row's tap
+cells. Magic's own DRC (style drc(full)) on a cell alone reports only the tap
+rules nwell.4, LU.2 and LU.3, since our cells have no taps of their own.
 
 The Liberty cells carry `dont_use`, since a synthesis tool would otherwise map
 ordinary AND gates onto pulse-mode cells.
@@ -355,7 +392,8 @@ the same edit made to the extracted netlist (run `final_sp` of
 `doc/sizing.rst`), st1 started every evaluation at 100.0% of vdd at both
 corners. That miss stands in `signoff/pending`. In the layout the secondary
 precharge's gate shares its poly and contact with Mpt's, so its patch moves
-part of the cell and adds two sites in the copy.
+everything right of Mps1 two sites right in the copy's .mag, and most of the
+file's rectangles change.
 
 ## Results
 
