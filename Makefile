@@ -39,11 +39,11 @@ all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CAS
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
 
-build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl
+build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/cell.tcl
 	@mkdir -p $(@D) build/magic/$*/gds
 	cd build/magic/$*/gds && CELL=$* GDS=../../../gds/$*.gds $(MAGIC) ../../../../scripts/magic/gds.tcl > gds.log 2>&1 || { cat gds.log; exit 1; }
 
-build/lef/%.lef: cells/$$*/$$*.mag cells/$$*/$$*.sym tech/template.tcl scripts/magic/lef.tcl
+build/lef/%.lef: cells/$$*/$$*.mag cells/$$*/$$*.sym tech/template.tcl scripts/magic/lef.tcl scripts/magic/cell.tcl
 	@mkdir -p $(@D) build/magic/$*/lef
 	cd build/magic/$*/lef && CELL=$* LEF=../../../lef/$*.lef $(MAGIC) ../../../../scripts/magic/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
 

@@ -54,6 +54,10 @@ proc failure {script folder settings} {
 
 # GDS
 
+test gdswrite-1.0 {a run without CELL fails naming it} -body {
+    failure gds.tcl unset [list GDS [file join $run unset nokit_1.gds]]
+} -result "gds.tcl: set CELL in the environment"
+
 test gdswrite-1.1 {a missing .mag fails naming the file} -body {
     failure gds.tcl nokit [list CELL nokit_1 GDS [file join $run nokit nokit_1.gds]]
 } -result "gds.tcl: cannot read [file join $root cells nokit_1 nokit_1.mag]"
@@ -65,7 +69,7 @@ test gdswrite-1.2 {a .mag of another name fails} -body {
 test gdswrite-1.3 {a .mag without FIXED_BBOX fails} -body {
     set path [edited_copy unbounded $cell [list "string FIXED_BBOX 0 0 1632 666\n" ""]]
     failure gds.tcl unbounded [list CELL $cell GDS [file join $run unbounded $cell.gds] MAG $path]
-} -result "gds.tcl: [file join $run unbounded $cell.mag] gave no cell $cell with a FIXED_BBOX"
+} -result "gds.tcl: [file join $run unbounded $cell.mag] has no FIXED_BBOX"
 
 test gdswrite-1.4 {the cell's own .mag writes a GDS} -body {
     set path [file join $run written $cell.gds]

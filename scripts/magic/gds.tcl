@@ -1,35 +1,14 @@
 # GDS of cell $CELL from its Magic layout ($MAG, else cells/CELL/CELL.mag) into $GDS.
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file tail [info script]]
+source [file join [file dirname [info script]] cell.tcl]
 
-proc fail {message} {
-    puts stderr "gds.tcl: $message"
-    exit 1
-}
-
-foreach name {CELL GDS} {
-    if {![info exists ::env($name)]} {
-        fail "set $name in the environment"
-    }
-}
+require_environment {CELL GDS}
 set cell $::env(CELL)
 set gds_path [file normalize $::env(GDS)]
-if {[info exists ::env(MAG)]} {
-    set mag_path [file normalize $::env(MAG)]
-} else {
-    set mag_path [file join $root cells $cell $cell.mag]
-}
-
-# Magic makes an empty cell of a name it cannot read, so test the file first.
-if {![file readable $mag_path]} {
-    fail "cannot read $mag_path"
-}
-if {[file rootname [file tail $mag_path]] ne $cell} {
-    fail "$mag_path does not hold cell $cell"
-}
-load [file rootname $mag_path]
-if {[cellname list self] ne $cell || [property FIXED_BBOX] eq ""} {
-    fail "$mag_path gave no cell $cell with a FIXED_BBOX"
+set mag_path [load_cell $cell]
+if {[property FIXED_BBOX] eq ""} {
+    fail "$mag_path has no FIXED_BBOX"
 }
 
 file mkdir [file dirname $gds_path]

@@ -1,26 +1,13 @@
 # The LEF abstract of cell $CELL from its Magic layout ($MAG, else cells/CELL/CELL.mag) into $LEF.
 # The ports of the layout must carry the names, order and directions of the cell's xschem symbol.
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file tail [info script]]
+source [file join [file dirname [info script]] cell.tcl]
 source [file join $root tech template.tcl]
 
-proc fail {message} {
-    puts stderr "lef.tcl: $message"
-    exit 1
-}
-
-foreach name {CELL LEF} {
-    if {![info exists ::env($name)]} {
-        fail "set $name in the environment"
-    }
-}
+require_environment {CELL LEF}
 set cell $::env(CELL)
 set lef_path [file normalize $::env(LEF)]
-if {[info exists ::env(MAG)]} {
-    set mag_path [file normalize $::env(MAG)]
-} else {
-    set mag_path [file join $root cells $cell $cell.mag]
-}
 set symbol_path [file join $root cells $cell $cell.sym]
 
 proc symbol_pins {path} {
@@ -46,16 +33,7 @@ if {[catch {symbol_pins $symbol_path} pins]} {
     fail $pins
 }
 
-if {![file readable $mag_path]} {
-    fail "cannot read $mag_path"
-}
-if {[file rootname [file tail $mag_path]] ne $cell} {
-    fail "$mag_path does not hold cell $cell"
-}
-load [file rootname $mag_path]
-if {[cellname list self] ne $cell} {
-    fail "$mag_path gave no cell $cell"
-}
+set mag_path [load_cell $cell]
 select top cell
 
 # Ports against the symbol

@@ -10,7 +10,8 @@ proc magic_script {script folder settings} {
         error "PDK_ROOT is not set"
     }
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set assignments {}
+    # Only the given settings reach the script, whatever the caller's environment holds.
+    set assignments {-u CELL -u GDS -u LEF -u MAG}
     dict for {name value} $settings {
         lappend assignments $name=$value
     }
