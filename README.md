@@ -113,12 +113,15 @@ symbol's pins. The cell's properties carry the rest of the row template.
 
 Magic derives nsdm, psdm and hvtp around the devices on its own, and the mask
 hints add the template's full-width bands to them, so cells abut with no
-implant notch. A new cell takes the same properties with its own width. When
-Magic 8.3.629 loads a cell it prints "Mask-hint property number of values is
-not divisible by four. Truncated." once for each hint, and it still reads
-every rectangle whole. The template test (`tests/template.test`) writes the
-GDS with `scripts/magic/gds.tcl` and checks its rails, well, bands and pin
-labels against the template.
+implant notch. A new cell takes the same properties with its own width. Write
+them into the properties section of the .mag as text, because in Magic
+8.3.629 the command `property MASKHINTS_NSDM "0 -38 1632 332"` left the
+property empty, in the cell and in the file it saved. When Magic 8.3.629
+loads a cell it prints "Mask-hint property number of values is not divisible
+by four. Truncated." once for each hint, and it still reads every rectangle
+whole. The template test (`tests/template.test`) writes the GDS with
+`scripts/magic/gds.tcl` and checks its rails, well, bands and pin labels
+against the template.
 
 signoff extracts and checks the GDS that Magic writes, with Magic and Netgen
 and the kit's KLayout deck, and it runs DRC on each cell between the row's tap
