@@ -100,7 +100,8 @@ The devices are drawn as Magic's standard-cell types (scnmos and scpmoshvt),
 and every signal port is an flabel on locali whose centre is a crossing of the
 li1 pin tracks, with the port number, class and use of the xschem symbol's
 pin. `scripts/magic/lef.tcl` refuses a .mag whose ports differ from the
-symbol's pins. The cell's properties carry the rest of the row template.
+symbol's pins. Only ports carry labels, because the template test takes every
+label on li1 for a pin and wants it on a track crossing. The cell's properties carry the rest of the row template.
 
 | property | value for srdr_and2_1 (Magic units of 5 nm) | in the GDS |
 |---|---|---|
