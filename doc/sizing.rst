@@ -259,9 +259,9 @@ the extraction of the fifth round drawn with 1.68 um outputs, and ``refill150``
 and the ``f`` steps that of the drawing with 1.5 um outputs; neither drawing
 was committed, and the KLayout generator of commit efb50d2, the last commit
 to draw with it, gives each of them from the sizes the table names. ``final``,
-``final_sp`` and ``final_wire`` edit the extraction of efb50d2, which the .mag
-of this commit extracts to byte for byte. Area is that of the drawing a step edits, as signoff's lvs reported
-it.
+``final_sp`` and ``final_wire`` edit the extraction of efb50d2, and the .mag
+of this commit extracts to the same netlist, byte for byte. Area is that of
+the drawing a step edits, as signoff's lvs reported it.
 
 The columns are the energy of each code (E00 to E11, fJ), the evaluation
 delay, the narrowest output pulse and fire_width_ps (ps), drive_pct, the

@@ -518,7 +518,7 @@ proc template_check::check_gds_cell {values path cell features} {
                     lassign $span y1 y2
                     lappend mismatches {*}[check_span $cell "$implant y" $y1 $y2 \
                         [units $values ${implant}_bottom $unit] [units $values ${implant}_top $unit] $unit]
-                    lassign [polygon_through $data $cell $layer $centre] x1 y1 x2 y2
+                    lassign [polygon_through $data $cell $layer $centre] x1 - x2
                     lappend mismatches {*}[check_span $cell "$implant x" $x1 $x2 \
                         [expr {-$overhang}] [expr {$width + $overhang}] $unit]
                 }
