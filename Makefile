@@ -14,13 +14,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.txt))
+TRANSITIONS := $(RESULTS:%/results.txt=%/transitions.txt)
 LIB := $(CORNERS:%=build/lib/skril__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BENCHES := $(CELLS:%=build/benches/%_tb.spice)
 
-# The results file that the unit tests read, characterised from the
-# schematic netlist so that it needs no layout.
+# The results and transitions files that the unit tests read, characterised
+# from the schematic netlist so that they need no layout.
 RESULTS_CASE := srdr_and2_1_$(TYPICAL).results
+TRANSITIONS_CASE := srdr_and2_1_$(TYPICAL).transitions
+SCHEMATIC_CHAR := build/char/schematic/srdr_and2_1/$(TYPICAL)
 
 # The bench figures of the last signoff run, which `make test` makes.
 VALUES := build/signoff/skril/spec/values.csv
@@ -34,7 +37,7 @@ HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CASE)
+all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CASE) build/cases/$(TRANSITIONS_CASE)
 
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
@@ -58,16 +61,28 @@ build/char/$(1)/$(2)/results.txt: build/extracted/$(1).spice $(CHAR)
 endef
 $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
 
-build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results.txt) $(LEF) char/liberty.tcl $(CHAR)
+# max_transition takes its test pulse from the narrowest loop width of every
+# cell at the corner, so each cell's search waits for all of their results.
+define search
+build/char/$(1)/$(2)/transitions.txt: $(foreach cell,$(CELLS),build/char/$(cell)/$(2)/results.txt) char/transition.tcl $(CHAR)
+	tclsh char/transition.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2) $(foreach cell,$(CELLS),build/char/$(cell)/$(2)/results.txt)
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call search,$(cell),$(corner)))))
+
+build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results.txt build/char/$$(cell)/$$*/transitions.txt) $(LEF) char/liberty.tcl char/transition.tcl $(CHAR)
 	tclsh char/liberty.tcl $* $@ build/char $(CELLS)
 
 build/verilog/%.v: build/lib/skril__$(TYPICAL).lib char/verilog.tcl
 	tclsh char/verilog.tcl $< build/verilog $*
 
 build/cases/$(RESULTS_CASE): build/cdl/srdr_and2_1.cdl $(CHAR)
-	tclsh char/run.tcl srdr_and2_1 $(TYPICAL) build/cdl/srdr_and2_1.cdl build/char/schematic/srdr_and2_1/$(TYPICAL)
+	tclsh char/run.tcl srdr_and2_1 $(TYPICAL) build/cdl/srdr_and2_1.cdl $(SCHEMATIC_CHAR)
 	@mkdir -p $(@D)
-	cp build/char/schematic/srdr_and2_1/$(TYPICAL)/results.txt $@
+	cp $(SCHEMATIC_CHAR)/results.txt $@
+
+build/cases/$(TRANSITIONS_CASE): build/cases/$(RESULTS_CASE) char/transition.tcl $(CHAR)
+	tclsh char/transition.tcl srdr_and2_1 $(TYPICAL) build/cdl/srdr_and2_1.cdl $(SCHEMATIC_CHAR) $(SCHEMATIC_CHAR)/results.txt
+	cp $(SCHEMATIC_CHAR)/transitions.txt $@
 
 build/benches/%_tb.spice: views/cdl/%.cdl $(BENCH)
 	tclsh benches/gen.tcl $* $@
@@ -80,8 +95,8 @@ views: all
 	cp $(VERILOG) views/verilog/
 	cp $(BENCHES) benches/
 
-cases: build/cases/$(RESULTS_CASE)
-	cp $< tests/cases/
+cases: build/cases/$(RESULTS_CASE) build/cases/$(TRANSITIONS_CASE)
+	cp $^ tests/cases/
 
 compare: views
 	tclsh doc/compare.tcl views/lib/skril__$(TYPICAL).lib $(HS_LIB) $(VALUES) reports/hs_comparison.md

@@ -72,6 +72,8 @@ proc measure::main {cell data params} {
     set internal_least Inf
     set glitch_out ""
     set glitch_node ""
+    set reset_low 0
+    set reset_wave [column $data [dynamic [dict get $info reset]]]
 
     set index 0
     foreach window [bench::windows $cell] {
@@ -128,6 +130,9 @@ proc measure::main {cell data params} {
                 set rises [pulse::rises $times $wave $half $from $to]
                 set delay [expr {[llength $rises] ? [lindex $rises 0] - $input_rise : $to - $input_rise}]
                 set delay_most [expr {max($delay_most, $delay)}]
+
+                # How far the reset net falls in this evaluation
+                set reset_low [expr {max($reset_low, [pulse::minimum $times $reset_wave $from $to])}]
 
                 # Internal stack nodes as the evaluation starts
                 foreach node [dict get $info internal] {
@@ -190,6 +195,7 @@ proc measure::main {cell data params} {
         share_node_pct [expr {$share_node * $percent}] \
         share_internal_pct [expr {$internal_least * $percent}] \
         share_out_pct [expr {$share_out * $percent}] \
+        rstb_low_pct [expr {$reset_low * $percent}] \
         idle_fj [expr {$idle_energy * 1e15}]]
     foreach code [lsort [dict keys $energies]] {
         set list [dict get $energies $code]

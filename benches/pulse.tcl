@@ -124,10 +124,11 @@ proc pulse::at {times values t} {
 
 # Crossings of a level between from and to, each as {time direction}, with
 # direction 1 going up and -1 going down. A point on the level counts as above.
+# The segment that holds to is searched too, up to to.
 proc pulse::crossings {times values level from to} {
     set found {}
     set i [index $times $from]
-    set last [index $times $to]
+    set last [expr {min([index $times $to] + 1, [llength $times] - 1)}]
     for {} {$i < $last} {incr i} {
         set v0 [lindex $values $i]
         set v1 [lindex $values $i+1]

@@ -1,12 +1,10 @@
-# The SRDR reset rule on a cell's extracted netlist: rstb is the NOR of the
-# two output rails, directly or through one non-inverting buffer, and every
-# precharge of a dynamic or stack node is gated by rstb. Each gate on the way
-# is solved at switch level from the transistors that drive its net.
-#
-#   tclsh benches/reset_rule.tcl CELL [NETLIST]
-#
-# NETLIST defaults to $SIGNOFF_NETLIST. The rule prints reset_rule = 1 or 0
-# and a line on what it found. A netlist it cannot read is an error.
+# The SRDR reset rule on a cell's extracted netlist, read from the path given
+# or from $SIGNOFF_NETLIST. It solves the gates in front of rstb at switch
+# level to show that rstb is the NOR of the two output rails, directly or
+# through one non-inverting buffer, then walks every chain of pfets from VPWR
+# to a dynamic or stack node and judges each device by the net on its gate.
+# It prints reset_rule = 1 or 0 with a line on what it found, and a netlist it
+# cannot read is an error.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
@@ -23,6 +21,11 @@ namespace eval rule {
 
     # A non-inverting buffer is two inverters.
     variable most_inverters 2
+
+    # The walk from VPWR gives 0 past this many pfet paths, finished or not,
+    # so that a mesh of parallel pfets cannot stall the rule. The extracted
+    # srdr_and2_1 takes under twenty.
+    variable most_paths 256
 }
 
 # Devices whose channel reaches net through other non-supply nets.
@@ -121,11 +124,81 @@ proc rule::gate {devices net} {
     return [list $inputs $table]
 }
 
+# Where net comes from the NOR of the output rails: the inverters passed on
+# the way back, and why the walk stopped short, or nothing when it found the NOR.
+proc rule::origin {devices outputs net} {
+    variable most_inverters
+    set start $net
+    set inverters 0
+    while 1 {
+        set found [gate $devices $net]
+        if {![llength $found]} {
+            set where [expr {$inverters ? ", $inverters inverters back from $start" : ""}]
+            return [list $inverters "$net is driven by no static gate$where"]
+        }
+        lassign $found inputs table
+        if {$inputs eq $outputs && $table eq {1 0 0 0}} {
+            return [list $inverters ""]
+        }
+        if {[llength $inputs] == 1 && $table eq {1 0} && $inverters < $most_inverters} {
+            set net [lindex $inputs 0]
+            incr inverters
+            continue
+        }
+        return [list $inverters "$net is [describe $inputs $table] after $inverters inverters, not the NOR of [join $outputs { and }]"]
+    }
+}
+
+# Every chain of pfets from VPWR to one of the stop nets, through inner nets
+# that are neither a supply nor a stop. Each path is its end net, its devices
+# as {name gate} from VPWR on, and its inner nets. Returns {paths complete},
+# complete being 0 where the walk passed most_paths.
+proc rule::pfet_paths {devices stops} {
+    variable supply
+    variable ground
+    variable most_paths
+    set pfets {}
+    foreach device $devices {
+        lassign $device name kind drain gate source
+        if {$kind eq "p" && $drain ne $source} {
+            lappend pfets [list $name $gate $drain $source]
+        }
+    }
+    set walks [list [list $supply {} {}]]
+    set paths {}
+    for {set i 0} {$i < [llength $walks]} {incr i} {
+        lassign [lindex $walks $i] net passed inner
+        foreach pfet $pfets {
+            lassign $pfet name gate drain source
+            if {$drain eq $net} {
+                set next $source
+            } elseif {$source eq $net} {
+                set next $drain
+            } else {
+                continue
+            }
+            if {$next eq $supply || $next eq $ground || $next in $inner} {
+                continue
+            }
+            if {[llength $walks] + [llength $paths] > $most_paths} {
+                return [list $paths 0]
+            }
+            set path [concat $passed [list [list $name $gate]]]
+            if {$next in $stops} {
+                lappend paths [list $next $path $inner]
+            } else {
+                lappend walks [list $next $path [concat $inner [list $next]]]
+            }
+        }
+    }
+    return [list $paths 1]
+}
+
 # Returns {verdict reason}.
 proc rule::check {cell design} {
     variable supply
     variable ground
-    variable most_inverters
+    variable most_paths
     set info [bench::get $cell]
     set devices [dict get $design devices]
     set nets [dict get $design nets]
@@ -138,42 +211,105 @@ proc rule::check {cell design} {
     }
 
     # rstb back to the NOR of the output rails
-    set net rstb
-    set inverters 0
-    while 1 {
-        set found [gate $devices $net]
-        if {![llength $found]} {
-            set where [expr {$inverters ? ", $inverters inverters back from rstb" : ""}]
-            return [list 0 "$net is driven by no static gate$where"]
-        }
-        lassign $found inputs table
-        if {$inputs eq $outputs && $table eq {1 0 0 0}} {
-            break
-        }
-        if {[llength $inputs] == 1 && $table eq {1 0} && $inverters < $most_inverters} {
-            set net [lindex $inputs 0]
-            incr inverters
-            continue
-        }
-        return [list 0 "$net is [describe $inputs $table] after $inverters inverters, not the NOR of [join $outputs { and }]"]
+    lassign [origin $devices $outputs rstb] inverters problem
+    if {$problem ne ""} {
+        return [list 0 $problem]
     }
     if {$inverters % 2} {
         return [list 0 "rstb is the NOR of [join $outputs { and }] inverted"]
     }
 
-    # Every pfet from VPWR to a dynamic or stack node is a keeper gated by an
-    # output rail, a dummy gated by VPWR, or a precharge gated by rstb.
+    # Each node's own rail, and for a stack node the inputs that may refill
+    # it. The entry names one stack, so every internal node is taken to be a
+    # node of that stack.
+    set rails [dict create]
+    set refills [dict create]
+    foreach {rail node} [dict get $info nodes] {
+        dict set rails $node $rail
+        dict set refills $node {}
+    }
+    lassign [dict get $info stack] stack_rail stack_inputs
+    foreach node [dict get $info internal] {
+        dict set rails $node $stack_rail
+        dict set refills $node [lmap input $stack_inputs {
+            if {$input ni [dict get $info inputs]} continue
+            set input
+        }]
+    }
+
+    lassign [pfet_paths $devices $nodes] paths complete
+    if {!$complete} {
+        return [list 0 "the pfets from VPWR branch into more than $most_paths paths, more than the rule walks"]
+    }
+
+    # Judge each pfet path by the gates on it. Devices gated by VGND are
+    # always on, and the rest must make one class. A precharge is gated by the
+    # NOR of the rails through at most one buffer, as rstb is, a keeper by the
+    # node's own rail, and a refill of a stack node by inputs of that stack. A
+    # device gated by VPWR turns its path off. Any other gate fails the rule,
+    # and so does a path of two classes or of VGND alone.
+    set resets [dict create]
     foreach node $nodes {
+        set rail [dict get $rails $node]
+        set inputs [dict get $refills $node]
+        set allowed "[join [concat rstb $rail $inputs $ground] {, }] or $supply"
         set precharges 0
-        foreach device $devices {
-            lassign $device name kind drain gate source
-            if {$kind ne "p" || [lsort [list $drain $source]] ne [lsort [list $node $supply]]} {
+        foreach path $paths {
+            lassign $path end passed inner
+            if {$end ne $node} {
                 continue
             }
-            if {$gate eq "rstb"} {
+            set classes {}
+            set off 0
+            foreach pair $passed {
+                lassign $pair name gate
+                if {$gate eq $supply} {
+                    set off 1
+                    continue
+                }
+                if {$gate eq $ground} {
+                    continue
+                }
+                if {$gate eq $rail} {
+                    lappend classes [list keeper $name $gate]
+                    continue
+                }
+                if {$gate in $inputs} {
+                    lappend classes [list refill $name $gate]
+                    continue
+                }
+                if {![dict exists $resets $gate]} {
+                    lassign [origin $devices $outputs $gate] count problem
+                    dict set resets $gate [expr {$problem eq "" && $count % 2 == 0}]
+                }
+                if {[dict get $resets $gate]} {
+                    lappend classes [list precharge $name $gate]
+                    continue
+                }
+                if {[llength $passed] == 1} {
+                    return [list 0 "$name precharges $node from $gate, not from rstb"]
+                }
+                return [list 0 "$name on the path from VPWR to $node through [join $inner { and }] is gated by $gate, not by $allowed"]
+            }
+            if {$off} {
+                continue
+            }
+            set names [lmap pair $passed {lindex $pair 0}]
+            if {![llength $classes]} {
+                if {[llength $passed] == 1} {
+                    return [list 0 "[lindex $names 0] precharges $node from $ground, not from rstb"]
+                }
+                return [list 0 "[join $names { and }] hold $node at VPWR all the time, all gated by $ground"]
+            }
+            set kinds [lsort -unique [lmap class $classes {lindex $class 0}]]
+            if {[llength $kinds] > 1} {
+                lassign [lindex $classes 0] kind first first_gate
+                set other [lsearch -inline -not -exact -index 0 $classes $kind]
+                lassign $other -> second second_gate
+                return [list 0 "the path from VPWR to $node through [join $inner { and }] mixes $first gated by $first_gate with $second gated by $second_gate"]
+            }
+            if {$kinds eq "precharge"} {
                 incr precharges
-            } elseif {$gate ne $supply && [lsearch -exact $outputs $gate] < 0} {
-                return [list 0 "$name precharges $node from $gate, not from rstb"]
             }
         }
         if {!$precharges} {

@@ -21,11 +21,12 @@ namespace eval deck {
     variable quick_slew 0.05
     variable light_load 0.0005
 
-    # What a deck runs, in this order. The last two run each output at its
-    # max_capacitance, which the drive runs give, so they need a deck of
-    # their own after those.
-    variable kinds {arc energy capacitance leakage drive pulse transition}
-    variable limited {pulse transition}
+    # What a deck runs, in this order. The pulse runs load each output with
+    # its max_capacitance, which the drive runs give, and the loop runs pulse
+    # each input at its min_pulse_width, which the pulse runs give, so each
+    # of the two needs a deck of its own after the one before.
+    variable kinds {arc energy capacitance leakage drive pulse loop}
+    variable limited {pulse loop}
 }
 
 proc deck::node {pin} {
@@ -206,13 +207,9 @@ proc deck::levels {cell vector vdd} {
     return $waves
 }
 
-proc deck::write {cell corner netlist path {kinds ""} {limits ""}} {
-    variable light_load
-    variable limited
-    if {$kinds eq ""} {
-        set kinds $deck::kinds
-    }
-
+# The deck's models, netlist, supplies, input sources, instance and loads,
+# up to the start of its control block.
+proc deck::header {cell corner netlist} {
     set info [cells::get $cell]
     set vdd [dict get $corner vdd]
     set ports [ports $cell $netlist]
@@ -239,13 +236,38 @@ proc deck::write {cell corner netlist path {kinds ""} {limits ""}} {
         lappend lines "cload_[node $pin] [node $pin] 0 2f"
     }
     lappend lines .control "set num_threads=1"
+    return $lines
+}
+
+# A deck of the given runs, each a list of lines ending in its RESULT line.
+# Returns the number of runs.
+proc deck::write_runs {cell corner netlist path runs} {
+    set lines [header $cell $corner $netlist]
+    foreach run $runs {
+        lappend lines {*}$run
+    }
+    lappend lines "echo RESULT end [llength $runs]" quit .endc .end
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [llength $runs]
+}
+
+proc deck::write {cell corner netlist path {kinds ""} {limits ""} {widths ""}} {
+    variable light_load
+    variable limited
+    if {$kinds eq ""} {
+        set kinds $deck::kinds
+    }
+    set outputs [dict get [cells::get $cell] outputs]
+    ports $cell $netlist
 
     set quiet_loads [dict create]
     foreach pin $outputs {
         dict set quiet_loads $pin $light_load
     }
 
-    set count 0
+    set runs {}
     foreach kind $kinds {
         if {[lsearch -exact $deck::kinds $kind] < 0} {
             error "deck: no run of the kind '$kind'"
@@ -256,21 +278,16 @@ proc deck::write {cell corner netlist path {kinds ""} {limits ""}} {
                     error "deck: the $kind runs of $cell need the max_capacitance of $output"
                 }
             }
-            set runs [${kind}_runs $cell $corner $limits]
+            if {$kind eq "loop"} {
+                lappend runs {*}[loop_runs $cell $corner $widths]
+            } else {
+                lappend runs {*}[${kind}_runs $cell $corner $limits]
+            }
         } else {
-            set runs [${kind}_runs $cell $corner $quiet_loads]
-        }
-        foreach run $runs {
-            lappend lines {*}$run
-            incr count
+            lappend runs {*}[${kind}_runs $cell $corner $quiet_loads]
         }
     }
-
-    lappend lines "echo RESULT end $count" quit .endc .end
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $count
+    return [write_runs $cell $corner $netlist $path $runs]
 }
 
 # Delay and slew of every arc, side state and grid point, from one input edge
@@ -462,20 +479,84 @@ proc deck::drive_runs {cell corner quiet_loads} {
     return $runs
 }
 
-# Every complete code with the specification's pulse width at half swing
-# and each table slew on all of its inputs, each output at its
-# max_capacitance, for each input's max_transition.
-proc deck::transition_runs {cell corner limits} {
-    set width [expr {[dict get $corner params w_in] * 1e9}]
+# The loop width of each arc: its input pulsed at its own min_pulse_width
+# with the specification's edges and the side inputs held, into the lightest
+# table load on each output. The output's half-swing width is the narrowest
+# pulse that the cell emits.
+proc deck::loop_runs {cell corner widths} {
+    variable light_load
+    set info [cells::get $cell]
+    set vdd [dict get $corner vdd]
+    set half [number [expr {$vdd / 2}]]
+    set ramp [ramp_of_edge [expr {[dict get $corner params t_edge] * 1e9}]]
+    set pulse_lead [expr {$cells::lead * 1e9}]
+    set stop [expr {[dict get $corner params t_period] * 1e9}]
+    set end [number [expr {$stop * 1e-9 - 1e-12}]]
+    set loads [dict create]
+    foreach output [dict get $info outputs] {
+        dict set loads $output $light_load
+    }
     set runs {}
-    foreach code [cells::codes $cell] {
-        foreach slew $cells::slews {
-            set points [narrow_pulse [dict get $corner vdd] [expr {$cells::lead * 1e9}] [ramp_of_slew $slew] $width]
-            set id "transition [vector_text [cells::vector $cell $code]] $slew"
-            lappend runs [code_run $id $cell $corner $code $points $limits [load_measures $limits]]
+    foreach arc [dict get $info arcs] {
+        lassign $arc related output
+        if {![dict exists $widths $related]} {
+            error "deck: the loop runs of $cell need the min_pulse_width of $related"
         }
+        set width [dict get $widths $related]
+        set side [lindex [cells::side_states $cell $arc] 0]
+        set waves [levels $cell [dict replace $side $related 0] $vdd]
+        dict set waves $related [pulse $vdd $pulse_lead $ramp [expr {$width * 1e-3}]]
+        set id "loop $related $output [vector_text $side] [number $width]"
+        set out "v([node $output])"
+        set lines [lrange [transient $id $waves $loads $stop {} $cells::step ""] 0 end-2]
+        lappend lines "meas tran peak max $out from=0 to=$end" "if peak > $half" \
+            "  meas tran rise when $out=$half rise=1" "  meas tran fall when $out=$half fall=1" \
+            "  echo RESULT $id peak=\$&peak rise=\$&rise fall=\$&fall" \
+            else "  echo RESULT $id unfired peak=\$&peak" end "destroy all"
+        lappend runs $lines
     }
     return $runs
+}
+
+# A pulse shaped like an SRDR output, ramps at the given slew, a flat top and
+# a width at half swing that is the larger of the given width and the full
+# ramp, so that it always reaches high. It crosses half swing rising at the
+# given time, ns.
+proc deck::output_pulse {high cross slew width} {
+    set ramp [ramp_of_slew $slew]
+    return [pulse $high [expr {$cross - $ramp / 2}] $ramp [expr {max($width, $ramp)}]]
+}
+
+# One max_transition run: a complete code, each pulsed input at its own
+# slew in ns, every pulse as wide as the given width in ps and crossing half
+# swing together, each output at its max_capacitance.
+proc deck::transition_run {cell corner code slews width limits} {
+    set vdd [dict get $corner vdd]
+    set pulsed [cells::high [cells::vector $cell $code]]
+    set longest 0
+    foreach pin $pulsed {
+        if {![dict exists $slews $pin]} {
+            error "deck: a transition run of $cell for code [join $code {}] gives no slew for $pin"
+        }
+        set longest [expr {max($longest, [ramp_of_slew [dict get $slews $pin]])}]
+    }
+    set cross [expr {$cells::lead * 1e9 + $longest / 2}]
+    set waves [levels $cell [cells::spacer $cell] $vdd]
+    set words {}
+    foreach pin $pulsed {
+        set slew [dict get $slews $pin]
+        dict set waves $pin [output_pulse $vdd $cross $slew [expr {$width * 1e-3}]]
+        lappend words $pin=[number $slew]
+    }
+    set id "transition [vector_text [cells::vector $cell $code]] [join $words /] [number $width]"
+    set info [cells::get $cell]
+    set stop [expr {[dict get $corner params t_period] * 1e9}]
+    set end [number [expr {$stop * 1e-9 - 1e-12}]]
+    set measures [load_measures $limits]
+    foreach output [dict get $info outputs] {
+        lappend measures peak_$output "max v([node $output]) from=0 to=$end" end_$output "find v([node $output]) at=$end"
+    }
+    return [transient $id $waves $limits $stop $measures $cells::step ""]
 }
 
 # Literal fields that record the load on each output of a run, in pF.

@@ -2,11 +2,11 @@
 #
 #   tclsh char/liberty.tcl CORNER OUTPUT RESULTS_FOLDER CELL ...
 #
-# RESULTS_FOLDER holds CELL/CORNER/results.txt. Areas come from the LEF built
-# in build/lef.
+# RESULTS_FOLDER holds CELL/CORNER/results.txt and transitions.txt. Areas
+# come from the LEF built in build/lef.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here cells.tcl]
+source [file join $here deck.tcl]
 source [file join $here corners.tcl]
 source [file join $here results.tcl]
 
@@ -106,7 +106,7 @@ proc liberty::energy_grid {cell figures related output phase loads} {
     return $rows
 }
 
-proc liberty::cell {cell figures vdd} {
+proc liberty::cell {cell figures vdd edge} {
     set info [cells::get $cell]
     set lines [list "cell (\"$cell\") \{" "  area : [format_number [area $cell]] ;" "  dont_use : true ;"]
 
@@ -149,7 +149,7 @@ proc liberty::cell {cell figures vdd} {
         set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
         set width [results::pulse_width $figures $pin [lindex $arc 1] $vdd]
         lappend lines "  pin (\"$pin\") \{" "    direction : input ;" "    capacitance : [format_number $mean] ;" \
-            "    max_transition : [format_number [results::max_transition $figures $cell $pin $vdd]] ;" \
+            "    max_transition : [format_number [results::max_transition $figures $cell $pin $vdd $edge]] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;" \
             "    timing () \{" "      related_pin : \"$pin\" ;" "      timing_type : min_pulse_width ;" \
             "      rise_constraint (\"scalar\") \{" "        values (\"[format_number [expr {$width * 1e-3}]]\") ;" "      \}" \
@@ -244,13 +244,42 @@ proc liberty::write {corner_name output folder cells} {
         "    index_2 ([row $cells::loads]) ;" \
         "  \}"]
 
+    # Every cell's transition runs used the narrowest loop width of the
+    # cells written here, which the limits bench reads back.
+    set edge [expr {double([deck::number [expr {[dict get $corner params t_edge] / 0.8 * 0.6 * 1e9}]])}]
+    set all [dict create]
+    set loops [dict create]
     foreach cell $cells {
         set path [file join $folder $cell $corner_name results.txt]
         set figures [results::read $path $cell $vdd]
-        if {[dict get $figures corner] ne $corner_name} {
-            error "liberty: $path holds the corner [dict get $figures corner], not $corner_name"
+        set transitions [file join $folder $cell $corner_name transitions.txt]
+        set searched [results::read $transitions $cell $vdd]
+        foreach name [list $path $transitions] read [list $figures $searched] {
+            if {[dict get $read corner] ne $corner_name} {
+                error "liberty: $name holds the corner [dict get $read corner], not $corner_name"
+            }
         }
-        lappend lines {*}[indent [cell $cell $figures $vdd] 1]
+        foreach key {transitions limits test_pulse} {
+            dict set figures $key [dict get $searched $key]
+        }
+        dict set all $cell $figures
+        dict set loops $cell [results::loop_width $figures $cell]
+    }
+    set least [tcl::mathfunc::min {*}[dict values $loops]]
+    set width [expr {int(floor($least))}]
+    foreach cell $cells {
+        set used [dict get $all $cell test_pulse]
+        if {$used eq "" || [dict get $used width] != $width} {
+            error "liberty: the transition runs of $cell used a test pulse of [expr {$used eq "" ? "no" : [dict get $used width]}] ps, not $width ps, the narrowest loop width of the cells written here"
+        }
+    }
+
+    dict for {cell loop} $loops {
+        lappend lines "  /* Loop width of $cell: [format %.1f $loop] ps at half swing. */"
+    }
+    lappend lines "  /* Each max_transition run pulses its inputs $width ps wide at half swing, the narrowest loop width above. */"
+    dict for {cell figures} $all {
+        lappend lines {*}[indent [cell $cell $figures $vdd $edge] 1]
     }
     lappend lines "\}"
 

@@ -28,6 +28,11 @@ namespace eval power {
     }
 
     variable typical tt_025C_1v80
+
+    # The chain bench's calibration stage is driven as the pulse bench drives
+    # the code that fires the deepest path, so its energy must come within
+    # this share of that code's energy_code*_fj at the typical corner.
+    variable chain_limit 0.05
 }
 
 # Figures by row and corner from signoff's values.csv.
@@ -282,7 +287,30 @@ proc power::check {cell corner liberty values folder} {
         set total [report_power $liberty $cell $params [file join $folder $cell $corner]]
         lappend items [item report_power $cell $corner $total [expr {[figure $values $cell power_uw $corner] * 1e-6}] uW 1e6]
     }
+    if {$corner eq $typical} {
+        lappend items [chain_check $values $cell $corner]
+    }
     return $items
+}
+
+# The chain bench's calibration stage against the pulse bench's energy of the
+# same code, both from signoff's values. Each bench builds its own deck, so
+# this ties the chain's stage energies to the figures that the Liberty is
+# held to.
+proc power::chain_check {values cell corner} {
+    variable chain_limit
+    set code [join [bench::find_code $cell "" "" 1] {}]
+    set chain [figure $values $cell chain_check_fj $corner]
+    set bench [figure $values $cell energy_code${code}_fj $corner]
+    if {$bench <= 0} {
+        set pass 0
+        set ratio Inf
+    } else {
+        set ratio [expr {$chain / $bench}]
+        set pass [expr {abs($ratio - 1) <= $chain_limit}]
+    }
+    return [dict create name $cell/$corner/chain_check model $chain bench $bench \
+        unit fJ ratio $ratio limit $chain_limit pass $pass]
 }
 
 # library:miss rows of the pending list, by item.

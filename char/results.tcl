@@ -81,6 +81,19 @@ proc results::code {path cell line vector} {
     return $code
 }
 
+# The slews of a run's pulsed inputs, as pin=ns words joined by slashes,
+# sorted by pin so that equal runs give equal keys.
+proc results::slews {path cell line text} {
+    set slews [dict create]
+    foreach word [split $text /] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $word -> pin value]} {
+            fail $path $cell "line $line: cannot read the slews '$text'"
+        }
+        dict set slews $pin [number $path $cell $line $value]
+    }
+    return [lsort -stride 2 -index 0 $slews]
+}
+
 # The internal energy of the firing and self-reset phases of one pulse-mode
 # run. Each phase is what the supplies give beyond their standing current at
 # the end, less what they put into the load while the output rose in that
@@ -120,7 +133,8 @@ proc results::read {path cell vdd} {
         fail $path $cell "the first line does not name the cell"
     }
 
-    set figures [dict create corner $corner arcs {} energies {} capacitance {} leakage {} pulses {} drives {} transitions {}]
+    set figures [dict create corner $corner arcs {} energies {} capacitance {} leakage {} pulses {} drives {} \
+        loops {} transitions {} limits {} test_pulse {}]
     set count 0
     set ended 0
     set number 1
@@ -193,24 +207,64 @@ proc results::read {path cell vdd} {
                 dict set figures pulses [list $related $output $width] \
                     [dict create peak [dict get $values peak] loads [by_output $values load_ $outputs]]
             }
-            drive - transition {
-                set kind [lindex $words 0]
+            drive {
                 set outputs [dict get [cells::get $cell] outputs]
                 set names [concat [prefixed peak_ $outputs] [prefixed end_ $outputs]]
-                if {$kind eq "transition"} {
-                    lappend names {*}[prefixed load_ $outputs]
-                }
                 if {[llength $words] != 3 + [llength $names]} {
-                    fail $path $cell "line $number: a $kind line has [expr {3 + [llength $names]}] words"
+                    fail $path $cell "line $number: a drive line has [expr {3 + [llength $names]}] words"
                 }
                 set code [code $path $cell $number [vector $path $cell $number [lindex $words 1]]]
                 set point [number $path $cell $number [lindex $words 2]]
                 set values [fields $path $cell $number [lrange $words 3 end] $names]
-                set run [dict create peaks [by_output $values peak_ $outputs] ends [by_output $values end_ $outputs]]
-                if {$kind eq "transition"} {
-                    dict set run loads [by_output $values load_ $outputs]
+                dict set figures drives [list $code $point] \
+                    [dict create peaks [by_output $values peak_ $outputs] ends [by_output $values end_ $outputs]]
+            }
+            loop {
+                lassign $words - related output side width
+                vector $path $cell $number $side
+                set width [number $path $cell $number $width]
+                if {[lindex $words 5] eq "unfired"} {
+                    if {[llength $words] != 7} {
+                        fail $path $cell "line $number: an unfired loop line has 7 words"
+                    }
+                    set values [fields $path $cell $number [lrange $words 6 end] {peak}]
+                    dict set figures loops [list $related $output] [dict create input $width peak [dict get $values peak]]
+                } else {
+                    if {[llength $words] != 8} {
+                        fail $path $cell "line $number: a loop line has 8 words"
+                    }
+                    set values [fields $path $cell $number [lrange $words 5 end] {peak rise fall}]
+                    dict set figures loops [list $related $output] [dict merge [dict create input $width] $values]
                 }
-                dict set figures ${kind}s [list $code $point] $run
+            }
+            transition {
+                set outputs [dict get [cells::get $cell] outputs]
+                set names [concat [prefixed load_ $outputs] [prefixed peak_ $outputs] [prefixed end_ $outputs]]
+                if {[llength $words] != 4 + [llength $names]} {
+                    fail $path $cell "line $number: a transition line has [expr {4 + [llength $names]}] words"
+                }
+                set code [code $path $cell $number [vector $path $cell $number [lindex $words 1]]]
+                set slews [slews $path $cell $number [lindex $words 2]]
+                set width [number $path $cell $number [lindex $words 3]]
+                set values [fields $path $cell $number [lrange $words 4 end] $names]
+                dict set figures transitions [list $code $slews $width] [dict create \
+                    loads [by_output $values load_ $outputs] peaks [by_output $values peak_ $outputs] ends [by_output $values end_ $outputs]]
+            }
+            limit {
+                if {[llength $words] != 3} {
+                    fail $path $cell "line $number: a limit line has 3 words"
+                }
+                lassign $words - pin slew
+                if {$pin ni [dict get [cells::get $cell] inputs]} {
+                    fail $path $cell "line $number: $pin is no input"
+                }
+                dict set figures limits $pin [number $path $cell $number $slew]
+            }
+            test_pulse {
+                if {[llength $words] != 3 || [dict get $figures test_pulse] ne ""} {
+                    fail $path $cell "line $number: a file has one test_pulse line of 3 words"
+                }
+                dict set figures test_pulse [dict create width [number $path $cell $number [lindex $words 1]] from [lindex $words 2]]
             }
             end {
                 if {[llength $words] != 2 || [lindex $words 1] != $count} {
@@ -286,7 +340,7 @@ proc results::pulse_width {figures related output vdd} {
     return $least
 }
 
-# One drive or transition run of a complete code at a table load or slew.
+# One drive run of a complete code at a table load.
 proc results::code_run {figures kind cell code point} {
     dict for {key run} [dict get $figures ${kind}s] {
         lassign $key c p
@@ -329,29 +383,93 @@ proc results::max_capacitance {figures cell output vdd} {
     return $limit
 }
 
-# An input's max_transition in ns: the largest table slew up to which every
-# code that pulses the input still gives a full pulse on its output, with
-# each output at its max_capacitance.
-proc results::max_transition {figures cell pin vdd} {
-    set limit ""
-    foreach slew $cells::slews {
-        set passed 1
-        foreach code [cells::codes $cell] {
-            if {[dict get [cells::vector $cell $code] $pin]} {
-                set run [code_run $figures transition $cell $code $slew]
-                set output [cells::expected $cell $code]
-                if {![cells::full [dict get $run peaks $output] [dict values [dict get $run ends]] $vdd]} {
-                    set passed 0
-                }
+# The cell's loop width in ps: the narrowest output pulse at half swing over
+# its arcs, each input pulsed at its own min_pulse_width into the lightest
+# table load.
+proc results::loop_width {figures cell} {
+    set least Inf
+    foreach arc [dict get [cells::get $cell] arcs] {
+        lassign $arc related output
+        if {![dict exists $figures loops [list $related $output]]} {
+            error "results: no loop run of $cell from $related to $output"
+        }
+        set run [dict get $figures loops [list $related $output]]
+        if {![dict exists $run rise]} {
+            error "results: $cell gives no pulse on $output from $related at its min_pulse_width into the lightest load"
+        }
+        set width [expr {([dict get $run fall] - [dict get $run rise]) * 1e12}]
+        if {$width <= 0} {
+            error "results: the loop run of $cell from $related to $output has no width"
+        }
+        set least [expr {min($least, $width)}]
+    }
+    return $least
+}
+
+# Whether a transition run gave a full pulse on the code's output.
+proc results::full_run {cell code run vdd} {
+    set output [cells::expected $cell $code]
+    return [cells::full [dict get $run peaks $output] [dict values [dict get $run ends]] $vdd]
+}
+
+# Whether a passing transition run of a code at the file's test pulse had
+# the given slews, or a slower one on the pins named slower.
+proc results::backed {figures cell code slews slower vdd} {
+    set width [dict get $figures test_pulse width]
+    dict for {key run} [dict get $figures transitions] {
+        lassign $key c run_slews run_width
+        if {$c ne $code || $run_width != $width || ![full_run $cell $code $run $vdd]} {
+            continue
+        }
+        set covered [expr {[dict size $run_slews] == [dict size $slews]}]
+        dict for {pin slew} $slews {
+            if {![dict exists $run_slews $pin]} {
+                set covered 0
+                continue
+            }
+            set ran [dict get $run_slews $pin]
+            if {$pin in $slower ? $ran < $slew - 1e-9 : abs($ran - $slew) > 1e-9} {
+                set covered 0
             }
         }
-        if {!$passed} {
-            break
+        if {$covered} {
+            return 1
         }
-        set limit $slew
     }
-    if {$limit eq ""} {
-        error "results: $cell gives no full pulse from $pin even at a slew of [lindex $cells::slews 0] ns"
+    return 0
+}
+
+# An input's max_transition in ns, from the limit that the search wrote. A
+# limit must rest on passing runs, each code that pulses the input once with
+# it at the limit or slower and the other inputs at the specification's
+# edges, and once with every input of the code at its own limit.
+proc results::max_transition {figures cell pin vdd edge} {
+    if {![dict exists $figures limits $pin]} {
+        error "results: no max_transition of $cell pin $pin"
+    }
+    if {[dict get $figures test_pulse] eq ""} {
+        error "results: the transition runs of $cell name no test pulse"
+    }
+    set limit [dict get $figures limits $pin]
+    foreach code [cells::codes $cell] {
+        set pulsed [cells::high [cells::vector $cell $code]]
+        if {$pin ni $pulsed} {
+            continue
+        }
+        set alone [dict create]
+        set together [dict create]
+        foreach other $pulsed {
+            if {![dict exists $figures limits $other]} {
+                error "results: no max_transition of $cell pin $other"
+            }
+            dict set alone $other [expr {$other eq $pin ? $limit : $edge}]
+            dict set together $other [dict get $figures limits $other]
+        }
+        foreach {kind slews slower} [list alone $alone [list $pin] together $together {}] {
+            if {![backed $figures $cell $code $slews $slower $vdd]} {
+                error "results: the max_transition $limit ns of $cell pin $pin has no passing run of code [join $code {}] with [expr {$kind eq "alone" ? "the other inputs at the specification's edges" : "every input at its own limit"}]"
+            }
+        }
     }
     return $limit
 }

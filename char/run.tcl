@@ -1,7 +1,8 @@
 # Characterise one cell at one corner: write the deck, run ngspice on one
 # thread, and keep its RESULT lines as the results file. The runs at each
 # output's max_capacitance need the drive runs' answer, so they go in a
-# second deck once the first has run.
+# second deck once the first has run, and the loop runs at each input's
+# min_pulse_width in a third.
 #
 #   tclsh char/run.tcl CELL CORNER NETLIST FOLDER
 
@@ -11,11 +12,14 @@ source [file join $here corners.tcl]
 source [file join $here results.tcl]
 
 # One deck, run to its end line. Returns its RESULT lines without that line.
-proc run_deck {cell corner netlist folder name kinds limits} {
+proc run_deck {cell corner netlist folder name kinds limits {widths ""}} {
     set deck [file join $folder $name.spice]
-    set log [file join $folder $name.log]
-    set expected [deck::write $cell $corner $netlist $deck $kinds $limits]
+    set expected [deck::write $cell $corner $netlist $deck $kinds $limits $widths]
+    return [run_ngspice $cell $corner $deck $expected]
+}
 
+proc run_ngspice {cell corner deck expected} {
+    set log [file rootname $deck].log
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $cell at [dict get $corner name] ($message); see $log"
@@ -48,16 +52,17 @@ proc characterise {cell corner_name netlist folder {kinds ""}} {
     if {$kinds eq ""} {
         set kinds $deck::kinds
     }
+
+    # The loop runs need the pulse runs, and both need the drive runs
     set first {}
-    set second {}
     foreach kind $kinds {
-        if {[lsearch -exact $deck::limited $kind] >= 0} {
-            lappend second $kind
-        } else {
+        if {[lsearch -exact $deck::limited $kind] < 0} {
             lappend first $kind
         }
     }
-    if {[llength $second] && [lsearch -exact $first drive] < 0} {
+    set loop [expr {"loop" in $kinds}]
+    set pulse [expr {"pulse" in $kinds || $loop}]
+    if {$pulse && "drive" ni $first} {
         lappend first drive
     }
 
@@ -65,19 +70,34 @@ proc characterise {cell corner_name netlist folder {kinds ""}} {
     set results [file join $folder results.txt]
     file delete -force $results
     set header "# $cell $corner_name results written by char/run.tcl from $netlist"
+    set vdd [dict get $corner vdd]
+    set info [cells::get $cell]
 
     set lines [run_deck $cell $corner $netlist $folder deck $first {}]
     write_results $results $header $lines
-    if {[llength $second]} {
-        set vdd [dict get $corner vdd]
-        set figures [results::read $results $cell $vdd]
-        set limits [dict create]
-        foreach output [dict get [cells::get $cell] outputs] {
-            dict set limits $output [results::max_capacitance $figures $cell $output $vdd]
-        }
-        lappend lines {*}[run_deck $cell $corner $netlist $folder limits $second $limits]
-        write_results $results $header $lines
+    if {!$pulse} {
+        return $results
     }
+
+    set figures [results::read $results $cell $vdd]
+    set limits [dict create]
+    foreach output [dict get $info outputs] {
+        dict set limits $output [results::max_capacitance $figures $cell $output $vdd]
+    }
+    lappend lines {*}[run_deck $cell $corner $netlist $folder limits pulse $limits]
+    write_results $results $header $lines
+    if {!$loop} {
+        return $results
+    }
+
+    set figures [results::read $results $cell $vdd]
+    set widths [dict create]
+    foreach arc [dict get $info arcs] {
+        lassign $arc related output
+        dict set widths $related [results::pulse_width $figures $related $output $vdd]
+    }
+    lappend lines {*}[run_deck $cell $corner $netlist $folder loop loop $limits $widths]
+    write_results $results $header $lines
     return $results
 }
 

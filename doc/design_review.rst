@@ -4,8 +4,9 @@ Design review
 This is the project's record of the faults found in the plan and how each is
 handled. The first table is the design review of the architecture (findings
 DR1 to DR13), the second the cases of the second review of the plan (R1 to R3),
-the third the review of the change after the first cell (DR14 to DR18), and
-the fourth the review of the drive requirement (DR19 to DR22).
+the third the review of the change after the first cell (DR14 to DR18), the
+fourth the review of the drive requirement (DR19 to DR22), and the fifth the
+review of the chain behaviour (DR23 to DR27).
 A row says *covered* only where the test or run it names exists and has been
 run; every other row says what is still missing, and the missing part stands
 in ``signoff/pending``.
@@ -302,17 +303,15 @@ changed plan found these faults.
        max_capacitance.
      - Covered. The table loads are 0.5, 2, 5, 15 and 30 fF. ``pulse-1.2``
        characterises the schematic netlist at ss and finds, in a deck of its
-       own, every code full at each output's max_capacitance and at A_N's
-       max_transition, and some code short of full one grid step past each.
-       ``results-4.3`` to ``results-4.8`` hold the picks to peaks of 89.9 and
-       90.1% and to failing codes in both orders. The limits bench
+       own, every code full at each output's max_capacitance and some code
+       short of full one grid step past it. ``results-4.3`` to
+       ``results-4.6`` hold the pick to peaks of 89.9 and 90.1% and to
+       failing codes in both orders. max_transition has since been taken
+       with the library's own pulse widths (DR24). The limits bench
        ``srdr_and2_1_limits`` runs every code into the Liberty's
-       max_capacitance at each input's max_transition on the extracted
-       netlist, and limit_drive_pct reads 93.0% at tt and 92.1% at ss in the
-       signoff run of ``make test``. A cell whose inputs get unequal
-       max_transition values can fail there, since max_transition is taken
-       with every input of a code at one slew; the 1.5 um outputs of step
-       ``refill150`` in ``doc/sizing.rst`` did, at 85.5% at ss.
+       max_capacitance with each input alone at its max_transition and with
+       all at theirs, on the extracted netlist, and limit_drive_pct reads
+       90.2% at tt and 95.6% at ss in the signoff run of ``make test``.
    * - DR21
      - min_pulse_width taken at 2 fF is up to 36% optimistic at legal loads.
      - medium
@@ -340,3 +339,89 @@ changed plan found these faults.
        Liberty, and a test holds the routed netlist to the structural
        Verilog's instances.
      - Not built yet (``library:block:srdr_cla4``).
+
+Review of the chain behaviour
+-----------------------------
+
+Five extracted srdr_and2_1 in a chain carried 114 to 130 ps slews at tt and
+145 to 179 ps at ss into the next cell with every stage firing, against a
+max_transition of 0.06 ns, and the stage's energy rose along the chain
+because the precharge fights a held pull-down for the whole width of a wide
+input. The plan gained a max_transition taken with the library's own pulse
+widths, a chain bench for every combinational cell, a fight figure and a
+reset rule that examines series pfet paths, and a review of the changed plan
+found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - DR23
+     - Taking the narrowest pulse width over every cell of the library
+       includes srdr_entry_1, which launches the 150 ps pulse, so
+       max_transition would fall back to 0.06 ns.
+     - high
+     - srdr_entry_1 must emit at least the library's narrowest loop width,
+       and the max_transition runs use the narrowest loop width of the SRDR
+       cells.
+     - Covered for the cells built. ``char/run.tcl`` takes each cell's loop
+       width in its loop runs, ``char/transition.tcl`` takes the narrowest
+       over the results of every cell at the corner, and the Liberty names
+       both (192.4 ps at tt and 317.5 ps at ss for srdr_and2_1). The limits
+       bench takes the loop width again, and
+       ``srdr_and2_1_loop_liberty_gap_ps`` holds the two within 5 ps. The
+       entry cell's own row is not built yet, and its requirement is in the
+       reason of ``library:cell:srdr_entry_1``.
+   * - DR24
+     - The table has no slew between 0.09 and 0.35 ns, and a 197 ps pulse
+       with linear 0.15 ns edges peaks at 89% of vdd.
+     - medium
+     - Each test pulse has a flat top at vdd and a half-swing width that is
+       the larger of the loop width and the full ramp, and the limit is found
+       by bisection on the slew to 5 ps.
+     - Covered. ``deck-1.3e`` holds the test pulse's shape, ``bisect-1.1``
+       to ``cap-1.3`` the search on made-up verdicts, ``search-1.1`` the
+       transitions file it writes and the runs that back each limit, and
+       ``results-6.1`` to ``results-6.4`` the Liberty writer's refusal of a
+       limit without them. On the schematic netlist at tt the search ends at
+       0.12 ns on A and 0.021 ns on B, and ``pulse-1.3`` finds every code
+       full at those limits in a deck of its own and short of full 5 ps
+       past each. The extracted srdr_and2_1 passes at 0.35 ns, the table's
+       heaviest slew, at both corners, so every input has that limit. The
+       chain bench's slews stay within it (``chain_slew_margin_ps``).
+   * - DR25
+     - A growth limit of 120 ps a level was neither today's figure nor
+       derived from the period, and growth is the restore delay less the
+       evaluation delay.
+     - high
+     - No growth limit of its own. Every stage must rest under 10% of vdd
+       before its next evaluation, and chain_growth_ps is printed.
+     - Covered in the chain bench ``srdr_and2_1_chain`` by
+       ``srdr_and2_1_chain_rest_pct`` at both corners. The block's rest rows
+       are not built yet (``library:block:srdr_cla4``).
+   * - DR26
+     - An input-conditioned precharge puts a pfet gate on every input rail,
+       which takes the c2 net past the 15 fF drive load.
+     - medium
+     - The stage study counts the candidate's pin capacitance in the c2 and
+       c3 load sums and the C·V² that the extra gates cost their drivers.
+     - Not built yet. No cell has an input-conditioned precharge, and the
+       stage study is open in ``skril:spec:srdr_and2_1_chain_energy_ratio``.
+   * - DR27
+     - energy_fj and the power tables stay at the 150 ps input, while stages
+       fed wide pulses draw about twice as much.
+     - medium
+     - Until the stage stops fighting, the datasheet prints the chain's
+       energies beside energy_fj, and the block's OpenSTA power is held to
+       its bench.
+     - Partly covered. The chain bench prints every stage's energy, which
+       signoff keeps as stretch rows, and ``make power`` holds its first
+       stage, fed code 11 as the pulse bench feeds it, to the pulse bench's
+       energy_code11_fj within 5% at tt. The datasheets and the block's
+       power comparison are not built yet (``library:datasheets``,
+       ``library:block:srdr_cla4``).

@@ -129,14 +129,54 @@ test deck-1.2 {a netlist without the cell fails} -body {
 test deck-1.3 {the instance follows the netlist's port order and every run echoes a result, an energy run on either branch} -body {
     set corner [corners::get $limits tt_025C_1v80]
     set deck [file join [scratch deck] deck.spice]
-    set count [deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck "" {X 0.005 X_N 0.002}]
+    set count [deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck "" {X 0.005 X_N 0.002} {A 85 A_N 95 B 95 B_N 95}]
     set handle [open $deck]
     set text [read $handle]
     close $handle
     list [regexp -line {^xdut x_n x vpwr vpb vnb vgnd b_n b a_n a srdr_and2_1$} $text] \
-        [expr {[regexp -all -line {^echo RESULT } $text] + [regexp -all -line {^  echo RESULT energy( \S+){5} unfired } $text]}] \
+        [expr {[regexp -all -line {^echo RESULT } $text] + [regexp -all -line {^  echo RESULT energy( \S+){5} unfired } $text]
+            + [regexp -all -line {^  echo RESULT loop( \S+){4} unfired } $text]}] \
         [expr {$count + 1}]
-} -result {1 590 590}
+} -result {1 574 574}
+
+test deck-1.3d {the loop runs need each input's min_pulse_width, and pulse it into the lightest load with its side inputs held} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    set deck [file join [scratch deck] deck.spice]
+    set missing [fails {deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck loop {X 0.005 X_N 0.002} {A 85 B 95 B_N 95}} \
+        {*the loop runs of srdr_and2_1 need the min_pulse_width of A_N}]
+    deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck loop {X 0.005 X_N 0.002} {A 85 A_N 90 B 95 B_N 95}
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set first [lsearch -glob $lines {\* run loop A_N X_N * 90}]
+    set pulses [lmap line [lrange $lines $first+1 $first+4] {lindex [regexp -inline {\[ (.*) \]} $line] 1}]
+    list $missing [regexp -all -line {^alter cload_x = 5e-16\nalter cload_x_n = 5e-16$} $text] $pulses
+} -result {1 4 {{0 0 1e-07 0} {0 0 1e-10 0 1.375e-10 1.8 1.9e-10 1.8 2.275e-10 0} {0 0 1e-07 0} {0 0 1e-07 0}}}
+
+# A at 0.1 ns is a 166.7 ps ramp and B_N at the edge one of 37.5 ps. A
+# 350 ps slew is a 583.3 ps ramp, wider than a 200 ps pulse, so that pulse
+# rises and falls with no flat top and crosses half swing at 0.5 ns.
+test deck-1.3e {a transition run pulses its inputs at their own slews with a flat top, all crossing half swing together} -body {
+    set corner [corners::get $limits tt_025C_1v80]
+    set run [deck::transition_run srdr_and2_1 $corner {1 0} {A 0.1 B_N 0.0225} 200 {X 0.015 X_N 0.015}]
+    set found [list [lindex $run 0]]
+    foreach line [lrange $run 1 4] {
+        set points [lindex [regexp -inline {\[ (.*) \]} $line] 1]
+        if {[llength $points] <= 4} {
+            continue
+        }
+        set times [lmap {t v} $points {expr {$t * 1e9}}]
+        set rise [expr {([lindex $times 1] + [lindex $times 2]) / 2}]
+        set fall [expr {([lindex $times 3] + [lindex $times 4]) / 2}]
+        lappend found [format %.4f $rise] [format %.4f [expr {$fall - $rise}]] [lindex $points 5]
+    }
+    set wide [deck::output_pulse 1.8 0.5 0.35 0.2]
+    lappend found [llength $wide] [lindex $wide 5] [format %.4f [expr {([lindex $wide 2] + [lindex $wide 4]) / 2}]] \
+        [format %.4f [expr {[lindex $wide 6] - [lindex $wide 2]}]]
+    list {*}$found \
+        [fails {deck::transition_run srdr_and2_1 $corner {1 0} {A 0.1} 200 {X 0.015 X_N 0.015}} {*gives no slew for B_N}]
+} -result {{* run transition A=1/A_N=0/B=0/B_N=1 A=0.1/B_N=0.0225 200} 0.1833 0.2000 1.8 0.1833 0.2000 1.8 8 1.8 0.5000 1.1667 1}
 
 test deck-1.3b {the runs at max_capacitance need a load for every output} -body {
     set corner [corners::get $limits tt_025C_1v80]
@@ -147,14 +187,14 @@ test deck-1.3b {the runs at max_capacitance need a load for every output} -body 
 test deck-1.3c {drive runs load both outputs alike at every table load, and the later runs carry the loads given} -body {
     set corner [corners::get $limits ss_100C_1v60]
     set deck [file join [scratch deck] deck.spice]
-    deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck {drive pulse transition} {X 0.005 X_N 0.002}
+    deck::write srdr_and2_1 $corner [file join $cases srdr_and2_1_ports.spice] $deck {drive pulse} {X 0.005 X_N 0.002}
     set handle [open $deck]
     set text [read $handle]
     close $handle
     set drive [regexp -all -line {^alter cload_x = (\S+)\nalter cload_x_n = \1\ntran 2e-12 2e-09$} $text]
     set limited [regexp -all -line {^alter cload_x = 5e-15\nalter cload_x_n = 2e-15\ntran 2e-12 } $text]
-    list $drive $limited [regexp -all -line {^echo RESULT transition \S+ \S+ load_X=0.005 load_X_N=0.002 } $text]
-} -result {20 152 20}
+    list $drive $limited
+} -result {20 132}
 
 test deck-1.4 {a pulse is as wide as asked at half swing} -body {
     lassign [deck::pulse 1.8 0.1 0.0375 0.15] - - t0 - t1 - t2 - t3 -
@@ -224,8 +264,8 @@ test results-1.1 {the good file reads whole} -body {
     set figures [results::read $good srdr_and2_1 1.8]
     list [dict get $figures corner] [dict size [dict get $figures arcs]] [dict size [dict get $figures energies]] \
         [dict size [dict get $figures leakage]] [dict size [dict get $figures capacitance]] [dict size [dict get $figures pulses]] \
-        [dict size [dict get $figures drives]] [dict size [dict get $figures transitions]]
-} -result {tt_025C_1v80 300 100 1 16 132 20 20}
+        [dict size [dict get $figures drives]] [dict size [dict get $figures loops]]
+} -result {tt_025C_1v80 300 100 1 16 132 20 4}
 
 test results-1.2 {a missing file fails and names the file and the cell} -body {
     fails {results::read /nonexistent/results.txt srdr_and2_1 1.8} {results of srdr_and2_1 in /nonexistent/results.txt: the file is missing}
@@ -238,7 +278,7 @@ test results-1.3 {a garbled number in an otherwise whole line fails on the numbe
 } -result 1
 
 test results-1.4 {a truncated file fails} -body {
-    set path [edited truncated {590 drop}]
+    set path [edited truncated {574 drop}]
     fails {results::read $path srdr_and2_1 1.8} "*$path: the file is truncated*"
 } -result 1
 
@@ -255,8 +295,8 @@ test results-1.5b {a file cut before the end of a line's words fails on the word
 } -result 1
 
 test results-1.6 {an end line that miscounts fails} -body {
-    set path [edited miscount {590 {end 588}}]
-    fails {results::read $path srdr_and2_1 1.8} "*end line counts 588 results, the file holds 589*"
+    set path [edited miscount {574 {end 572}}]
+    fails {results::read $path srdr_and2_1 1.8} "*end line counts 572 results, the file holds 573*"
 } -result 1
 
 test results-1.7 {a file of another cell fails} -body {
@@ -399,35 +439,15 @@ proc drive_lines {changes} {
     return $lines
 }
 
-# Transition runs at the loads given, every code full at every slew except
-# where a change {code slew peak} sets the firing rail's peak.
-proc transition_lines {changes} {
-    set lines {}
-    foreach code {00 01 10 11} {
-        foreach slew $cells::slews {
-            set peak 1.8
-            foreach change $changes {
-                if {[lindex $change 0] eq $code && [lindex $change 1] == $slew} {
-                    set peak [lindex $change 2]
-                }
-            }
-            set rails [expr {$code eq "11" ? "peak_X=$peak end_X=0 peak_X_N=0.01 end_X_N=0" : "peak_X=0.01 end_X=0 peak_X_N=$peak end_X_N=0"}]
-            lappend lines "transition [state $code] $slew load_X=0.015 load_X_N=0.005 $rails"
-        }
-    }
-    return $lines
-}
-
 proc limit_of {changes output} {
     set figures [results::read [results_file drive [drive_lines $changes]] srdr_and2_1 1.8]
     return [results::max_capacitance $figures srdr_and2_1 $output 1.8]
 }
 
-test results-4.1 {drive and transition runs read by code and point} -body {
-    set figures [results::read [results_file runs [concat [drive_lines {{01 0.005 1.5 0.02}}] [transition_lines {{11 0.06 1.2}}]]] srdr_and2_1 1.8]
-    list [dict size [dict get $figures drives]] [dict size [dict get $figures transitions]] \
-        [results::code_run $figures drive srdr_and2_1 {0 1} 0.005] [results::code_run $figures transition srdr_and2_1 {1 1} 0.06]
-} -result {20 20 {peaks {X 0.01 X_N 1.5} ends {X 0.02 X_N 0}} {peaks {X 1.2 X_N 0.01} ends {X 0 X_N 0} loads {X 0.015 X_N 0.005}}}
+test results-4.1 {drive runs read by code and point} -body {
+    set figures [results::read [results_file runs [drive_lines {{01 0.005 1.5 0.02}}]] srdr_and2_1 1.8]
+    list [dict size [dict get $figures drives]] [results::code_run $figures drive srdr_and2_1 {0 1} 0.005]
+} -result {20 {peaks {X 0.01 X_N 1.5} ends {X 0.02 X_N 0}}}
 
 test results-4.2 {a drive line that lacks a field, drives no complete code or holds a garbled number fails} -body {
     set line "drive A=0/A_N=1/B=1/B_N=0 0.005 peak_X=0.01 end_X=0 peak_X_N=1.7 end_X_N=0"
@@ -453,22 +473,95 @@ test results-4.6 {a failing lighter load ends max_capacitance even where a heavi
     list [limit_of {{00 0.002 1.0 0}} X_N] [fails {limit_of {{00 0.0005 1.0 0}} X_N} {*gives no full pulse on X_N even into 0.0005 pF}]
 } -result {0.0005 1}
 
-proc transition_of {changes} {
-    set figures [results::read [results_file transition [transition_lines $changes]] srdr_and2_1 1.8]
-    return [lmap pin {A A_N B B_N} {results::max_transition $figures srdr_and2_1 $pin 1.8}]
+# Loop runs
+
+# Loop lines of every arc, each output pulse rising at 0.3 ns and as wide as
+# widths gives in ps, or unfired where the width is 0.
+proc loop_lines {widths} {
+    set lines {}
+    foreach {related output side} {A X B=1/A_N=0/B_N=0 B X A=1/A_N=0/B_N=0 A_N X_N A=0/B_N=0/B=0 B_N X_N A_N=0/B=0/A=0} {
+        set width [expr {[dict exists $widths $related] ? [dict get $widths $related] : 210}]
+        if {$width == 0} {
+            lappend lines "loop $related $output $side 90 unfired peak=0.2"
+        } else {
+            lappend lines "loop $related $output $side 90 peak=1.8 rise=3e-10 fall=[expr {3e-10 + $width * 1e-12}]"
+        }
+    }
+    return $lines
 }
 
-test results-4.7 {each input's max_transition is the lightest failing slew over the codes that pulse it, whichever code fails first} -body {
-    list [transition_of {{10 0.06 1.0} {11 0.15 1.0}}] [transition_of {{10 0.15 1.0} {11 0.06 1.0}}] \
-        [transition_of {{11 0.025 1.6182}}] [transition_of {{11 0.025 1.6218}}]
-} -result {{0.025 0.35 0.06 0.025} {0.025 0.35 0.025 0.06} {0.01 0.35 0.01 0.35} {0.35 0.35 0.35 0.35}}
+proc loop_of {widths} {
+    return [results::loop_width [results::read [results_file loop [loop_lines $widths]] srdr_and2_1 1.8] srdr_and2_1]
+}
 
-test results-4.8 {a missing run and a failing lightest slew are errors} -body {
-    set lines [lrange [transition_lines {}] 1 end]
-    set figures [results::read [results_file missing $lines] srdr_and2_1 1.8]
-    list [fails {results::max_transition $figures srdr_and2_1 A_N 1.8} {*no transition run of srdr_and2_1 for code 00 at 0.01}] \
-        [fails {transition_of {{00 0.01 1.0}}} {*no full pulse from A_N even at a slew of 0.01 ns}]
-} -result {1 1}
+test results-5.1 {the loop width is the narrowest output pulse over the arcs, whichever arc has it} -body {
+    lmap widths {{} {A 205.5} {B_N 205.5} {A 230 B 230 A_N 230 B_N 230}} {format %.1f [loop_of $widths]}
+} -result {210.0 205.5 205.5 230.0}
+
+test results-5.2 {an unfired loop run, a missing arc and a loop line short of a word fail} -body {
+    set short [lreplace [loop_lines {}] 0 0 "loop A X B=1/A_N=0/B_N=0 90 peak=1.8 rise=3e-10"]
+    list [fails {loop_of {B 0}} {*gives no pulse on X from B at its min_pulse_width*}] \
+        [fails {results::loop_width [results::read [results_file loop [lrange [loop_lines {}] 1 end]] srdr_and2_1 1.8] srdr_and2_1} {*no loop run of srdr_and2_1 from A to X}] \
+        [fails {results::read [results_file loop $short] srdr_and2_1 1.8} {*line 2: a loop line has 8 words}]
+} -result {1 1 1}
+
+# Transition runs and limits
+
+# A transition line of a code with the given slews, at a 210 ps test pulse
+# into 15 and 5 fF, whose firing rail peaks at peak.
+proc transition_line {code slews peak} {
+    set rails [expr {$code eq "11" ? "peak_X=$peak peak_X_N=0.01 end_X=0 end_X_N=0" : "peak_X=0.01 peak_X_N=$peak end_X=0 end_X_N=0"}]
+    return "transition [state $code] [join [lmap {pin slew} $slews {string cat $pin = $slew}] /] 210 load_X=0.015 load_X_N=0.005 $rails"
+}
+
+# A transitions file of srdr_and2_1 in which A has the limit 0.2 ns, backed
+# by its own runs and the runs of every code at every input's limit, the
+# other inputs having 0.35 ns. changes replace lines by index.
+proc limit_lines {changes} {
+    set lines [list "test_pulse 210 srdr_and2_1"]
+    lappend lines [transition_line 11 {A 0.2 B 0.0225} 1.8] [transition_line 10 {A 0.2 B_N 0.0225} 1.8] \
+        [transition_line 11 {A 0.2 B 0.35} 1.8] [transition_line 10 {A 0.2 B_N 0.35} 1.8] \
+        [transition_line 01 {A_N 0.35 B 0.35} 1.8] [transition_line 00 {A_N 0.35 B_N 0.35} 1.8] \
+        "limit A 0.2" "limit A_N 0.35" "limit B 0.35" "limit B_N 0.35"
+    foreach {index text} $changes {
+        if {$text eq "drop"} {
+            set lines [lreplace $lines $index $index]
+        } else {
+            lset lines $index $text
+        }
+    }
+    return $lines
+}
+
+proc limit_of_a {changes} {
+    set figures [results::read [results_file limits [limit_lines $changes]] srdr_and2_1 1.8]
+    return [results::max_transition $figures srdr_and2_1 A 1.8 0.0225]
+}
+
+test results-6.1 {a limit backed by passing runs alone and together is read, and a slower passing run alone backs it} -body {
+    list [limit_of_a {}] [limit_of_a [list 1 [transition_line 11 {A 0.25 B 0.0225} 1.8]]]
+} -result {0.2 0.2}
+
+test results-6.2 {a backing run at 89.9% of vdd fails the limit and one at 90.1% holds it, alone and together} -body {
+    list [fails {limit_of_a [list 2 [transition_line 10 {A 0.2 B_N 0.0225} 1.6182]]} {*0.2 ns of srdr_and2_1 pin A has no passing run of code 10 with the other inputs at the specification's edges}] \
+        [limit_of_a [list 2 [transition_line 10 {A 0.2 B_N 0.0225} 1.6218]]] \
+        [fails {limit_of_a [list 3 [transition_line 11 {A 0.2 B 0.35} 1.6182]]} {*no passing run of code 11 with every input at its own limit}] \
+        [limit_of_a [list 3 [transition_line 11 {A 0.2 B 0.35} 1.6218]]]
+} -result {1 0.2 1 0.2}
+
+test results-6.3 {a run slower than the edge on a side input, a missing limit and a run at another test pulse do not back a limit} -body {
+    list [fails {limit_of_a [list 1 [transition_line 11 {A 0.2 B 0.03} 1.8]]} {*has no passing run of code 11 with the other inputs*}] \
+        [fails {limit_of_a {9 drop}} {*no max_transition of srdr_and2_1 pin B}] \
+        [fails {limit_of_a [list 4 [string map {" 210 " " 200 "} [transition_line 10 {A 0.2 B_N 0.35} 1.8]]]} {*no passing run of code 10 with every input at its own limit}]
+} -result {1 1 1}
+
+test results-6.4 {a transitions file without its test pulse, with two, or with a garbled limit or slew fails} -body {
+    list [fails {limit_of_a {0 drop}} {*name no test pulse}] \
+        [fails {limit_of_a {1 {test_pulse 200 srdr_and2_1}}} {*one test_pulse line of 3 words}] \
+        [fails {limit_of_a {7 {limit A 0.2x}}} {*'0.2x' is no number}] \
+        [fails {limit_of_a {7 {limit Y 0.2}}} {*Y is no input}] \
+        [fails {limit_of_a [list 1 [string map {A=0.2 A0.2} [transition_line 11 {A 0.2 B 0.0225} 1.8]]]} {*cannot read the slews*}]
+} -result {1 1 1 1 1}
 
 test results-4.9 {runs made at a load other than the max_capacitance fail, and the good file's pass} -body {
     set figures [results::read $good srdr_and2_1 1.8]
@@ -547,58 +640,33 @@ test pulse-1.1 {the scanned pulse width of A fires into max_capacitance in a sep
     list $width [expr {$peak1 >= 1.62}] [expr {$peak2 >= 1.62}]
 } -result {150 1 0}
 
-# max_capacitance and max_transition against a second simulation at ss. The
-# drive and transition runs of the schematic netlist give each limit, and a
-# plain deck of our own runs copies of the cell: every code at its output's
-# max_capacitance and at the next table load, and every code that pulses A_N
-# at that pin's max_transition and at the next table slew, on the
-# specification's pulse of 150 ps at half swing. Each copy at a limit must
-# give a full pulse, and some copy one grid step past it must not.
-test pulse-1.2 {at ss every code gives a full pulse at max_capacitance and max_transition, and not one grid step past them} -body {
-    set folder [scratch limits]
-    characterise srdr_and2_1 ss_100C_1v60 [file join $root views cdl srdr_and2_1.cdl] $folder transition
-    set figures [results::read [file join $folder results.txt] srdr_and2_1 1.6]
-    set loads [dict create]
-    foreach output {X X_N} {
-        dict set loads $output [results::max_capacitance $figures srdr_and2_1 $output 1.6]
-    }
-    set slew [results::max_transition $figures srdr_and2_1 A_N 1.6]
-
-    set copies {}
-    foreach code {{0 0} {0 1} {1 0} {1 1}} {
-        set output [cells::expected srdr_and2_1 $code]
-        set limit [dict get $loads $output]
-        set next [lindex $cells::loads [lsearch -exact $cells::loads $limit]+1]
-        foreach {kind load} [list limit $limit next $next] {
-            if {$load eq ""} {
-                error "max_capacitance of $output is the last table load, so nothing lies past it"
-            }
-            lappend copies [list load_$kind $code $output [deck::pulse 1.6 0.1 0.0375 0.15] [dict create X $load X_N $load]]
-        }
-        if {[lindex $code 0] == 0} {
-            set next [lindex $cells::slews [lsearch -exact $cells::slews $slew]+1]
-            foreach {kind value} [list limit $slew next $next] {
-                set points [deck::narrow_pulse 1.6 0.1 [deck::ramp_of_slew $value] 0.15]
-                lappend copies [list slew_$kind $code $output $points $loads]
-            }
-        }
-    }
-
+# A plain deck of copies of the schematic netlist, apart from the
+# characteriser. Each copy is {kind code output pulses loads}, with PWL
+# points in ns of each pulsed input. Returns the verdicts of each kind: the
+# firing rail full and both outputs at rest at the end of 2 ns.
+proc plain_deck {folder process temp vdd copies} {
     set deck [file join $folder second.spice]
     set handle [open $deck w]
-    puts $handle "* srdr_and2_1 load and slew limit check"
-    puts $handle ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" ss"
-    puts $handle ".include \"[file join $root views cdl srdr_and2_1.cdl]\""
-    puts $handle ".temp 100"
-    puts $handle "vpwr vpwr 0 1.6"
+    puts $handle "* srdr_and2_1 limit check"
+    puts $handle ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $process"
+    puts $handle ".include \"[file join $::root views cdl srdr_and2_1.cdl]\""
+    puts $handle ".temp $temp"
+    puts $handle "vpwr vpwr 0 $vdd"
     puts $handle "vlow low 0 0"
     set index 0
     foreach copy $copies {
-        lassign $copy kind code output points load
+        lassign $copy kind code output pulses load
         incr index
-        set pwl [join [lmap {t v} $points {string cat ${t}n " " $v}] " "]
-        puts $handle "vp$index p$index 0 pwl($pwl)"
-        set pins [lmap pin {A A_N B B_N} {expr {[dict get [cells::vector srdr_and2_1 $code] $pin] ? "p$index" : "low"}}]
+        set pins {}
+        foreach pin {A A_N B B_N} {
+            if {[dict exists $pulses $pin]} {
+                set pwl [join [lmap {t v} [dict get $pulses $pin] {string cat ${t}n " " $v}] " "]
+                puts $handle "v[string tolower $pin]$index [string tolower $pin]$index 0 pwl($pwl)"
+                lappend pins [string tolower $pin]$index
+            } else {
+                lappend pins low
+            }
+        }
         puts $handle "xdut$index [join $pins] low low vpwr vpwr x$index xn$index srdr_and2_1"
         puts $handle "cx$index x$index 0 [expr {[dict get $load X] * 1e3}]f"
         puts $handle "cxn$index xn$index 0 [expr {[dict get $load X_N] * 1e3}]f"
@@ -611,23 +679,107 @@ test pulse-1.2 {at ss every code gives a full pulse at max_capacitance and max_t
     puts $handle ".tran 2p 2n"
     puts $handle ".end"
     close $handle
-    set env(OMP_NUM_THREADS) 1
+    set ::env(OMP_NUM_THREADS) 1
     catch {exec ngspice -b $deck 2>@1} output
     set full [dict create]
     set index 0
     foreach copy $copies {
         incr index
-        lassign $copy kind code
+        lassign $copy kind
         foreach name {peak end other} {
             if {![regexp -line "^$name$index\\s*=\\s*(\\S+)" $output -> $name]} {
                 error "the limit deck gave no $name$index: $output"
             }
         }
-        dict lappend full $kind [cells::full $peak [list $end $other] 1.6]
+        dict lappend full $kind [cells::full $peak [list $end $other] $vdd]
     }
-    list [lsort -unique [dict get $full load_limit]] [expr {0 in [dict get $full load_next]}] \
-        [lsort -unique [dict get $full slew_limit]] [expr {0 in [dict get $full slew_next]}]
-} -result {1 1 1 1}
+    return $full
+}
+
+# max_capacitance against a second simulation at ss. The drive runs of the
+# schematic netlist give each output's limit, and a plain deck of our own
+# runs copies of the cell, every code at its output's max_capacitance and at
+# the next table load, on the specification's pulse of 150 ps at half swing.
+# Each copy at the limit must give a full pulse, and some copy one grid step
+# past it must not.
+test pulse-1.2 {at ss every code gives a full pulse at max_capacitance, and not one grid step past it} -body {
+    set folder [scratch limits]
+    characterise srdr_and2_1 ss_100C_1v60 [file join $root views cdl srdr_and2_1.cdl] $folder drive
+    set figures [results::read [file join $folder results.txt] srdr_and2_1 1.6]
+    set copies {}
+    foreach code {{0 0} {0 1} {1 0} {1 1}} {
+        set output [cells::expected srdr_and2_1 $code]
+        set limit [results::max_capacitance $figures srdr_and2_1 $output 1.6]
+        set next [lindex $cells::loads [lsearch -exact $cells::loads $limit]+1]
+        foreach {kind load} [list limit $limit next $next] {
+            if {$load eq ""} {
+                error "max_capacitance of $output is the last table load, so nothing lies past it"
+            }
+            set pulses [dict create]
+            foreach pin [cells::high [cells::vector srdr_and2_1 $code]] {
+                dict set pulses $pin [deck::pulse 1.6 0.1 0.0375 0.15]
+            }
+            lappend copies [list load_$kind $code $output $pulses [dict create X $load X_N $load]]
+        }
+    }
+    set full [plain_deck $folder ss 100 1.6 $copies]
+    list [lsort -unique [dict get $full load_limit]] [expr {0 in [dict get $full load_next]}]
+} -result {1 1}
+
+# max_transition against a second simulation at tt. The transitions case
+# gives each input's limit and the test pulse, and a plain deck runs every
+# code with each of its inputs alone at its limit and the others at the
+# specification's edges (22.5 ps from 20 to 80%), and with all at their
+# limits, each pulse the test pulse's width at half swing or its ramp if
+# longer, with a flat top at vdd, all crossing half swing at 0.4 ns. Each
+# must give a full pulse. A limit below the table's heaviest slew must fail
+# 5 ps past it, and a limit at that slew claims nothing past the table.
+test pulse-1.3 {at tt every code gives a full pulse with its inputs at their max_transition, alone and together} -body {
+    set folder [scratch transitions]
+    set figures [results::read $good srdr_and2_1 1.8]
+    set searched [results::read [file join $cases srdr_and2_1_tt_025C_1v80.transitions] srdr_and2_1 1.8]
+    set width [expr {[dict get $searched test_pulse width] * 1e-3}]
+    set loads [dict create]
+    foreach output {X X_N} {
+        dict set loads $output [results::max_capacitance $figures srdr_and2_1 $output 1.8]
+    }
+    set limits [dict get $searched limits]
+    set copies {}
+    foreach code {{0 0} {0 1} {1 0} {1 1}} {
+        set output [cells::expected srdr_and2_1 $code]
+        set pulsed [cells::high [cells::vector srdr_and2_1 $code]]
+        set variants [list together [dict map {pin limit} $limits {if {$pin ni $pulsed} continue; set limit}]]
+        foreach pin $pulsed {
+            set slews [dict create]
+            foreach other $pulsed {
+                dict set slews $other [expr {$other eq $pin ? [dict get $limits $pin] : 0.0225}]
+            }
+            lappend variants alone $slews
+            if {[dict get $limits $pin] < [lindex $cells::slews end]} {
+                dict set slews $pin [expr {[dict get $limits $pin] + 0.005}]
+                lappend variants past_$pin $slews
+            }
+        }
+        foreach {kind slews} $variants {
+            set pulses [dict create]
+            dict for {pin slew} $slews {
+                set ramp [expr {$slew / 0.6}]
+                set wide [expr {max($width, $ramp)}]
+                set rise [expr {0.4 - $ramp / 2}]
+                dict set pulses $pin [list 0 0 $rise 0 [expr {$rise + $ramp}] 1.8 [expr {$rise + $wide}] 1.8 [expr {$rise + $wide + $ramp}] 0]
+            }
+            lappend copies [list $kind $code $output $pulses $loads]
+        }
+    }
+    set full [plain_deck $folder tt 25 1.8 $copies]
+    set past 1
+    dict for {kind verdicts} $full {
+        if {[string match past_* $kind] && !(0 in $verdicts)} {
+            set past 0
+        }
+    }
+    list [lsort -unique [concat [dict get $full together] [dict get $full alone]]] $past
+} -result {1 1}
 
 # Energy against a hand calculation
 

@@ -17,7 +17,8 @@ source [file join $tests_dir lib sdf.tcl]
 set liberty::lef_folder $cases
 set scratch [file join [temporaryDirectory] liberty_tests]
 
-# A results folder holding the fixture, with one line changed where asked.
+# A results folder holding the results and transitions fixtures, with one
+# line of the results changed where asked.
 proc results_folder {name {index ""} {text ""}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
@@ -31,7 +32,19 @@ proc results_folder {name {index ""} {text ""}} {
     set handle [open [file join $folder srdr_and2_1 tt_025C_1v80 results.txt] w]
     puts $handle [join $lines \n]
     close $handle
+    file copy [file join $::cases srdr_and2_1_tt_025C_1v80.transitions] [file join $folder srdr_and2_1 tt_025C_1v80 transitions.txt]
     return $folder
+}
+
+# A file of a results folder with a string map applied to every line.
+proc map_file {folder name map} {
+    set path [file join $folder srdr_and2_1 tt_025C_1v80 $name]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string map $map $text]
+    close $handle
 }
 
 test liberty-1.1 {the library reads in OpenSTA with no warning} -body {
@@ -164,6 +177,7 @@ proc mapped_folder {name edits map} {
     set handle [open $path w]
     puts $handle [string map $map [join $lines \n]]
     close $handle
+    map_file $folder transitions.txt $map
     return $folder
 }
 
@@ -197,11 +211,36 @@ test liberty-1.10c {pulse and transition runs made at another load than max_capa
     set message
 } -match glob -result {results: a pulse run of srdr_and2_1 (A X 40) loads X_N with 0.005 pF, not its max_capacitance 0.002 pF}
 
-# Line 586 is code 11 at the 0.025 ns slew.
-test liberty-1.10d {each input pin gets its own max_transition} -body {
-    set text [liberty_text [mapped_folder slew {586 {transition A=1/A_N=0/B=1/B_N=0 0.025 load_X=0.015 load_X_N=0.005 peak_X=1.2 end_X=0 peak_X_N=0.01 end_X_N=0}} {}] slew]
+# The transitions fixture of the schematic netlist gives A, A_N, B and B_N
+# the limits 0.12, 0.35, 0.021 and 0.35 ns.
+test liberty-1.10d {each input pin gets its own max_transition from the search} -body {
+    set text [liberty_text [results_folder slew] slew]
     lmap {- value} [regexp -all -inline -line {^\s+max_transition : ([0-9.]+) ;} $text] {set value}
-} -result {0.01 0.15 0.01 0.15}
+} -result {0.12 0.35 0.021 0.35}
+
+test liberty-1.10f {the library names each cell's loop width and the test pulse of the max_transition runs} -body {
+    set text [liberty_text [results_folder named] named]
+    list [regexp -line {^  /\* Loop width of srdr_and2_1: [0-9]+\.[0-9] ps at half swing\. \*/$} $text] \
+        [regexp -line {^  /\* Each max_transition run pulses its inputs [0-9]+ ps wide at half swing, the narrowest loop width above\. \*/$} $text]
+} -result {1 1}
+
+test liberty-1.10g {a missing transitions file, a test pulse other than the narrowest loop width, and a limit with no backing run fail} -body {
+    set folder [results_folder nofile]
+    file delete [file join $folder srdr_and2_1 tt_025C_1v80 transitions.txt]
+    set missing [catch {liberty_text $folder nofile} message]
+    lappend missing [string match {*transitions.txt: the file is missing} $message]
+    set folder [results_folder stale]
+    set handle [open [file join $folder srdr_and2_1 tt_025C_1v80 transitions.txt]]
+    regexp -line {^test_pulse (\d+) } [read $handle] -> width
+    close $handle
+    map_file $folder transitions.txt [list "test_pulse $width " "test_pulse [expr {$width - 1}] "]
+    catch {liberty_text $folder stale} message
+    set stale [string match "*used a test pulse of [expr {$width - 1}] ps, not $width ps*" $message]
+    set folder [results_folder unbacked]
+    map_file $folder transitions.txt {{limit A_N 0.35} {limit A_N 0.4}}
+    catch {liberty_text $folder unbacked} message
+    list {*}$missing $stale [string match {*max_transition 0.4 ns of srdr_and2_1 pin A_N has no passing run*} $message]
+} -result {1 1 1 1}
 
 test liberty-1.10e {an energy run that does not fire within max_capacitance fails} -body {
     set folder [results_folder unfired 353 {energy A_N X_N A=0/B=1/B_N=0 0.01 0.005 unfired v_peak=1.1}]

@@ -56,9 +56,10 @@ proc changed_liberty {name map} {
 }
 
 # Every file the limits deck writes: each code run fires its rail to full
-# vdd and rests at 0, unless peaks or ends name the run, and each input's
-# scan fires from its threshold in ps on.
-proc run_files {folder peaks ends thresholds} {
+# vdd and rests at 0, unless peaks or ends name the run, each input's scan
+# fires from its threshold in ps on, and each loop run's output pulse is as
+# wide in ps as loops says, or 210 ps.
+proc run_files {folder peaks ends thresholds {loops {}}} {
     set pins [limits::liberty $::liberty $::cell]
     foreach run [limits::runs $::cell $pins $::params] {
         lassign $run name code
@@ -80,23 +81,45 @@ proc run_files {folder peaks ends thresholds} {
             waves::write [file join $folder scan_${name}_$width] $columns $stop
         }
     }
+    foreach run [limits::loop_runs $::cell] {
+        lassign $run name related output
+        set width [expr {[dict exists $loops $name] ? [dict get $loops $name] : 210}]
+        set columns [dict create v(x) {0.0 0} v(x_n) {0.0 0}]
+        if {$width > 0} {
+            set fall [expr {300e-12 + $width * 1e-12}]
+            dict set columns v([bench::node $output]) [list 0.0 0 290e-12 0 310e-12 1.8 [expr {$fall - 10e-12}] 1.8 [expr {$fall + 10e-12}] 0]
+        }
+        waves::write [file join $folder $name] $columns 2e-9
+    }
 }
 
-proc figures_of {name peaks ends thresholds} {
+proc figures_of {name peaks ends thresholds {loops {}}} {
     set folder [scratch $name]
-    run_files $folder $peaks $ends $thresholds
+    run_files $folder $peaks $ends $thresholds $loops
     return [limits::figures $::cell [limits::liberty $::liberty $::cell] $::params $folder]
 }
 
 # Liberty reader
 
 test liberty-1.1 {each pin's limits come from the named cell only, widths in ps} -body {
-    dict map {pin values} [limits::liberty $liberty $cell] {
+    dict map {pin values} [dict remove [limits::liberty $liberty $cell] ""] {
         lmap name {max_transition min_pulse_width max_capacitance} {
             expr {[dict exists $values $name] ? [dict get $values $name] : "-"}
         }
     }
 } -result {A {0.06 60.0 -} A_N {0.025 65.0 -} B {0.06 60.0 -} B_N {0.025 55.0 -} X {- - 0.005} X_N {- - 0.002}}
+
+test liberty-1.1b {the test pulse is the library's and the loop width the named cell's} -body {
+    set pins [limits::liberty $liberty $cell]
+    list [limits::get $pins $cell "" test_pulse] [limits::get $pins $cell "" loop_width] \
+        [limits::get [limits::liberty $liberty other] other "" loop_width]
+} -result {150 210.0 150.0}
+
+test liberty-1.1c {a Liberty without the test pulse or without the cell's loop width fails} -body {
+    list [fails {limits::liberty [changed_liberty nopulse {{Each max_transition run} {Every run}}] $cell} {*gives no test pulse of the max_transition runs}] \
+        [fails {limits::liberty [changed_liberty noloop {{Loop width of srdr_and2_1} {Loop width of srdr_and2_2}}] $cell} {*gives no loop width of srdr_and2_1}] \
+        [fails {limits::liberty [changed_liberty garbledloop {{srdr_and2_1: 210.0 ps} {srdr_and2_1: 2x0 ps}}] $cell} {*gives no loop width of srdr_and2_1}]
+} -result {1 1 1}
 
 test liberty-1.2 {a Liberty that is missing, lacks a limit, or gives one that is garbled or not positive fails} -body {
     set pins [limits::liberty [changed_liberty lacking {{max_capacitance : 0.002 ;} {}}] $cell]
@@ -119,18 +142,37 @@ test deck-1.1 {the deck loads each output with its max_capacitance and names its
         [regexp -line {^xdut a a_n b b_n vgnd vgnd vpwr vpwr x x_n srdr_and2_1$} $text]
 } -result {1 1 1 1}
 
-# A max_transition of 0.06 ns is a 100 ps ramp, and 0.025 ns one of 41.7 ps,
-# each with the specification's 150 ps at half swing.
-test deck-1.2 {every code runs once at the specification's edges and once with each input at its own max_transition} -body {
+# A max_transition of 0.06 ns is a 100 ps ramp, and 0.025 ns one of 41.7 ps.
+# Each test pulse is 150 ps at half swing, and the pulses of a run cross
+# half swing together, 50 ps after the lead of the slowest ramp. The
+# specification's edges are a ramp of 37.5 ps, 22.5 ps from 20 to 80%.
+test deck-1.2 {every code runs at the specification's pulse, with each input alone at its max_transition, and with all at theirs} -body {
     set deck [file join [scratch deck] limits.spice]
     limits::write $cell [limits::liberty $liberty $cell] $params /nonexistent/header.spice [file join $root views cdl srdr_and2_1.cdl] $deck
     set handle [open $deck]
     set text [read $handle]
     close $handle
     set runs [regexp -all -inline -line {^wrdata (\S+_code\d\d) } $text]
-    set block [lindex [regexp -inline {\* transition_code10\n(.*?)\ntran} $text] 1]
-    list [lmap {- name} $runs {set name}] [split $block \n]
-} -result {{edge_code00 transition_code00 edge_code01 transition_code01 edge_code10 transition_code10 edge_code11 transition_code11} {{alter @va[pwl] = [ 0 0 1e-10 0 2e-10 1.8 2.5e-10 1.8 3.5e-10 0 ]} {alter @va_n[pwl] = [ 0 0 1 0 ]} {alter @vb[pwl] = [ 0 0 1 0 ]} {alter @vb_n[pwl] = [ 0 0 1e-10 0 1.41667e-10 1.8 2.5e-10 1.8 2.91667e-10 0 ]}}}
+    set blocks {}
+    foreach name {together_code10 alone_a_code10} {
+        set block [lindex [regexp -inline "\\* $name\n(.*?)\ntran" $text] 1]
+        lappend blocks [lmap line [split $block \n] {lindex [regexp -inline {\[ (.*) \]} $line] 1}]
+    }
+    list [lmap {- name} $runs {set name}] {*}$blocks
+} -result {{edge_code00 alone_a_n_code00 alone_b_n_code00 together_code00 edge_code01 alone_a_n_code01 alone_b_code01 together_code01 edge_code10 alone_a_code10 alone_b_n_code10 together_code10 edge_code11 alone_a_code11 alone_b_code11 together_code11} {{0 0 1e-10 0 2e-10 1.8 2.5e-10 1.8 3.5e-10 0} {0 0 1 0} {0 0 1 0} {0 0 1.29167e-10 0 1.70833e-10 1.8 2.79167e-10 1.8 3.20833e-10 0}} {{0 0 1e-10 0 2e-10 1.8 2.5e-10 1.8 3.5e-10 0} {0 0 1 0} {0 0 1 0} {0 0 1.3125e-10 0 1.6875e-10 1.8 2.8125e-10 1.8 3.1875e-10 0}}}
+
+# The case Liberty gives A_N a min_pulse_width of 65 ps, a flat top of
+# 27.5 ps between 37.5 ps ramps.
+test deck-1.3 {the loop runs pulse each input at its min_pulse_width with its side inputs held, into 0.5 fF} -body {
+    set deck [file join [scratch deck] limits.spice]
+    limits::write $cell [limits::liberty $liberty $cell] $params /nonexistent/header.spice [file join $root views cdl srdr_and2_1.cdl] $deck
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set loads [regexp -all -inline -line {^alter cload_\S+ = \S+$} $text]
+    set block [lindex [regexp -inline {\* loop_a_n\n(.*?)\ntran} $text] 1]
+    list $loads [lmap line [split $block \n] {lindex [regexp -inline {\[ (.*) \]} $line] 1}]
+} -result {{{alter cload_x = 5e-16} {alter cload_x_n = 5e-16}} {{0 0 1 0} {0 0 1e-10 0 1.375e-10 1.8 1.65e-10 1.8 2.025e-10 0} {0 0 1 0} {0 0 1 0}}}
 
 # Figures
 
@@ -144,7 +186,7 @@ test figures-1.1 {an ideal cell gives full pulses, rests at 0, and fires from th
 test figures-1.2 {a peak of 89.9% fails the limit row and 90.1% meets it} -body {
     set found {}
     foreach level {0.899 0.901} {
-        set value [dict get [figures_of edge [dict create transition_code01 [expr {$level * 1.8}]] {} {}] limit_drive_pct]
+        set value [dict get [figures_of edge [dict create alone_b_code01 [expr {$level * 1.8}]] {} {}] limit_drive_pct]
         lappend found [format %.1f $value] [expr {$value < [limit srdr_and2_1_limit_drive_pct min]}]
     }
     set found
@@ -162,8 +204,8 @@ test figures-1.2b {an output at 10.5% of vdd at the end of a run fails the rest 
 test figures-1.3 {the lowest peak and the highest rest are kept, whichever run has them} -body {
     set found {}
     foreach order {{1.60 1.70} {1.70 1.60}} {
-        set peaks [dict create edge_code11 [lindex $order 0] transition_code00 [lindex $order 1]]
-        set ends [dict create edge_code10 [expr {[lindex $order 0] / 10}] transition_code11 [expr {[lindex $order 1] / 10}]]
+        set peaks [dict create edge_code11 [lindex $order 0] together_code00 [lindex $order 1]]
+        set ends [dict create alone_a_code10 [expr {[lindex $order 0] / 10}] together_code11 [expr {[lindex $order 1] / 10}]]
         set figures [figures_of order $peaks $ends {}]
         lappend found [format %.2f [dict get $figures limit_drive_pct]] [format %.2f [dict get $figures limit_rest_pct]]
     }
@@ -187,8 +229,8 @@ test figures-1.6 {a run file that is missing, garbled or short fails} -body {
     set pins [limits::liberty $liberty $cell]
     set folder [scratch broken]
     run_files $folder {} {} {}
-    file delete [file join $folder transition_code11]
-    set missing [fails {limits::figures $cell $pins $params $folder} {*transition_code11: the file is missing}]
+    file delete [file join $folder together_code11]
+    set missing [fails {limits::figures $cell $pins $params $folder} {*together_code11: the file is missing}]
     run_files $folder {} {} {}
     set path [file join $folder edge_code01]
     set handle [open $path]
@@ -204,8 +246,26 @@ test figures-1.6 {a run file that is missing, garbled or short fails} -body {
     set short [fails {limits::figures $cell $pins $params $folder} {*edge_code01: the run ends at *}]
     run_files $folder {} {} {}
     file delete [file join $folder scan_b_n_115]
-    list $missing $garbled $short [fails {limits::figures $cell $pins $params $folder} {*scan_b_n_115: the file is missing}]
-} -result {1 1 1 1}
+    set scan [fails {limits::figures $cell $pins $params $folder} {*scan_b_n_115: the file is missing}]
+    run_files $folder {} {} {}
+    file delete [file join $folder loop_b]
+    list $missing $garbled $short $scan [fails {limits::figures $cell $pins $params $folder} {*loop_b: the file is missing}]
+} -result {1 1 1 1 1}
+
+# The case Liberty gives srdr_and2_1 a loop width of 210 ps.
+test figures-1.7 {the loop gap is the narrowest loop run against the Liberty's loop width, either way, whichever input has it} -body {
+    set found {}
+    foreach loops {{} {loop_a 204} {loop_b_n 204} {loop_a 216 loop_b 216 loop_a_n 216 loop_b_n 216} {loop_b 205.5} {loop_a_n 204.5}} {
+        set figures [figures_of loop {} {} {} $loops]
+        lappend found [format %.1f [dict get $figures loop_width_ps]] [format %.1f [dict get $figures loop_liberty_gap_ps]]
+    }
+    set found
+} -result {210.0 0.0 204.0 6.0 204.0 6.0 216.0 6.0 205.5 4.5 204.5 5.5}
+
+test figures-1.8 {a loop run whose output never pulses gives a width of 0, which fails the gap} -body {
+    set value [dict get [figures_of silent {} {} {} {loop_a_n 0}] loop_liberty_gap_ps]
+    list [format %.1f $value] [expr {$value > [limit srdr_and2_1_loop_liberty_gap_ps max]}]
+} -result {210.0 1}
 
 # Run as signoff runs it
 

@@ -177,5 +177,40 @@ test report-1.3 {a missing pending list fails} -body {
     fails {power::listed /nonexistent/pending} {*cannot read the pending list*}
 } -result 1
 
+# The chain bench's calibration stage
+
+# signoff's values with the chain's check at ratio times the pulse bench's
+# code 11, or without the named rows.
+proc chain_values {name ratio {without {}}} {
+    set rows [dict create srdr_and2_1_energy_code11_fj 66.0 srdr_and2_1_chain_check_fj [expr {66.0 * $ratio}]]
+    set lines [list row,where,value,unit,netlist]
+    dict for {row value} $rows {
+        if {[lsearch -exact $without $row] < 0} {
+            lappend lines "$row,tt_025C_1v80,$value,,layout"
+        }
+    }
+    set path [file join [scratch $name] values.csv]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [power::values $path]
+}
+
+test chain-1.1 {the calibration stage fails just past 5% of code 11 either way and passes just inside it} -body {
+    lmap ratio {1.051 1.049 0.951 0.949} {
+        dict get [power::chain_check [chain_values ratio $ratio] srdr_and2_1 tt_025C_1v80] pass
+    }
+} -result {0 1 1 0}
+
+test chain-1.2 {the item is named for the typical corner and compares the chain's figure with code 11's} -body {
+    set item [power::chain_check [chain_values named 1.02] srdr_and2_1 tt_025C_1v80]
+    list [dict get $item name] [format %.2f [dict get $item model]] [format %.2f [dict get $item bench]] [dict get $item limit]
+} -result {srdr_and2_1/tt_025C_1v80/chain_check 67.32 66.00 0.05}
+
+test chain-1.3 {a missing figure on either side fails} -body {
+    list [fails {power::chain_check [chain_values nochain 1.0 srdr_and2_1_chain_check_fj] srdr_and2_1 tt_025C_1v80} {*no srdr_and2_1_chain_check_fj at tt_025C_1v80*}] \
+        [fails {power::chain_check [chain_values nocode 1.0 srdr_and2_1_energy_code11_fj] srdr_and2_1 tt_025C_1v80} {*no srdr_and2_1_energy_code11_fj at tt_025C_1v80*}]
+} -result {1 1}
+
 file delete -force [file join [temporaryDirectory] power_tests]
 cleanupTests

@@ -1,5 +1,5 @@
 # The reset rule on small netlists: the NOR, buffers and inverters in front
-# of rstb, precharge gates, and netlists it cannot read.
+# of rstb, the pfet paths from VPWR, and netlists it cannot read.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -39,8 +39,9 @@ proc verdict {path} {
     return [rule::check srdr_and2_1 [netlist::read $path srdr_and2_1]]
 }
 
-# The NOR's output goes to nor_out, and a chain of inverters from it to rstb.
-proc chain {name count} {
+# The NOR's output goes to nor_out, and a chain of inverters from it to rstb,
+# after any further edits.
+proc chain {name count {edits {}}} {
     set lines {}
     set from nor_out
     for {set i 1} {$i <= $count} {incr i} {
@@ -49,9 +50,28 @@ proc chain {name count} {
             "XMbn$i $to $from VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
         set from $to
     }
-    return [variant $name [list \
+    return [variant $name [concat $edits [list \
         {^XMr2 rstb } {XMr2 nor_out } {^XMr3 rstb } {XMr3 nor_out } {^XMr4 rstb } {XMr4 nor_out } \
-        {^\.ends} "[join $lines \n]\n.ends"]]
+        {^\.ends} "[join $lines \n]\n.ends"]]]
+}
+
+# The case netlist's direct keepers of dt and st1 become the drawn cell's
+# series keeper through kt and refill through fs.
+set series {
+    {^XMkt dt X VPWR[^\n]*} "XMkt kt X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nXMkt2 dt VGND kt VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.75"
+    {^XMks1 st1 X VPWR[^\n]*} "XMfa fs A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\nXMfs1 st1 B fs VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15"
+}
+
+# Edits that add a chain of inverters off rstb, late1 to lateN.
+proc late {count} {
+    set lines {}
+    set from rstb
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines "XMlp$i late$i $from VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15" \
+            "XMln$i late$i $from VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+        set from late$i
+    }
+    return [list {^\.ends} "[join $lines \n]\n.ends"]
 }
 
 test rule-1.1 {rstb from the NOR of X and X_N passes} -body {
@@ -125,6 +145,90 @@ test rule-3.2 {run on a netlist it cannot read, the rule exits 1} -body {
     list [catch {exec tclsh [file join $root benches reset_rule.tcl] srdr_and2_1 /nonexistent/nokit.spice 2>@1} output] \
         [string match *missing* $output]
 } -result {1 1}
+
+test rule-4.1 {the drawn cell's series keeper of dt and refill of st1 pass} -body {
+    verdict [variant series $series]
+} -result {1 {rstb is the NOR of X and X_N through 0 inverters and gates the precharge of dt, df, st1}}
+
+test rule-4.2 {the pfet paths of the drawn cell, the series keeper and the refill among them} -body {
+    set design [netlist::read [variant series_paths $series] srdr_and2_1]
+    lindex [rule::pfet_paths [dict get $design devices] {dt df st1}] 0
+} -result {{dt {{XMpt rstb}} {}} {st1 {{XMps1 rstb}} {}} {df {{XMpf rstb}} {}} {df {{XMkf X_N}} {}} {dt {{XMkt X} {XMkt2 VGND}} kt} {st1 {{XMfa A} {XMfs1 B}} fs}}
+
+test rule-4.4 {a series keeper whose inner device hangs off rstb through three inverters fails} -body {
+    verdict [variant late3 [concat $series [late 3] {{^XMkt2 dt VGND kt} {XMkt2 dt late3 kt}}]]
+} -result {0 {XMkt2 on the path from VPWR to dt through kt is gated by late3, not by rstb, X, VGND or VPWR}}
+
+test rule-4.5 {a series keeper whose inner device hangs off rstb through four inverters fails} -body {
+    verdict [variant late4 [concat $series [late 4] {{^XMkt2 dt VGND kt} {XMkt2 dt late4 kt}}]]
+} -result {0 {XMkt2 on the path from VPWR to dt through kt is gated by late4, not by rstb, X, VGND or VPWR}}
+
+test rule-4.6 {a series keeper whose inner device is rstb through one buffer mixes a keeper with a precharge} -body {
+    verdict [variant late2 [concat $series [late 2] {{^XMkt2 dt VGND kt} {XMkt2 dt late2 kt}}]]
+} -result {0 {the path from VPWR to dt through kt mixes XMkt gated by X with XMkt2 gated by late2}}
+
+test rule-4.7 {a series path whose inner device is gated by an internal node fails} -body {
+    list [verdict [variant stack_gate [concat $series {{^XMkt2 dt VGND kt} {XMkt2 dt st1 kt}}]]] \
+        [verdict [variant node_gate [concat $series {{^XMkt2 dt VGND kt} {XMkt2 dt df kt}}]]]
+} -result {{0 {XMkt2 on the path from VPWR to dt through kt is gated by st1, not by rstb, X, VGND or VPWR}} {0 {XMkt2 on the path from VPWR to dt through kt is gated by df, not by rstb, X, VGND or VPWR}}}
+
+test rule-4.8 {a series precharge whose other device is gated by VGND passes} -body {
+    lindex [verdict [variant series_precharge [concat $series \
+        {{^XMpt dt rstb VPWR} {XMpt pt rstb VPWR} {^\.ends} "XMpt2 dt VGND pt VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends"}]]] 0
+} -result 1
+
+test rule-4.9 {a precharge gated by rstb through one buffer passes, and through two fails} -body {
+    set edits [concat $series [late 2] {{^XMpt dt rstb VPWR} {XMpt dt late2 VPWR}}]
+    list [lindex [verdict [variant buffered_precharge $edits]] 0] \
+        [verdict [chain twice_buffered_precharge 2 $edits]]
+} -result {1 {0 {XMpt precharges dt from late2, not from rstb}}}
+
+test rule-4.10 {a refill gated by a net that is not an input of the stack fails} -body {
+    list [verdict [variant refill_nor [concat $series {{^XMfa fs A VPWR} {XMfa fs nor1 VPWR}}]]] \
+        [verdict [variant refill_complement [concat $series {{^XMfs1 st1 B fs} {XMfs1 st1 B_N fs}}]]]
+} -result {{0 {XMfa on the path from VPWR to st1 through fs is gated by nor1, not by rstb, X, A, B, VGND or VPWR}} {0 {XMfs1 on the path from VPWR to st1 through fs is gated by B_N, not by rstb, X, A, B, VGND or VPWR}}}
+
+test rule-4.11 {a refill of a dynamic node fails, and a single refill device gated by B passes} -body {
+    list [verdict [variant refill_dt [concat $series {{^XMfs1 st1 B fs} {XMfs1 dt B fs}}]]] \
+        [lindex [verdict [variant refill_b [concat $series {{^XMfa fs A VPWR[^\n]*\n} {} {^XMfs1 st1 B fs} {XMfs1 st1 B VPWR}}]]] 0]
+} -result {{0 {XMfa on the path from VPWR to dt through fs is gated by A, not by rstb, X, VGND or VPWR}} 1}
+
+test rule-4.12 {a path through two inner nets is examined to its third device} -body {
+    set edits [concat $series {{^XMkt2 dt VGND kt} {XMkt2 km VGND kt} {^\.ends} "XMkt3 dt VGND km VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends"}]
+    list [lindex [verdict [variant three_pfets $edits]] 0] \
+        [verdict [variant three_pfets_stack [concat $edits {{^XMkt3 dt VGND km} {XMkt3 dt st1 km}}]]]
+} -result {1 {0 {XMkt3 on the path from VPWR to dt through kt and km is gated by st1, not by rstb, X, VGND or VPWR}}}
+
+test rule-4.13 {a failing path among several fails whether the walk finds it first or last} -body {
+    set bad "XMkt3 dt st1 kt VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"
+    set loose "XMx dt df VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"
+    list [verdict [variant kt_first [concat $series [list {^XMkt2 dt VGND kt} "$bad\nXMkt2 dt VGND kt"]]]] \
+        [verdict [variant kt_last [concat $series [list {^\.ends} "$bad\n.ends"]]]] \
+        [verdict [variant direct_first [concat $series [list {^(\.subckt[^\n]*)} "\\1\n$loose"]]]] \
+        [verdict [variant direct_last [concat $series [list {^\.ends} "$loose\n.ends"]]]]
+} -result {{0 {XMkt3 on the path from VPWR to dt through kt is gated by st1, not by rstb, X, VGND or VPWR}} {0 {XMkt3 on the path from VPWR to dt through kt is gated by st1, not by rstb, X, VGND or VPWR}} {0 {XMx precharges dt from df, not from rstb}} {0 {XMx precharges dt from df, not from rstb}}}
+
+test rule-4.14 {a keeper gated by the other rail fails} -body {
+    verdict [variant cross_keeper [concat $series {{^XMkt kt X VPWR} {XMkt kt X_N VPWR}}]]
+} -result {0 {XMkt on the path from VPWR to dt through kt is gated by X_N, not by rstb, X, VGND or VPWR}}
+
+test rule-4.15 {a series path gated by VGND alone fails, and one with a device gated by VPWR is off} -body {
+    list [verdict [variant always_on [concat $series {{^XMkt kt X VPWR} {XMkt kt VGND VPWR}}]]] \
+        [lindex [verdict [variant keeper_off [concat $series {{^XMkt kt X VPWR} {XMkt kt VPWR VPWR}}]]] 0]
+} -result {{0 {XMkt and XMkt2 hold dt at VPWR all the time, all gated by VGND}} 1}
+
+test rule-4.16 {more pfet paths than the walk follows give 0} -body {
+    set lines {}
+    set from VPWR
+    for {set i 1} {$i <= 9} {incr i} {
+        set to [expr {$i == 9 ? "dt" : "ladder$i"}]
+        foreach side {a b} {
+            lappend lines "XMl$i$side $to rstb $from VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"
+        }
+        set from $to
+    }
+    verdict [variant ladder [list {^\.ends} "[join $lines \n]\n.ends"]]
+} -result {0 {the pfets from VPWR branch into more than 256 paths, more than the rule walks}}
 
 file delete -force [file join [temporaryDirectory] rule_tests]
 cleanupTests

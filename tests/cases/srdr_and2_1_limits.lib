@@ -1,5 +1,8 @@
 /* Load and pulse limits of srdr_and2_1 pins for the limits bench tests, with a second cell in front that must not be read. */
 library ("limits") {
+  /* Loop width of other: 150.0 ps at half swing. */
+  /* Loop width of srdr_and2_1: 210.0 ps at half swing. */
+  /* Each max_transition run pulses its inputs 150 ps wide at half swing, the narrowest loop width above. */
   cell ("other") {
     pin ("A") {
       direction : input ;

@@ -69,7 +69,8 @@ proc waves::steps {start changes} {
 # the supply gives current for 200 ps of each evaluation. Each window is a dict that a test may change before drawing:
 # pulses {{rail rise width peak rest}} (width "" never falls, rest is the
 # level after the fall until the window ends), current, and dips
-# {{column time level}} that hold a node at level from time to the window's end.
+# {{column time level}} that hold a node at level from time to the window's end,
+# and reset_low, the level the reset net falls to (0 unless given).
 proc waves::plan {cell params} {
     set vdd [dict get $params vdd]
     set period [dict get $params t_period]
@@ -151,7 +152,8 @@ proc waves::draw {cell params plan} {
             # The reset net is low while the rail is high, one edge later.
             set low [expr {$rise + $edge / 2}]
             set high [expr {$width ne "" ? $rise + $width + $edge / 2 : $to}]
-            dict lappend changes $reset [list $low $vdd [expr {$low + $edge}] 0 $high 0 [expr {$high + $edge}] $vdd]
+            set floor [expr {[dict exists $entry reset_low] ? [dict get $entry reset_low] : 0}]
+            dict lappend changes $reset [list $low $vdd [expr {$low + $edge}] $floor $high $floor [expr {$high + $edge}] $vdd]
         }
         foreach dip [dict get $entry dips] {
             lassign $dip column time level

@@ -65,11 +65,12 @@ make test     # the unit tests, signoff run signoff/skril.toml, then our power c
 `make views` copies the built CDL, LEF, Liberty and Verilog into `views/` and
 the bench decks into `benches/`, where they are committed, and `make compare`
 writes `reports/hs_comparison.md` from the Liberty files and the last signoff
-run. `make cases` copies `tests/cases/srdr_and2_1_tt_025C_1v80.results`, the
-characterisation results that the unit tests read, which `make` writes from
-the schematic netlist `build/cdl/srdr_and2_1.cdl` so that they need no layout.
-signoff's rebuilt check holds the committed views, decks and results file to
-the ones just built.
+run. `make cases` copies `tests/cases/srdr_and2_1_tt_025C_1v80.results` and
+`.transitions`, the characterisation results and max_transition search that
+the unit tests read, which `make` writes from the schematic netlist
+`build/cdl/srdr_and2_1.cdl` so that they need no layout. signoff's rebuilt
+check holds the committed views, decks and case files to the ones just
+built.
 
 | view | source | made by |
 |---|---|---|
@@ -196,26 +197,52 @@ because the next stage may not fire on it.
 | limit | how it is measured |
 |---|---|
 | max_capacitance of an output | the heaviest table load up to which every code that fires the output gives a full pulse, on the specification's pulse (150 ps at half swing, 30 ps edges from 10 to 90%) with that load on each output |
-| max_transition of an input | the largest table slew up to which every code that pulses the input gives a full pulse, with all of that code's inputs at the slew, 150 ps wide at half swing, and each output at its max_capacitance |
 | min_pulse_width of an input | the narrowest pulse, scanned from 40 to 200 ps in 5 ps steps, from which every wider one gives a full pulse with the side inputs held, at the specification's edges and with each output at its max_capacitance |
+| max_transition of an input | the largest slew, found by bisection to 5 ps between the table's 10 and 350 ps, at which every code that pulses the input gives a full pulse into max_capacitance, first with the input alone at that slew and the code's other inputs at the specification's edges, then with every input of the code at its own limit |
 
-Where a slow slew makes the ramp longer than 150 ps, the pulse turns at its
-middle and never reaches vdd, as a slow upstream edge does. The pulse-width
-scan is the bench's scan of the same input, with the bench's lead, time step
-and stop time, all taken from `char/cells.tcl`. The Liberty writer refuses a
-results file whose pulse or transition runs were made at a load other than
-the max_capacitance that its drive runs give.
+The pulse-width scan is the bench's scan of the same input, with the bench's
+lead, time step and stop time, all taken from `char/cells.tcl`. The Liberty
+writer refuses a results file whose pulse or transition runs were made at a
+load other than the max_capacitance that its drive runs give.
 
-On srdr_and2_1 these limits are still tight. Its outputs rise more slowly
-into the drive load than its inputs' max_transition allows, so where one
-srdr_and2_1 drives another, OpenSTA finds the slew at the second cell's A at
-0.070 ns against 0.06 ns at tt, and at 0.116 ns against 0.06 ns at ss. The
-unit test chain-1.2 runs that case on the committed Liberty of both corners,
-and the miss stands in `signoff/pending`. max_transition comes from runs with
-every input of a code at one slew. Pulses at unequal slews that start
-together overlap for less than 150 ps, so a cell whose inputs got different
-max_transition values could fail the limits bench at them; on srdr_and2_1
-every input has 0.06 ns at both corners.
+#### max_transition
+
+Inside a block every SRDR input is driven by another SRDR output, and no
+output is narrower than its cell's loop width. That is the cell's output
+width at half swing when each input is pulsed at its own min_pulse_width into
+the lightest table load, 0.5 fF. So the max_transition runs pulse the inputs
+the way an upstream cell would. Each test pulse has a flat top at vdd and is as
+wide at half swing as the narrowest loop width over the library's SRDR cells
+at that corner, or as its full ramp where the ramp is longer. All pulses of a
+run cross half swing together. `char/run.tcl` takes the loop runs in a third
+deck after the pulse scans, and `char/transition.tcl` runs the search, one
+ngspice deck per round of the bisection, after every cell's results at the
+corner are in. It writes each run and each limit into `transitions.txt`
+beside the cell's results, and the Liberty writer takes a limit only where
+that file holds a passing run of every code with the input at the limit and
+one with all the code's inputs at theirs. The Liberty names each cell's loop
+width and the test pulse in comments before the cells, where the limits
+bench reads them.
+
+| corner | loop width of srdr_and2_1 | test pulse | max_transition of every input |
+|---|---|---|---|
+| tt | 192.4 ps (B to X) | 192 ps | 0.35 ns |
+| ss | 317.5 ps (B to X) | 317 ps | 0.35 ns |
+
+These are the Liberty files that `make` writes. srdr_and2_1 gives a full
+pulse with every input at 350 ps, the table's heaviest slew, at both
+corners, so the search ends in its first round. We do not search past the
+table, since OpenSTA would then extrapolate the delay tables. The first
+definition took a 150 ps pulse at every slew, which cannot reach vdd on a
+slow ramp, and gave 0.06 ns on every input, while one srdr_and2_1 driving
+another put 70 ps on the next cell's A at tt and 116 ps at ss. The unit
+test `chain-1.2` runs that case in OpenSTA on the committed Liberty of both
+corners and now finds every slew within its limit. The schematic netlist,
+with no wiring to slow it, has a loop width of 116 ps at tt, and its search
+in `tests/cases/srdr_and2_1_tt_025C_1v80.transitions` does bisect, ending at
+0.12 ns on A and 0.021 ns on B. The unit test `pulse-1.3` runs those limits
+again in a deck of its own and finds every code full at them and some code
+short of full 5 ps past each limit below 350 ps.
 
 The rising arc of each input is the evaluation edge. The falling arc is the
 self-reset after the input falls: the input is held until the cell has
@@ -330,6 +357,7 @@ fire_width_ps is the worst over both kinds.
 | width_ps, delay_ps | narrowest output pulse at half swing, and the longest delay from the inputs' to the output's half-swing crossing |
 | drive_pct, drive_rest_pct | lowest peak of the firing rail over the evaluations of the drive run, and the highest output level at the end of their windows |
 | share_internal_pct | st1 as the first input of each evaluation passes 10% of vdd, lowest over all evaluations |
+| rstb_low_pct | lowest level of rstb in each evaluation of the main run, highest over the evaluations, which our own row holds to at most 10% of vdd so that the reset fully asserts |
 | glitch_node_pct | dt 1 ns after the glitch's inputs are back at 0 |
 | leak_pw | VPWR current at the all-low operating point |
 
@@ -342,11 +370,16 @@ evaluations written by different code. At tt, code 10 into 15 fF peaks at
 the characterisation deck (`make`, `build/char/srdr_and2_1/tt_025C_1v80`).
 `benches/reset_rule.tcl`, the bench srdr_and2_1_rule, solves the extracted
 netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
-X and X_N, directly or through one non-inverting buffer, and every pfet
-directly between VPWR and dt, df or st1 is a keeper gated by an output rail,
-a dummy gated by VPWR or a precharge gated by rstb. It does not look at
-chains of two pfets, such as the dt keeper with its series device or the st1
-refill. A project row beside the locked ones, energy_hand_ratio, holds the
+X and X_N, directly or through one non-inverting buffer, and every chain of
+pfets from VPWR to dt, df or st1 is one of four kinds. Devices gated by VGND
+count as always on and a device gated by VPWR turns its path off. Of the
+rest, a precharge's devices are all gated by rstb, a keeper's by the node's
+own output rail (X for dt and st1, X_N for df), and a refill's by inputs of
+the stack that the node belongs to. Any other gate fails the rule, and the
+line it prints names the device, its gate net and the path. So the dt keeper
+(gated by X, in series with a device gated by VGND) and the st1 refill (A in
+series with B) pass, while a series device gated from rstb through three or
+four inverters fails (`rule-4.4`, `rule-4.5`). A project row beside the locked ones, energy_hand_ratio, holds the
 bench's code 11 energy to C·V² of the
 nets that swing in that evaluation (X with its load, dt, st1, rstb, nor1 and
 the keeper's inner node kt),
@@ -360,22 +393,79 @@ same sum for every code at both corners.
 
 `benches/limits.tcl`, the bench srdr_and2_1_limits, tries what the Liberty of
 each corner promises in a simulation of its own. signoff runs it once for each
-corner. It reads each output's max_capacitance and each input's
-max_transition and min_pulse_width from `views/lib/skril__CORNER.lib`, writes
-a deck around signoff's model header and extracted netlist with each output
-loaded by its max_capacitance, and runs every complete code twice, once at the
-specification's edges and once with each input at its own max_transition. It
-then scans each input's narrowest firing pulse into the same loads, as the
-characteriser does.
+corner. It reads each output's max_capacitance, each input's max_transition
+and min_pulse_width, the cell's loop width and the test pulse from
+`views/lib/skril__CORNER.lib`, and writes a deck around signoff's model header
+and extracted netlist with each output loaded by its max_capacitance. Every
+complete code runs on the specification's pulse, then on the test pulse with
+each of its inputs alone at its max_transition, and with all of them at
+theirs. It then scans each input's narrowest firing pulse into the same
+loads, as the characteriser does, and last pulses each input at its
+min_pulse_width into 0.5 fF for the loop width.
 
 | figure | how it is taken | tt | ss |
 |---|---|---|---|
-| limit_drive_pct | lowest peak of the firing rail over the code runs | 93.0% | 92.1% |
-| limit_rest_pct | highest output level at the end of the code runs | 0.0% | 0.0% |
+| limit_drive_pct | lowest peak of the firing rail over the code runs | 90.2% | 95.6% |
+| limit_rest_pct | highest output level at the end of the code runs | 0.0% | 0.3% |
 | fire_liberty_gap_ps | largest difference between an input's narrowest firing pulse and its min_pulse_width | 0 | 5 |
+| loop_liberty_gap_ps | difference between the narrowest output pulse of the loop runs and the Liberty's loop width | 0.08 | 0.09 |
 
 The values are those of the signoff run of `make test`, and the rows are in
-`signoff/skril.toml`.
+`signoff/skril.toml`. The lowest peak at tt, 90.2%, is code 11 with A alone at
+350 ps, where the 192 ps pulse on B is falling before A has reached vdd.
+
+### Chain bench
+
+No single-cell bench shows what a cell does to its neighbour's pulse, so
+`benches/chain.tcl`, the bench srdr_and2_1_chain, chains five copies of the
+extracted cell through A and A_N (X into the next A, X_N into the next A_N).
+B is held high by a pulse that rises 300 ps before the first stage's input
+and falls after the last stage has reset, the side code under which X
+follows A and X_N follows A_N. Each stage has its own supply source. The
+first stage gets the specification's pulse on A, then on A_N, and the bench
+runs once with no wire and once with 12.5 fF of wire on each rail between
+stages, which with the next input makes the drive load. The last stage's
+rails carry the same wire and the Liberty's capacitance of the input they
+would drive. For every stage and rail it prints the peak, the level at the
+end of the 2 ns period that starts at the stage's own input, the 20 to 80%
+rise at the next input, the width at half swing and the energy from the
+stage's own supply over its period.
+
+| figure | limit | tt | ss |
+|---|---|---|---|
+| chain_peak_pct, lowest firing peak | at least 90 | 94.5 | 96.0 |
+| chain_rest_pct, highest level at the end of a stage's period | at most 10 | 0.0 | 0.1 |
+| chain_slew_ps, largest slew at a driven input (ps) | printed | 130.2 | 178.5 |
+| chain_slew_margin_ps, least max_transition less that slew (ps) | at least 0 | 219.8 | 171.5 |
+| chain_energy_ratio, largest stage energy over the first stage's | at most 1.15 | 1.56 | 1.66 |
+| chain_growth_ps, largest width increase from one stage to the next (ps) | printed | 63.9 | 118.9 |
+
+| energy of stages 1 to 5 (fJ) | tt | ss |
+|---|---|---|
+| no wire, X | 91.6, 103.7, 116.2, 128.8, 141.1 | 71.3, 82.4, 93.8, 105.4, 116.6 |
+| no wire, X_N | 81.9, 93.6, 105.2, 116.7, 127.9 | 63.8, 74.4, 84.9, 95.3, 105.6 |
+| 12.5 fF of wire, X | 134.7, 144.5, 154.5, 164.9, 174.6 | 107.5, 118.8, 129.2, 139.5, 149.3 |
+| 12.5 fF of wire, X_N | 127.0, 134.6, 140.8, 147.4, 153.7 | 100.8, 110.0, 117.4, 124.9, 132.0 |
+
+The values are from `signoff sim signoff/skril.toml srdr_and2_1_chain` on the
+extracted netlist of this change. Widths grow from 245 to 497 ps at tt and
+from 397 to 867 ps at ss with no wire. Each stage fights its wider input for
+longer, since the precharge pulls against a pull-down that the input still
+holds on, and chain_energy_ratio misses its limit at both corners. The row
+stays open in `signoff/pending` for the stage study. The first stage already
+draws 91.6 fJ against the pulse bench's 66.1 fJ for code 11, because B stays
+high through the reset and the st1 precharge fights B's device while rstb is
+low. In a one-stage probe on the extracted netlist at tt, with A pulsed as in
+the specification and 2 fF on each output, the stage drew 94.8 fJ over 2 ns
+with B held from before A until after the reset, 64.0 fJ with the same
+stimulus and the st1 precharge's gate tied to VPWR, and 66.1 fJ with B pulsed
+as in code 11. In a block a stretched side input is held in just this way.
+
+A last run in the same deck drives one stage as the pulse bench drives code
+11, with 2 fF on each output, and prints chain_check_fj. `make power` holds it
+to the pulse bench's energy_code11_fj at tt within 5%, which ties the chain's
+energies to the pulse bench's, and `tests/chain.test` holds the chain's slew
+measure to an ngspice ramp of known slew within 1 ps.
 
 ### Planted faults
 
@@ -389,6 +479,20 @@ plants it in a copy and expects a row to fail.
 | secondary precharge of st1 gated by VPWR | reset_rule | 0 |
 | reset NOR replaced by an inverter of X | rest_pct | 100% |
 | the same | rails_min | 0 |
+| pfet of the reset NOR gated by VGND instead of X, a ratioed NOR | reset_rule | 0 |
+| dt precharge 0.3 um long instead of 0.15 | chain_rest_pct at ss | 41.3% |
+
+The last two come from a random draw of single-device faults on the
+extracted cell, whose survivors met every row at both corners. The ratioed
+NOR still pulls rstb to about 3% of vdd, inside rstb_low_pct's 10%, so the
+reset rule is what catches it, and its patch adds a site for Mr1 with its
+gate tied to the VGND rail. Three more survivors stand as misses in
+`signoff/pending`: the dt keeper's series device, the df precharge and the
+X pull-down, each at twice its length. Once such a cell is characterised
+again it meets every row, and only the limits bench's comparison with the
+drawn cell's Liberty tells it apart. The values of this table for the last
+two faults come from a probe run of the faults check on this change, and the
+others from the faults check of `make test`.
 
 The secondary precharge fault was meant to fail share_internal_pct, and it
 does not, because the st1 refill fills st1 whenever A and B are both low. With
@@ -409,7 +513,9 @@ file's rectangles change.
 | input capacitance of A, tt (fF) | 2.57 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.047 | 0.138 | `make compare` |
 | max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | `make`, Liberty of each corner |
-| max_transition of every input at tt and ss (ns) | 0.06 | | `make`, Liberty of each corner |
+| max_transition of every input at tt and ss (ns) | 0.35 | | `make`, Liberty of each corner |
+| loop width at tt and ss (ps) | 192.4, 317.5 | | `make`, Liberty of each corner |
+| energy of stages 1 and 5 in the chain with 12.5 fF of wire, X, tt (fJ) | 134.7, 174.6 | | `signoff sim` of srdr_and2_1_chain |
 | min_pulse_width of A, A_N, B, B_N at tt, into max_capacitance (ps) | 85, 95, 95, 95 | | `make`, Liberty at tt_025C_1v80 |
 | min_pulse_width of A, A_N, B, B_N at ss, into max_capacitance (ps) | 95, 110, 100, 110 | | `make`, Liberty at ss_100C_1v60 |
 | peak of the firing rail with 15 fF on each output, codes 00, 01, 10, 11 at tt (% of vdd) | 96.5, 95.1, 94.6, 95.3 | | the signoff run of `make test`, srdr_and2_1_tb's post.log, against 90 |
