@@ -72,7 +72,7 @@ proc measure::main {cell data params} {
     set internal_least Inf
     set glitch_out ""
     set glitch_node ""
-    set reset_low 0
+    set reset_low -Inf
     set reset_wave [column $data [dynamic [dict get $info reset]]]
 
     set index 0

@@ -447,8 +447,7 @@ stage's own supply over its period.
 | 12.5 fF of wire, X | 134.7, 144.5, 154.5, 164.9, 174.6 | 107.5, 118.8, 129.2, 139.5, 149.3 |
 | 12.5 fF of wire, X_N | 127.0, 134.6, 140.8, 147.4, 153.7 | 100.8, 110.0, 117.4, 124.9, 132.0 |
 
-The values are from `signoff sim signoff/skril.toml srdr_and2_1_chain` on the
-extracted netlist of this change. Widths grow from 245 to 497 ps at tt and
+The values are from the signoff run of `make test`. Widths grow from 245 to 497 ps at tt and
 from 397 to 867 ps at ss with no wire. Each stage fights its wider input for
 longer, since the precharge pulls against a pull-down that the input still
 holds on, and chain_energy_ratio misses its limit at both corners. The row
@@ -490,9 +489,7 @@ gate tied to the VGND rail. Three more survivors stand as misses in
 `signoff/pending`: the dt keeper's series device, the df precharge and the
 X pull-down, each at twice its length. Once such a cell is characterised
 again it meets every row, and only the limits bench's comparison with the
-drawn cell's Liberty tells it apart. The values of this table for the last
-two faults come from a probe run of the faults check on this change, and the
-others from the faults check of `make test`.
+drawn cell's Liberty tells it apart.
 
 The secondary precharge fault was meant to fail share_internal_pct, and it
 does not, because the st1 refill fills st1 whenever A and B are both low. With
@@ -515,7 +512,7 @@ file's rectangles change.
 | max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | `make`, Liberty of each corner |
 | max_transition of every input at tt and ss (ns) | 0.35 | | `make`, Liberty of each corner |
 | loop width at tt and ss (ps) | 192.4, 317.5 | | `make`, Liberty of each corner |
-| energy of stages 1 and 5 in the chain with 12.5 fF of wire, X, tt (fJ) | 134.7, 174.6 | | `signoff sim` of srdr_and2_1_chain |
+| energy of stages 1 and 5 in the chain with 12.5 fF of wire, X, tt (fJ) | 134.7, 174.6 | | the signoff run of `make test`, srdr_and2_1_chain |
 | min_pulse_width of A, A_N, B, B_N at tt, into max_capacitance (ps) | 85, 95, 95, 95 | | `make`, Liberty at tt_025C_1v80 |
 | min_pulse_width of A, A_N, B, B_N at ss, into max_capacitance (ps) | 95, 110, 100, 110 | | `make`, Liberty at ss_100C_1v60 |
 | peak of the firing rail with 15 fF on each output, codes 00, 01, 10, 11 at tt (% of vdd) | 96.5, 95.1, 94.6, 95.3 | | the signoff run of `make test`, srdr_and2_1_tb's post.log, against 90 |
