@@ -154,8 +154,9 @@ On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty, logic,
 arcs, rebuilt and faults checks pass in the run that `make test` makes, and so
 does every spec row of its pulse bench, its limits bench, its reset rule and
 the project's own deck `benches/srdr_and2_1_cases.spice` (the second review's
-glitch and late-input cases) at both corners. Every row of the cells and
-block not built yet stands open in `signoff/pending`.
+glitch and late-input cases) at both corners. Of its chain bench, every row
+passes but chain_energy_ratio, which stands open in `signoff/pending` with its
+values. Every row of the cells and block not built yet stands open there too.
 
 signoff compares our Liberty's energy and leakage with its own simulation
 from held-input ramps. On the first srdr_and2_1 those ramps gave about half
