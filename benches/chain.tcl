@@ -453,38 +453,11 @@ proc chain::judge {cell pins params stages} {
 
 proc chain::run {cell liberty params header netlist folder} {
     set pins [liberty $liberty $cell]
-    set deck [file join $folder chain.spice]
-    write $cell $pins $params $header $netlist $deck
-    set ::env(OMP_NUM_THREADS) 1
-
-    # ngspice writes its waveforms in the folder it runs in
-    set saved [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b chain.spice > chain.log 2>@1} message]
-    cd $saved
-    if {$failed} {
-        error "chain: ngspice failed on $cell ($message); see [file join $folder chain.log]"
-    }
+    write $cell $pins $params $header $netlist [file join $folder chain.spice]
+    gen::run_in chain $folder $cell
     return [figures $cell $pins $params $folder]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/chain.tcl CELL"
-        exit 2
-    }
-    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-        if {![info exists env($variable)]} {
-            puts stderr "chain: $variable is not set"
-            exit 2
-        }
-    }
-    set liberty [file join [file dirname $here] views lib skril__$env(SIGNOFF_CORNER).lib]
-    if {[catch {
-        set figures [chain::run [lindex $argv 0] $liberty [measure::parameters] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
-        measure::print $figures
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    gen::command_main chain chain::run $argv
 }

@@ -5,7 +5,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 
-namespace eval gen {}
+namespace eval gen {
+    variable root [file dirname $here]
+}
 
 # The .subckt port order of the cell's CDL, which the instance follows.
 proc gen::ports {cell cdl} {
@@ -236,6 +238,44 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv cell output
     set root [file dirname $here]
     if {[catch {gen::write $cell [file join $root views cdl $cell.cdl] $output} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
+# Runs NAME.spice with ngspice on one thread in folder, where ngspice writes
+# its waveforms.
+proc gen::run_in {name folder cell} {
+    set ::env(OMP_NUM_THREADS) 1
+    set saved [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.spice > $name.log 2>@1} message]
+    cd $saved
+    if {$failed} {
+        error "$name: ngspice failed on $cell ($message); see [file join $folder $name.log]"
+    }
+}
+
+# The entry of a bench that signoff runs as a command once for each corner:
+# run is called with the cell, the corner's Liberty, the stimulus parameters,
+# signoff's model header and netlist and the run folder, and its figures are
+# printed. Exits 2 on a wrong call and 1 on any error.
+proc gen::command_main {name run arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh benches/$name.tcl CELL"
+        exit 2
+    }
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($variable)]} {
+            puts stderr "$name: $variable is not set"
+            exit 2
+        }
+    }
+    variable root
+    set liberty [file join $root views lib skril__$::env(SIGNOFF_CORNER).lib]
+    if {[catch {
+        measure::print [$run [lindex $arguments 0] $liberty [measure::parameters] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
+    } message]} {
         puts stderr $message
         exit 1
     }

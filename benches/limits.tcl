@@ -259,38 +259,11 @@ proc limits::figures {cell pins params folder} {
 
 proc limits::run {cell liberty params header netlist folder} {
     set pins [liberty $liberty $cell]
-    set deck [file join $folder limits.spice]
-    write $cell $pins $params $header $netlist $deck
-    set ::env(OMP_NUM_THREADS) 1
-
-    # ngspice writes its waveforms in the folder it runs in
-    set saved [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b limits.spice > limits.log 2>@1} message]
-    cd $saved
-    if {$failed} {
-        error "limits: ngspice failed on $cell ($message); see [file join $folder limits.log]"
-    }
+    write $cell $pins $params $header $netlist [file join $folder limits.spice]
+    gen::run_in limits $folder $cell
     return [figures $cell $pins $params $folder]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/limits.tcl CELL"
-        exit 2
-    }
-    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-        if {![info exists env($variable)]} {
-            puts stderr "limits: $variable is not set"
-            exit 2
-        }
-    }
-    set liberty [file join [file dirname $here] views lib skril__$env(SIGNOFF_CORNER).lib]
-    if {[catch {
-        set figures [limits::run [lindex $argv 0] $liberty [measure::parameters] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
-        measure::print $figures
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    gen::command_main limits limits::run $argv
 }

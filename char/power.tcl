@@ -176,10 +176,12 @@ proc power::costliest {path cell slew load} {
 }
 
 # One judged item: the model's figure against the bench's, within the
-# figure's share.
-proc power::item {name cell corner model bench unit scale} {
+# figure's share or the limit given.
+proc power::item {name cell corner model bench unit scale {limit ""}} {
     variable limits
-    set limit [dict get $limits $name]
+    if {$limit eq ""} {
+        set limit [dict get $limits $name]
+    }
     if {$bench <= 0} {
         set pass 0
         set ratio Inf
@@ -302,15 +304,7 @@ proc power::chain_check {values cell corner} {
     set code [join [bench::find_code $cell "" "" 1] {}]
     set chain [figure $values $cell chain_check_fj $corner]
     set bench [figure $values $cell energy_code${code}_fj $corner]
-    if {$bench <= 0} {
-        set pass 0
-        set ratio Inf
-    } else {
-        set ratio [expr {$chain / $bench}]
-        set pass [expr {abs($ratio - 1) <= $chain_limit}]
-    }
-    return [dict create name $cell/$corner/chain_check model $chain bench $bench \
-        unit fJ ratio $ratio limit $chain_limit pass $pass]
+    return [item chain_check $cell $corner $chain $bench fJ 1 $chain_limit]
 }
 
 # library:miss rows of the pending list, by item.
