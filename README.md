@@ -297,6 +297,7 @@ figures of the signoff run just made, for every cell and corner.
 | rise_power | the arc with the greatest rise plus fall energy at the bench's 22.5 ps slew and 2 fF | energy_fire_fj of the evaluation that sets energy_fj | 10% |
 | fall_power | the same arc | energy_reset_fj of that evaluation | 10% |
 | energy | rise_power plus fall_power plus the load's C·V² | energy_fj | 10% |
+| chain_check, tt only | the chain bench's one stage driven as the pulse bench drives code 11, chain_check_fj | energy_code11_fj | 5% |
 | leakage | cell_leakage_power | leak_pw | 10% |
 | report_power, tt only | OpenSTA's total for a one-cell netlist given the bench's activity | power_uw, the mean VPWR power over the main run's evaluations | 20% |
 
@@ -318,6 +319,7 @@ power check can stand as a `library:miss:power/CELL/CORNER/ITEM` row in
 | energy with the load (fJ) | 65.88 | 66.08 | 51.07 | 51.28 |
 | leakage (pW) | 47.04 | 47.04 | 51.36 | 55.53 |
 | report_power (uW) | 30.85 | 30.66 | | |
+| chain_check, the chain bench's stage driven as code 11, against energy_code11_fj (fJ) | 66.08 | 66.08 | | |
 
 The Liberty's leakage at ss comes from the corner models that characterisation
 loads and the bench's from signoff's, and they differ by 7.5% there. The
