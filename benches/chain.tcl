@@ -9,8 +9,7 @@
 #   tclsh benches/chain.tcl CELL
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here gen.tcl]
-source [file join $here measure.tcl]
+source [file join $here limits.tcl]
 
 namespace eval chain {
     variable stages 5
@@ -27,44 +26,10 @@ namespace eval chain {
     variable stage_room 400e-12
 }
 
-# Capacitance and max_transition of every pin of a cell in one of our Liberty
-# files, which give one statement a line, in pF and ns.
+# The pins of the cell in the corner's Liberty, read as the limits bench
+# reads them.
 proc chain::liberty {path cell} {
-    if {![file readable $path]} {
-        error "chain: cannot read the Liberty $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set pins [dict create]
-    set current ""
-    set pin ""
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^cell \("([^"]+)"\)} $line -> current]} {
-            set pin ""
-            continue
-        }
-        if {$current ne $cell} {
-            continue
-        }
-        if {[regexp {^pin \("([^"]+)"\)} $line -> pin]} {
-            dict set pins $pin {}
-        } elseif {$pin ne "" && [regexp {^(capacitance|max_transition) : (\S+) ;$} $line -> name value]} {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "chain: the $name of $cell pin $pin in $path is '$value'"
-            }
-            dict set pins $pin $name $value
-        }
-    }
-    return $pins
-}
-
-proc chain::get {pins cell pin name} {
-    if {![dict exists $pins $pin $name]} {
-        error "chain: the Liberty gives no $name of $cell pin $pin"
-    }
-    return [dict get $pins $pin $name]
+    return [limits::liberty $path $cell]
 }
 
 # The chain's pair and the outputs that follow it, as {true complement out
@@ -238,7 +203,7 @@ proc chain::write {cell pins params header netlist path} {
         }
     }
     foreach rail [list $out $out_n] pin [list $true $complement] {
-        set load [expr {[get $pins $cell $pin capacitance] * 1e-12}]
+        set load [expr {[limits::get $pins $cell $pin capacitance] * 1e-12}]
         lappend lines "cpin_[net $rail $stages] [net $rail $stages] 0 [format %.6g $load]"
     }
 
@@ -418,7 +383,7 @@ proc chain::judge {cell pins params stages} {
     }
     dict for {run rails} $stages {
         dict for {rail list} $rails {
-            set limit [expr {[get $pins $cell [dict get $inputs $rail] max_transition] * 1e-9}]
+            set limit [expr {[limits::get $pins $cell [dict get $inputs $rail] max_transition] * 1e-9}]
             set first [dict get [lindex $list 0] energy]
             if {$first <= 0} {
                 error "chain: the first stage of the $run run draws no energy in its $rail evaluation"
@@ -451,13 +416,6 @@ proc chain::judge {cell pins params stages} {
         chain_growth_ps [expr {$growth * 1e12}]]
 }
 
-proc chain::run {cell liberty params header netlist folder} {
-    set pins [liberty $liberty $cell]
-    write $cell $pins $params $header $netlist [file join $folder chain.spice]
-    gen::run_in chain $folder $cell
-    return [figures $cell $pins $params $folder]
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    gen::command_main chain chain::run $argv
+    gen::command_main chain $argv
 }

@@ -243,24 +243,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 }
 
-# Runs NAME.spice with ngspice on one thread in folder, where ngspice writes
-# its waveforms.
-proc gen::run_in {name folder cell} {
-    set ::env(OMP_NUM_THREADS) 1
-    set saved [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.spice > $name.log 2>@1} message]
-    cd $saved
-    if {$failed} {
-        error "$name: ngspice failed on $cell ($message); see [file join $folder $name.log]"
-    }
-}
-
-# The entry of a bench that signoff runs as a command once for each corner:
-# run is called with the cell, the corner's Liberty, the stimulus parameters,
-# signoff's model header and netlist and the run folder, and its figures are
-# printed. Exits 2 on a wrong call and 1 on any error.
-proc gen::command_main {name run arguments} {
+# A bench that signoff runs as a command once for each corner, NAME.tcl
+# with the procedures NAME::liberty, NAME::write and NAME::figures: it reads
+# the corner's Liberty, writes NAME.spice in the run folder, runs it there on
+# one ngspice thread (ngspice writes its waveforms where it runs) and prints
+# the figures. Exits 2 on a wrong call and 1 on any error.
+proc gen::command_main {name arguments} {
+    variable root
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh benches/$name.tcl CELL"
         exit 2
@@ -271,10 +260,21 @@ proc gen::command_main {name run arguments} {
             exit 2
         }
     }
-    variable root
-    set liberty [file join $root views lib skril__$::env(SIGNOFF_CORNER).lib]
+    set cell [lindex $arguments 0]
+    set folder $::env(SIGNOFF_DIR)
     if {[catch {
-        measure::print [$run [lindex $arguments 0] $liberty [measure::parameters] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
+        set params [measure::parameters]
+        set pins [${name}::liberty [file join $root views lib skril__$::env(SIGNOFF_CORNER).lib] $cell]
+        ${name}::write $cell $pins $params $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $folder $name.spice]
+        set ::env(OMP_NUM_THREADS) 1
+        set saved [pwd]
+        cd $folder
+        set failed [catch {exec ngspice -b $name.spice > $name.log 2>@1} message]
+        cd $saved
+        if {$failed} {
+            error "$name: ngspice failed on $cell ($message); see [file join $folder $name.log]"
+        }
+        measure::print [${name}::figures $cell $pins $params $folder]
     } message]} {
         puts stderr $message
         exit 1

@@ -15,9 +15,9 @@ source [file join [file dirname $here] char deck.tcl]
 
 namespace eval limits {}
 
-# max_capacitance, max_transition and min_pulse_width of every pin of a cell
-# in one of our Liberty files, which give one statement a line. Loads stay
-# in pF, slews in ns, and widths come back in ps. The pin named "" holds the
+# Capacitance, max_capacitance, max_transition and min_pulse_width of every
+# pin of a cell in one of our Liberty files, which give one statement a line.
+# Loads stay in pF, slews in ns, and widths come back in ps. The pin named "" holds the
 # max_transition runs' test pulse and the cell's loop width, both in ps, from
 # the comments that the Liberty writer puts before the cells.
 proc limits::liberty {path cell} {
@@ -59,7 +59,7 @@ proc limits::liberty {path cell} {
         } elseif {$width && [regexp {^values \("([^"]*)"\) ;$} $line -> value]} {
             dict set pins $pin min_pulse_width [number $path $cell $pin min_pulse_width $value 1e3]
             set width 0
-        } elseif {$pin ne "" && [regexp {^(max_capacitance|max_transition) : (\S+) ;$} $line -> name value]} {
+        } elseif {$pin ne "" && [regexp {^(capacitance|max_capacitance|max_transition) : (\S+) ;$} $line -> name value]} {
             dict set pins $pin $name [number $path $cell $pin $name $value 1]
         }
     }
@@ -257,13 +257,6 @@ proc limits::figures {cell pins params folder} {
     return [dict merge $figures $scans [dict create fire_liberty_gap_ps $gap]]
 }
 
-proc limits::run {cell liberty params header netlist folder} {
-    set pins [liberty $liberty $cell]
-    write $cell $pins $params $header $netlist [file join $folder limits.spice]
-    gen::run_in limits $folder $cell
-    return [figures $cell $pins $params $folder]
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    gen::command_main limits limits::run $argv
+    gen::command_main limits $argv
 }

@@ -46,6 +46,12 @@ proc deck::ramp_of_edge {edge} {
     return [expr {$edge / 0.8}]
 }
 
+# The 20 to 80% slew of the specification's edges at a corner, ns, as the
+# transition runs write it.
+proc deck::edge_slew {corner} {
+    return [expr {double([number [expr {[ramp_of_edge [dict get $corner params t_edge]] * 0.6 * 1e9}]])}]
+}
+
 proc deck::number {value} {
     return [format %.6g $value]
 }
@@ -444,16 +450,16 @@ proc deck::pulse_runs {cell corner limits} {
     return $runs
 }
 
-# One evaluation period of a complete code from the spacer state, with the
-# given pulse on each of its inputs, measuring each output's peak and its
-# level at the end of the period after any measures given.
-proc deck::code_run {id cell corner code points loads {measures {}}} {
+# One evaluation period of a complete code from the spacer state, with each
+# of its inputs given its pulse, measuring each output's peak and its level
+# at the end of the period after any measures given.
+proc deck::code_run {id cell corner code pulses loads {measures {}}} {
     set info [cells::get $cell]
     set vdd [dict get $corner vdd]
     set stop [expr {[dict get $corner params t_period] * 1e9}]
     set waves [levels $cell [cells::spacer $cell] $vdd]
     foreach pin [cells::high [cells::vector $cell $code]] {
-        dict set waves $pin $points
+        dict set waves $pin [dict get $pulses $pin]
     }
     set end [number [expr {$stop * 1e-9 - 1e-12}]]
     foreach output [dict get $info outputs] {
@@ -470,10 +476,14 @@ proc deck::drive_runs {cell corner quiet_loads} {
     set points [pulse [dict get $corner vdd] [expr {$cells::lead * 1e9}] $ramp [expr {[dict get $params w_in] * 1e9}]]
     set runs {}
     foreach code [cells::codes $cell] {
+        set pulses [dict create]
+        foreach pin [cells::high [cells::vector $cell $code]] {
+            dict set pulses $pin $points
+        }
         foreach load $cells::loads {
             set loads [dict map {pin value} $quiet_loads {set load}]
             set id "drive [vector_text [cells::vector $cell $code]] $load"
-            lappend runs [code_run $id $cell $corner $code $points $loads]
+            lappend runs [code_run $id $cell $corner $code $pulses $loads]
         }
     }
     return $runs
@@ -541,22 +551,15 @@ proc deck::transition_run {cell corner code slews width limits} {
         set longest [expr {max($longest, [ramp_of_slew [dict get $slews $pin]])}]
     }
     set cross [expr {$cells::lead * 1e9 + $longest / 2}]
-    set waves [levels $cell [cells::spacer $cell] $vdd]
+    set pulses [dict create]
     set words {}
     foreach pin $pulsed {
         set slew [dict get $slews $pin]
-        dict set waves $pin [output_pulse $vdd $cross $slew [expr {$width * 1e-3}]]
+        dict set pulses $pin [output_pulse $vdd $cross $slew [expr {$width * 1e-3}]]
         lappend words $pin=[number $slew]
     }
     set id "transition [vector_text [cells::vector $cell $code]] [join $words /] [number $width]"
-    set info [cells::get $cell]
-    set stop [expr {[dict get $corner params t_period] * 1e9}]
-    set end [number [expr {$stop * 1e-9 - 1e-12}]]
-    set measures [load_measures $limits]
-    foreach output [dict get $info outputs] {
-        lappend measures peak_$output "max v([node $output]) from=0 to=$end" end_$output "find v([node $output]) at=$end"
-    }
-    return [transient $id $waves $limits $stop $measures $cells::step ""]
+    return [code_run $id $cell $corner $code $pulses $limits [load_measures $limits]]
 }
 
 # Literal fields that record the load on each output of a run, in pF.

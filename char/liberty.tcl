@@ -246,7 +246,7 @@ proc liberty::write {corner_name output folder cells} {
 
     # Every cell's transition runs used the narrowest loop width of the
     # cells written here, which the limits bench reads back.
-    set edge [expr {double([deck::number [expr {[dict get $corner params t_edge] / 0.8 * 0.6 * 1e9}]])}]
+    set edge [deck::edge_slew $corner]
     set all [dict create]
     set loops [dict create]
     foreach cell $cells {
@@ -265,8 +265,7 @@ proc liberty::write {corner_name output folder cells} {
         dict set all $cell $figures
         dict set loops $cell [results::loop_width $figures $cell]
     }
-    set least [tcl::mathfunc::min {*}[dict values $loops]]
-    set width [expr {int(floor($least))}]
+    set width [results::test_pulse_width [dict values $loops]]
     foreach cell $cells {
         set used [dict get $all $cell test_pulse]
         if {$used eq "" || [dict get $used width] != $width} {

@@ -341,24 +341,24 @@ proc results::pulse_width {figures related output vdd} {
 }
 
 # One drive run of a complete code at a table load.
-proc results::code_run {figures kind cell code point} {
-    dict for {key run} [dict get $figures ${kind}s] {
-        lassign $key c p
-        if {$c eq $code && $p == $point} {
+proc results::drive_run {figures cell code load} {
+    dict for {key run} [dict get $figures drives] {
+        lassign $key c l
+        if {$c eq $code && $l == $load} {
             return $run
         }
     }
-    error "results: no $kind run of $cell for code [join $code {}] at [format %.6g $point]"
+    error "results: no drive run of $cell for code [join $code {}] at [format %.6g $load]"
 }
 
-# Whether the codes that fire an output each give a full pulse in their runs
-# of one kind at one point.
-proc results::full_at {figures kind cell output point vdd} {
+# Whether the codes that fire an output each give a full pulse in their drive
+# runs at one load.
+proc results::full_at {figures cell output load vdd} {
     foreach code [cells::codes $cell] {
         if {[cells::expected $cell $code] ne $output} {
             continue
         }
-        set run [code_run $figures $kind $cell $code $point]
+        set run [drive_run $figures $cell $code $load]
         if {![cells::full [dict get $run peaks $output] [dict values [dict get $run ends]] $vdd]} {
             return 0
         }
@@ -372,7 +372,7 @@ proc results::full_at {figures kind cell output point vdd} {
 proc results::max_capacitance {figures cell output vdd} {
     set limit ""
     foreach load $cells::loads {
-        if {![full_at $figures drive $cell $output $load $vdd]} {
+        if {![full_at $figures $cell $output $load $vdd]} {
             break
         }
         set limit $load
@@ -404,6 +404,12 @@ proc results::loop_width {figures cell} {
         set least [expr {min($least, $width)}]
     }
     return $least
+}
+
+# The max_transition runs' test pulse in whole ps: the narrowest of the given
+# loop widths, rounded down.
+proc results::test_pulse_width {loops} {
+    return [expr {int(floor([tcl::mathfunc::min {*}$loops]))}]
 }
 
 # Whether a transition run gave a full pulse on the code's output.

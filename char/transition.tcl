@@ -23,6 +23,7 @@ namespace eval transition {
 # The narrowest loop width over the given results files, in whole ps rounded
 # down, and the cell that has it.
 proc transition::test_pulse {paths vdd} {
+    set loops {}
     set least Inf
     set from ""
     foreach path $paths {
@@ -36,6 +37,7 @@ proc transition::test_pulse {paths vdd} {
             error "transition: $path does not name its cell"
         }
         set width [results::loop_width [results::read $path $cell $vdd] $cell]
+        lappend loops $width
         if {$width < $least} {
             set least $width
             set from $cell
@@ -44,7 +46,7 @@ proc transition::test_pulse {paths vdd} {
     if {$from eq ""} {
         error "transition: no results to take the loop width from"
     }
-    return [list [expr {int(floor($least))}] $from]
+    return [list [results::test_pulse_width $loops] $from]
 }
 
 proc transition::midpoint {low high} {
@@ -248,7 +250,7 @@ proc transition::search {cell corner_name netlist folder paths} {
         dict set loads $output [results::max_capacitance $figures $cell $output $vdd]
     }
     lassign [test_pulse $paths $vdd] width from
-    set edge [expr {double([deck::number [expr {[dict get $corner params t_edge] / 0.8 * 0.6 * 1e9}]])}]
+    set edge [deck::edge_slew $corner]
 
     file mkdir $folder
     set path [file join $folder transitions.txt]

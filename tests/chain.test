@@ -145,7 +145,7 @@ proc ngspice_run {folder deck} {
 # Liberty reader
 
 test liberty-1.1 {each pin's capacitance and max_transition come from the named cell only} -body {
-    dict map {pin values} [chain::liberty $liberty $cell] {
+    dict map {pin values} [dict remove [chain::liberty $liberty $cell] ""] {
         lmap name {capacitance max_transition} {
             expr {[dict exists $values $name] ? [dict get $values $name] : "-"}
         }

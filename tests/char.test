@@ -446,7 +446,7 @@ proc limit_of {changes output} {
 
 test results-4.1 {drive runs read by code and point} -body {
     set figures [results::read [results_file runs [drive_lines {{01 0.005 1.5 0.02}}]] srdr_and2_1 1.8]
-    list [dict size [dict get $figures drives]] [results::code_run $figures drive srdr_and2_1 {0 1} 0.005]
+    list [dict size [dict get $figures drives]] [results::drive_run $figures srdr_and2_1 {0 1} 0.005]
 } -result {20 {peaks {X 0.01 X_N 1.5} ends {X 0.02 X_N 0}}}
 
 test results-4.2 {a drive line that lacks a field, drives no complete code or holds a garbled number fails} -body {

@@ -1,5 +1,7 @@
 /* Pin capacitance and max_transition of srdr_and2_1 for the chain bench tests, with a second cell in front that must not be read. */
 library ("chain") {
+  /* Loop width of srdr_and2_1: 200.0 ps at half swing. */
+  /* Each max_transition run pulses its inputs 200 ps wide at half swing, the narrowest loop width above. */
   capacitive_load_unit (1, "pf") ;
   cell ("other") {
     pin ("A") {
