@@ -3,7 +3,7 @@
 # our power checks on signoff's bench figures.
 
 SHELL := /bin/bash
-CELLS := srdr_and2_1
+CELLS := srdr_and2_1 srdr_xor2_1 srdr_ao21_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 PYTHON_EXE ?= python3
@@ -18,6 +18,8 @@ TRANSITIONS := $(RESULTS:%/results.txt=%/transitions.txt)
 LIB := $(CORNERS:%=build/lib/skril__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BENCHES := $(CELLS:%=build/benches/%_tb.spice)
+CASES := $(CELLS:%=build/benches/%_cases.spice)
+ROWS := build/signoff_rows/skril.cells.toml
 
 # The results and transitions files that the unit tests read, characterised
 # from the schematic netlist so that they need no layout.
@@ -37,7 +39,7 @@ HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/cases/$(RESULTS_CASE) build/cases/$(TRANSITIONS_CASE)
+all: $(CDL) $(GDS) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(CASES) $(ROWS) build/cases/$(RESULTS_CASE) build/cases/$(TRANSITIONS_CASE)
 
 build/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem/netlist.tcl
 	tclsh scripts/xschem/netlist.tcl $* $@
@@ -87,13 +89,20 @@ build/cases/$(TRANSITIONS_CASE): build/cases/$(RESULTS_CASE) char/transition.tcl
 build/benches/%_tb.spice: views/cdl/%.cdl $(BENCH)
 	tclsh benches/gen.tcl $* $@
 
+build/benches/%_cases.spice: views/cdl/%.cdl benches/cases.tcl $(BENCH)
+	tclsh benches/cases.tcl $* $@
+
+$(ROWS): signoff/rows.tcl $(BENCH) Makefile
+	tclsh signoff/rows.tcl $@ $(CELLS)
+
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
-	cp $(BENCHES) benches/
+	cp $(BENCHES) $(CASES) benches/
+	cp $(ROWS) signoff/
 
 cases: build/cases/$(RESULTS_CASE) build/cases/$(TRANSITIONS_CASE)
 	cp $^ tests/cases/

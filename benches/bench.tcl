@@ -15,15 +15,56 @@ namespace eval bench {
 }
 
 # Per cell: each output rail's dynamic node, the internal stack nodes, the
-# deepest pull-down path as its rail and its inputs from top to bottom, the
-# nets that swing once when that path fires, for the hand calculation of its
-# energy, and the drive load on each output, F.
+# deepest pull-down path as its rail and its inputs from top to bottom, each
+# stack node with the rails it feeds and the inputs of its paths, the nets
+# that swing once when the deepest path fires, for the hand calculation of
+# its energy, and the drive load on each output, F. The case bench takes the
+# input sets that it glitches, each pull-down path and each rail's parallel
+# inputs together, and its late cases, each as the first code, the bottom
+# input held late, the next code, the stack node and the rail opened onto it.
 dict set bench::cells srdr_and2_1 {
     nodes {X dt X_N df}
     internal {st1}
     stack {X {A B}}
+    stack_nodes {st1 {X {A B}}}
     switched {X dt st1 rstb nor1 kt}
     drive_load 15e-15
+    glitches {{A B} {A_N} {B_N} {A_N B_N}}
+    late {{{A_N B} B {A B_N} st1 X}}
+}
+
+# The merged xor pull-down shares st1 and sf1 between the rails, so the
+# stack nodes name every rail they feed and every input whose paths run
+# through them, for the reset rule.
+dict set bench::cells srdr_xor2_1 {
+    nodes {X dt X_N df}
+    internal {st1 sf1}
+    stack {X {B_N A}}
+    stack_nodes {st1 {{X X_N} {A B B_N}} sf1 {{X X_N} {A_N B B_N}}}
+    switched {X dt st1 rstb nor1 kt}
+    drive_load 15e-15
+    glitches {{B_N A} {B A_N} {B A} {B_N A_N} {A A_N B B_N}}
+    late {
+        {{A B_N} A {A_N B} st1 X_N}
+        {{A B_N} A {A_N B_N} st1 X}
+        {{A_N B} A_N {A B} sf1 X}
+        {{A_N B} A_N {A B_N} sf1 X_N}
+    }
+}
+
+dict set bench::cells srdr_ao21_1 {
+    nodes {X dt X_N df}
+    internal {st1 sf1 sf2}
+    stack {X {A1 A2}}
+    stack_nodes {st1 {X {A1 A2}} sf1 {X_N {A1_N B1_N}} sf2 {X_N {A2_N B1_N}}}
+    switched {X dt st1 sf1 sf2 rstb nor1 kt}
+    drive_load 15e-15
+    glitches {{B1} {A1 A2} {A1_N B1_N} {A2_N B1_N} {B1 A1 A2} {A1_N A2_N B1_N}}
+    late {
+        {{A1_N A2 B1} A2 {A1 A2_N B1_N} st1 X}
+        {{A1 A2 B1_N} B1_N {A1_N A2 B1} sf1 X_N}
+        {{A1 A2 B1_N} B1_N {A1 A2_N B1} sf2 X_N}
+    }
 }
 
 proc bench::get {cell} {
@@ -55,6 +96,26 @@ proc bench::partial_codes {cell} {
         }
     }
     return $partial
+}
+
+# Incomplete input states that decide one output all the same, as B1 alone
+# does in srdr_ao21_1: the stage must fire that rail.
+proc bench::early_codes {cell} {
+    set info [get $cell]
+    set early {}
+    foreach vector [cells::legal_vectors $cell] {
+        set spacer 0
+        foreach pair [dict get $info pairs] {
+            lassign $pair true complement
+            if {![dict get $vector $true] && ![dict get $vector $complement]} {
+                set spacer 1
+            }
+        }
+        if {$spacer && [llength [cells::firing $cell $vector]] == 1} {
+            lappend early $vector
+        }
+    }
+    return $early
 }
 
 # A de Bruijn sequence of code indices, closed on its first code, so that
@@ -103,8 +164,30 @@ proc bench::find_code {cell top bottom fires} {
     error "bench: $cell has no code with top $top and bottom $bottom that [expr {$fires ? {fires} : {spares}}] $rail"
 }
 
+# The code that fires the deepest stack with both its ends on.
+proc bench::deepest_code {cell} {
+    return [find_code $cell 1 1 1]
+}
+
+# The input vector of an evaluation window, and the one rail it must fire.
+proc bench::window_vector {cell window} {
+    if {[dict exists $window code]} {
+        return [cells::vector $cell [dict get $window code]]
+    }
+    return [dict get $window vector]
+}
+
+proc bench::window_rail {cell window} {
+    set rails [cells::firing $cell [window_vector $cell $window]]
+    if {[llength $rails] != 1} {
+        error "bench: a window of $cell fires [llength $rails] output rails"
+    }
+    return [lindex $rails 0]
+}
+
 # The main run as a list of windows. Evaluations cover every code-to-code
-# transition, then come an idle window, the partial codes, the charge-sharing
+# transition, then come an idle window, the partial codes, the codes that
+# complete early, the charge-sharing
 # pair (bottom of the deepest stack without its top, then the top without the
 # bottom), and the noise glitch after a reset with the cell idle.
 proc bench::windows {cell} {
@@ -117,9 +200,12 @@ proc bench::windows {cell} {
     foreach vector [partial_codes $cell] {
         lappend windows [list kind partial vector $vector]
     }
+    foreach vector [early_codes $cell] {
+        lappend windows [list kind eval vector $vector role early]
+    }
     lappend windows [list kind eval code [find_code $cell 0 1 0] role share]
     lappend windows [list kind eval code [find_code $cell 1 0 0] role share]
-    lappend windows [list kind eval code [find_code $cell "" "" 1]]
+    lappend windows [list kind eval code [deepest_code $cell]]
     lappend windows {kind idle}
     lappend windows {kind glitch}
     return $windows
@@ -137,7 +223,7 @@ proc bench::drive_windows {cell} {
 proc bench::driven {cell window} {
     switch -- [dict get $window kind] {
         eval {
-            set vector [cells::vector $cell [dict get $window code]]
+            set vector [window_vector $cell $window]
         }
         partial {
             set vector [dict get $window vector]
@@ -160,9 +246,19 @@ proc bench::input_scans {cell} {
     foreach arc [dict get [get $cell] arcs] {
         lassign $arc related output
         set side [lindex [cells::side_states $cell $arc] 0]
-        lappend scans [list [node $related] [list $related] [cells::high $side] $output]
+        lappend scans [list [arc_name $cell $arc] [list $related] [cells::high $side] $output]
     }
     return $scans
+}
+
+# An arc's name in run and figure names: its input, with its output where
+# the input has arcs to both rails.
+proc bench::arc_name {cell arc} {
+    lassign $arc related output
+    if {[llength [lsearch -all -index 0 [dict get [get $cell] arcs] $related]] > 1} {
+        return [node $related]_[node $output]
+    }
+    return [node $related]
 }
 
 proc bench::scans {cell} {
@@ -187,7 +283,7 @@ proc bench::activity {cell} {
             continue
         }
         incr evals
-        foreach pin [concat [driven $cell $window] [list [cells::expected $cell [dict get $window code]]]] {
+        foreach pin [concat [driven $cell $window] [list [window_rail $cell $window]]] {
             dict incr pulses $pin
         }
     }

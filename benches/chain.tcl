@@ -238,7 +238,7 @@ proc chain::write {cell pins params header netlist path} {
     dict for {net points} $driven {
         lappend lines [alter v$net {0 0 1 0}]
     }
-    set pulsed [cells::high [cells::vector $cell [bench::find_code $cell "" "" 1]]]
+    set pulsed [cells::high [cells::vector $cell [bench::deepest_code $cell]]]
     foreach pin $pulsed {
         lappend lines [alter vcheck_[bench::node $pin] [pulses $vdd $ramp $w_in [list $cells::lead]]]
     }

@@ -136,7 +136,7 @@ proc limits::loop_runs {cell} {
     foreach arc [dict get [bench::get $cell] arcs] {
         lassign $arc related output
         set side [lindex [cells::side_states $cell $arc] 0]
-        lappend runs [list loop_[bench::node $related] $related $output $side]
+        lappend runs [list loop_[bench::arc_name $cell $arc] $related $output $side]
     }
     return $runs
 }
@@ -227,10 +227,18 @@ proc limits::figures {cell pins params folder} {
 
     set scans [measure::scans $cell $folder $params [bench::input_scans $cell]]
     dict unset scans fire_width_ps
-    set gap 0
+    # An input's narrowest firing pulse is the widest over its arcs, as in
+    # the Liberty.
+    set fires [dict create]
     foreach scan [bench::input_scans $cell] {
         set pin [lindex $scan 1 0]
         set fire [dict get $scans fire_[lindex $scan 0]_ps]
+        if {![dict exists $fires $pin] || $fire > [dict get $fires $pin]} {
+            dict set fires $pin $fire
+        }
+    }
+    set gap 0
+    dict for {pin fire} $fires {
         set gap [expr {max($gap, abs($fire - [get $pins $cell $pin min_pulse_width]))}]
     }
 
@@ -249,7 +257,7 @@ proc limits::figures {cell pins params folder} {
         if {[llength $rises] && [llength $falls] && [lindex $falls 0] > [lindex $rises 0]} {
             set width [expr {([lindex $falls 0] - [lindex $rises 0]) * 1e12}]
         }
-        dict set figures loop_[bench::node $related]_ps $width
+        dict set figures ${name}_ps $width
         set loop [expr {min($loop, $width)}]
     }
     dict set figures loop_width_ps $loop

@@ -100,8 +100,7 @@ proc measure::main {cell data params} {
             }
             eval {
                 incr evals
-                set code [dict get $window code]
-                set expected [cells::expected $cell $code]
+                set expected [bench::window_rail $cell $window]
 
                 lassign [inputs $cell $window $data $vdd $from $to [expr {$index - 1}]] input_rise input_width input_start
 
@@ -143,7 +142,9 @@ proc measure::main {cell data params} {
                 # Supply energy, and its two phases split where the reset
                 # net falls, less what the load took in each
                 set energy [expr {0.0 - $vdd * [pulse::integral $times $supply $from $to]}]
-                dict lappend energies [join $code {}] $energy
+                if {[dict exists $window code]} {
+                    dict lappend energies [join [dict get $window code] {}] $energy
+                }
                 set total [expr {$total + $energy}]
                 set phases [phases $times $data $params $cell $expected $from $to]
                 if {$energy > $worst} {
@@ -366,7 +367,7 @@ proc measure::figures {cell folder params netlist} {
     set leak [pulse::read_point [file join $folder leak] vpwr#branch]
 
     set figures [main $cell $main $params]
-    set code [join [bench::find_code $cell "" "" 1] {}]
+    set code [join [bench::deepest_code $cell] {}]
     set hand [hand $cell $netlist $params]
     dict set figures energy_hand_fj [expr {$hand * 1e15}]
     dict set figures energy_hand_ratio [expr {[dict get $figures energy_code${code}_fj] * 1e-15 / $hand}]

@@ -219,22 +219,27 @@ proc rule::check {cell design} {
         return [list 0 "rstb is the NOR of [join $outputs { and }] inverted"]
     }
 
-    # Each node's own rail, and for a stack node the inputs that may refill
-    # it. The entry names one stack, so every internal node is taken to be a
-    # node of that stack.
+    # Each node's own rails, and for a stack node the inputs that may refill
+    # it, as the bench entry gives them. A node of the merged xor pull-down
+    # feeds both rails.
     set rails [dict create]
     set refills [dict create]
     foreach {rail node} [dict get $info nodes] {
-        dict set rails $node $rail
+        dict set rails $node [list $rail]
         dict set refills $node {}
     }
-    lassign [dict get $info stack] stack_rail stack_inputs
     foreach node [dict get $info internal] {
-        dict set rails $node $stack_rail
-        dict set refills $node [lmap input $stack_inputs {
-            if {$input ni [dict get $info inputs]} continue
-            set input
-        }]
+        if {![dict exists $info stack_nodes $node]} {
+            error "rule: the bench entry of $cell gives no rails and inputs for its stack node $node"
+        }
+        lassign [dict get $info stack_nodes $node] node_rails node_inputs
+        foreach name [concat $node_rails $node_inputs] {
+            if {$name ni [concat [dict get $info outputs] [dict get $info inputs]]} {
+                error "rule: the stack node $node of $cell names $name, which is no pin of the cell"
+            }
+        }
+        dict set rails $node $node_rails
+        dict set refills $node $node_inputs
     }
 
     lassign [pfet_paths $devices $nodes] paths complete
@@ -250,9 +255,9 @@ proc rule::check {cell design} {
     # and so does a path of two classes or of VGND alone.
     set resets [dict create]
     foreach node $nodes {
-        set rail [dict get $rails $node]
+        set own [dict get $rails $node]
         set inputs [dict get $refills $node]
-        set allowed "[join [concat rstb $rail $inputs $ground] {, }] or $supply"
+        set allowed "[join [concat rstb $own $inputs $ground] {, }] or $supply"
         set precharges 0
         foreach path $paths {
             lassign $path end passed inner
@@ -270,7 +275,7 @@ proc rule::check {cell design} {
                 if {$gate eq $ground} {
                     continue
                 }
-                if {$gate eq $rail} {
+                if {$gate in $own} {
                     lappend classes [list keeper $name $gate]
                     continue
                 }

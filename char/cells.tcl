@@ -47,6 +47,45 @@ dict set cells::cells srdr_and2_1 {
     }
 }
 
+# The merged pull-down of the adder paper's sum gate (section 3, Figure 3).
+# A and A_N are the bottom devices, each shared by one path of both rails.
+dict set cells::cells srdr_xor2_1 {
+    inputs {A A_N B B_N}
+    outputs {X X_N}
+    pairs {{A A_N} {B B_N}}
+    functions {X {(A & B_N) | (A_N & B)} X_N {(A & B) | (A_N & B_N)}}
+    reset rstb
+    arcs {
+        {A X {B_N & !A_N & !B}}
+        {A_N X {B & !A & !B_N}}
+        {B X {A_N & !A & !B_N}}
+        {B_N X {A & !A_N & !B}}
+        {A X_N {B & !A_N & !B_N}}
+        {A_N X_N {B_N & !A & !B}}
+        {B X_N {A & !A_N & !B_N}}
+        {B_N X_N {A_N & !A & !B}}
+    }
+}
+
+# X fires on B1 alone, and X_N on B1_N with either of A1_N and A2_N. A side
+# rail may be high in a when where it fires neither output, as B1_N does
+# under A1 and A2, so that every arc has a side state that completes a code.
+dict set cells::cells srdr_ao21_1 {
+    inputs {A1 A1_N A2 A2_N B1 B1_N}
+    outputs {X X_N}
+    pairs {{A1 A1_N} {A2 A2_N} {B1 B1_N}}
+    functions {X {B1 | (A1 & A2)} X_N {B1_N & (A1_N | A2_N)}}
+    reset rstb
+    arcs {
+        {A1 X {A2 & !A1_N & !A2_N & !B1}}
+        {A2 X {A1 & !A1_N & !A2_N & !B1}}
+        {B1 X {!A2 & !B1_N}}
+        {A1_N X_N {B1_N & !A1 & !A2_N & !B1}}
+        {A2_N X_N {B1_N & !A2 & !A1_N & !B1}}
+        {B1_N X_N {A1_N & !A1 & !A2 & !B1}}
+    }
+}
+
 proc cells::get {cell} {
     variable cells
     if {![dict exists $cells $cell]} {

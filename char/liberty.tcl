@@ -146,8 +146,7 @@ proc liberty::cell {cell figures vdd edge} {
             error "liberty: no capacitance run of $cell pin $pin"
         }
         set mean [expr {[tcl::mathop::+ {*}$charges] / [llength $charges] * 1e12}]
-        set arc [lsearch -inline -index 0 [dict get $info arcs] $pin]
-        set width [results::pulse_width $figures $pin [lindex $arc 1] $vdd]
+        set width [results::pin_pulse_width $figures $cell $pin $vdd]
         lappend lines "  pin (\"$pin\") \{" "    direction : input ;" "    capacitance : [format_number $mean] ;" \
             "    max_transition : [format_number [results::max_transition $figures $cell $pin $vdd $edge]] ;" \
             "    related_ground_pin : \"VGND\" ;" "    related_power_pin : \"VPWR\" ;" \

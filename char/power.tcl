@@ -301,7 +301,7 @@ proc power::check {cell corner liberty values folder} {
 # held to.
 proc power::chain_check {values cell corner} {
     variable chain_limit
-    set code [join [bench::find_code $cell "" "" 1] {}]
+    set code [join [bench::deepest_code $cell] {}]
     set chain [figure $values $cell chain_check_fj $corner]
     set bench [figure $values $cell energy_code${code}_fj $corner]
     return [item chain_check $cell $corner $chain $bench fJ 1 $chain_limit]

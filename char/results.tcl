@@ -340,6 +340,26 @@ proc results::pulse_width {figures related output vdd} {
     return $least
 }
 
+# A pin's min_pulse_width in ps: the widest over its arcs, so that every
+# wider pulse fires whichever output the side inputs select.
+proc results::pin_pulse_width {figures cell pin vdd} {
+    set widest ""
+    foreach arc [dict get [cells::get $cell] arcs] {
+        lassign $arc related output
+        if {$related ne $pin} {
+            continue
+        }
+        set width [pulse_width $figures $related $output $vdd]
+        if {$widest eq "" || $width > $widest} {
+            set widest $width
+        }
+    }
+    if {$widest eq ""} {
+        error "results: $cell has no arc from $pin"
+    }
+    return $widest
+}
+
 # One drive run of a complete code at a table load.
 proc results::drive_run {figures cell code load} {
     dict for {key run} [dict get $figures drives] {

@@ -92,9 +92,8 @@ proc characterise {cell corner_name netlist folder {kinds ""}} {
 
     set figures [results::read $results $cell $vdd]
     set widths [dict create]
-    foreach arc [dict get $info arcs] {
-        lassign $arc related output
-        dict set widths $related [results::pulse_width $figures $related $output $vdd]
+    foreach pin [dict get $info inputs] {
+        dict set widths $pin [results::pin_pulse_width $figures $cell $pin $vdd]
     }
     lappend lines {*}[run_deck $cell $corner $netlist $folder loop loop $limits $widths]
     write_results $results $header $lines

@@ -14,6 +14,8 @@ namespace eval compare {
     # {our cell, the hs cell, the arc compared, the hs arc's side state}
     variable pairs {
         {srdr_and2_1 sky130_fd_sc_hs__and2_1 A X (B)}
+        {srdr_xor2_1 sky130_fd_sc_hs__xor2_1 A X (!B)}
+        {srdr_ao21_1 sky130_fd_sc_hs__a21o_1 A1 X (A2&!B1)}
     }
 
     variable corner tt_025C_1v80
@@ -44,6 +46,68 @@ proc compare::figures {path} {
     return $found
 }
 
+# The delay tables of one output of a cell, by related pin and when, for
+# cells such as hs xor2_1 whose arcs from one pin differ by side state. A
+# timing group without a when is keyed by the empty string. The kit writes
+# related_pin after some of a group's tables, so a group is filed only once
+# the next one starts or the file ends.
+proc compare::timing_tables {path cell output} {
+    set handle [open $path]
+    set text [string map {"\\\n" " "} [read $handle]]
+    close $handle
+    set found [dict create]
+    set groups {}
+    set inside 0
+    set pin ""
+    set group ""
+    set table ""
+    set index_1 {}
+    set index_2 {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^cell\s*\("([^"]+)"\)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            set pin ""
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^pin\s*\("([^"]+)"\)} $line -> pin]} {
+            lappend groups $group
+            set group ""
+            continue
+        }
+        if {$pin ne $output} {
+            continue
+        }
+        if {[regexp {^timing\s*\(} $line]} {
+            lappend groups $group
+            set group [dict create related "" when "" tables {}]
+        } elseif {$group eq ""} {
+            continue
+        } elseif {[regexp {^related_pin\s*:\s*"([^"]+)"} $line -> related]} {
+            dict set group related $related
+        } elseif {[regexp {^when\s*:\s*"([^"]+)"} $line -> when]} {
+            dict set group when $when
+        } elseif {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(} $line -> table]} {
+        } elseif {$table ne "" && [set grid [verilog::table_line $line index_1 index_2]] ne ""} {
+            dict set group tables $table [list $index_1 $index_2 $grid]
+            set table ""
+        }
+    }
+    lappend groups $group
+    foreach group $groups {
+        if {$group ne ""} {
+            dict set found [dict get $group related] [dict get $group when] [dict get $group tables]
+        }
+    }
+    if {![dict size $found]} {
+        error "compare: $path has no delay table of $cell pin $output"
+    }
+    return $found
+}
+
 proc compare::write {ours kit values_path output} {
     variable slew
     variable load
@@ -63,7 +127,16 @@ proc compare::write {ours kit values_path output} {
         "| cell | area (um2) | input capacitance (fF) | rise delay (ps) | fall delay (ps) | leakage (nW) |" \
         "|---|---|---|---|---|---|"]
     foreach pair $pairs {
-        lassign $pair our_cell kit_cell input pin
+        lassign $pair our_cell kit_cell input pin when
+        set kit_arcs [timing_tables $kit $kit_cell $pin]
+        if {[dict exists $kit_arcs $input $when]} {
+            set arc [dict get $kit_arcs $input $when]
+        } elseif {[dict exists $kit_arcs $input ""]} {
+            set arc [dict get $kit_arcs $input ""]
+        } else {
+            error "compare: $kit_cell has no delay of $pin from $input when $when"
+        }
+        dict set kit_tables $kit_cell $pin $input $arc
         foreach {cell tables figures} [list $our_cell $our_tables $our_figures $kit_cell $kit_tables $kit_figures] {
             foreach key [list "$cell $pin $input cell_rise" "$cell $pin $input cell_fall" "$cell area" "$cell leakage" "$cell capacitance $input"] {
                 if {![dict exists [expr {[string match *cell_* $key] ? $tables : $figures}] {*}$key]} {
@@ -105,7 +178,8 @@ proc compare::write {ours kit values_path output} {
         }
         set pulse [expr {[verilog::lookup [dict get $energy $input $when rise_power] $slew $load] \
             + [verilog::lookup [dict get $energy $input $when fall_power] $slew $load] + $load * $vdd * $vdd}]
-        set rise [verilog::lookup [dict get $kit_tables $kit_cell $pin $input cell_rise] $slew $load]
+        set rise [verilog::lookup [dict get [timing_tables $kit $kit_cell $pin] $input \
+            [expr {[dict exists [timing_tables $kit $kit_cell $pin] $input $when] ? $when : ""}] cell_rise] $slew $load]
         lappend lines [format "| %s | %.1f | | %.0f | %.1f |" $kit_cell [expr {$pulse * 1e3}] [expr {$rise * 1e3}] \
             [expr {[dict get $kit_figures $kit_cell leakage] * 1e3}]]
     }
@@ -115,11 +189,13 @@ proc compare::write {ours kit values_path output} {
     close $handle
 }
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh doc/compare.tcl OUR_LIBERTY HS_LIBERTY VALUES OUTPUT"
-    exit 2
-}
-if {[catch {compare::write {*}$argv} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh doc/compare.tcl OUR_LIBERTY HS_LIBERTY VALUES OUTPUT"
+        exit 2
+    }
+    if {[catch {compare::write {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

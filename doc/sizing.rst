@@ -370,3 +370,79 @@ C·V² of nodes that must swing, of which the 2 fF load is 6.5 fJ, and the
 rest is the fight. Reaching 48 fJ would take about 3 fF less on the swinging
 nodes as well as an end to the fight, while the drive row has already added
 1.1 fF of gate to each dynamic node.
+
+srdr_xor2_1 and srdr_ao21_1
+---------------------------
+
+Both cells copy the stage above: the precharges, output inverters and reset
+NOR at the same sizes, the keeper forms, and a refill on every stack node
+that conducts only while every input of the paths through that node is low.
+What differs is set by the depth and sharing of each pull-down.
+
+srdr_xor2_1's merged pull-down puts A and A_N at the bottom, each shared by a
+path of both rails, so its stack nodes st1 and sf1 carry the drains of three
+nfets and of a refill. Its refill runs through three devices (B, B_N and then
+A or A_N), because a refill that did not wait for B and B_N would pull dt or
+df up through a held top device as soon as a narrow pulse on A ended, as
+``r2_refill`` did on srdr_and2_1. So the refill is wide (1.68 um for the
+shared B and B_N devices, 1.26 um next to the node), and that width is the
+price of late_internal_pct: it reads 91.9% at ss. Both rails are two
+devices high, so both keepers take the weak series form of the dt keeper.
+
+srdr_ao21_1 builds X_N as two stacks, A1_N over B1_N and A2_N over B1_N, so
+that each stack node has a refill of two devices like st1's. B1 is a single
+device beside the A1 over A2 stack, and the glitch on all three together
+decides the dt keeper, whose series device is 0.15 um long (README, How
+srdr_xor2_1 and srdr_ao21_1 differ).
+
+Energy against stack depth
+--------------------------
+
+All three cells have two-high stacks, so the budget by node that the deepest
+code predicts is the same sum as code 11 of srdr_and2_1: C·V² of the firing
+output with its 2 fF load, its dynamic node, the stack node, rstb, nor1 and
+the keeper's inner node. srdr_ao21_1's deepest code, 110, also discharges sf1
+and sf2 through B1_N, which the sum includes. The sum is the bench's
+``energy_hand_fj``, from the extracted netlist, and the bench's energy of the
+same code is ``energy_codeXX_fj``; both come from the signoff run of ``make
+test`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - deepest code
+     - nodes at tt (fJ)
+     - bench, same code (fJ)
+     - fight and crowbar (fJ)
+     - worst code (fJ)
+   * - srdr_and2_1
+     - 11
+     - 57.6
+     - 66.1
+     - 8.5
+     - 66.1 (code 11)
+   * - srdr_xor2_1
+     - 10
+     - 76.7
+     - 89.1
+     - 12.4
+     - 89.6 (code 01)
+   * - srdr_ao21_1
+     - 110
+     - 79.4
+     - 90.8
+     - 11.4
+     - 90.8 (code 110)
+
+The node sums of srdr_xor2_1 and srdr_ao21_1 are larger than srdr_and2_1's
+because their drawings carry more wire: the whole capacitance of X, dt,
+the stack node and rstb, in the same netlists, is 4.44, 4.97, 1.88 and
+3.82 fF in srdr_and2_1, 5.91, 6.12, 3.25 and 5.85 fF in srdr_xor2_1, and
+3.91, 5.61, 1.90 and 6.30 fF in srdr_ao21_1, whose code 110 also swings sf1
+and sf2 (2.12 and 2.09 fF). In srdr_xor2_1 the reset NOR sits at the right
+end of the cell, so X runs across the whole cell in metal1, and st1 carries
+three nfet drains and the refill's. In srdr_ao21_1 rstb reaches five
+precharge gates at both ends of the cell. The rest of each code
+is the precharge fight against held inputs, which grows with the number of
+precharged nodes a held input keeps discharged.

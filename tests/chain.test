@@ -33,9 +33,12 @@ proc fails {script pattern} {
 }
 
 proc limit {row key} {
-    set handle [open [file join $::root signoff skril.toml]]
-    set text [read $handle]
-    close $handle
+    set text ""
+    foreach name {skril.toml skril.cells.toml} {
+        set handle [open [file join $::root signoff $name]]
+        append text [read $handle]
+        close $handle
+    }
     foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
         if {[regexp -line "^name = \"$row\"$" $block] && [regexp -line "^$key = (\\S+)$" $block -> value]} {
             return $value

@@ -398,7 +398,7 @@ test sdf-1.1 {the SDF that OpenSTA writes from each corner's Liberty annotates e
         }
     }
     set report
-} -result {tt_025C_1v80 srdr_and2_1 1 {} {} ss_100C_1v60 srdr_and2_1 1 {} {}}
+} -result {tt_025C_1v80 srdr_and2_1 1 {} {} tt_025C_1v80 srdr_xor2_1 1 {} {} tt_025C_1v80 srdr_ao21_1 1 {} {} ss_100C_1v60 srdr_and2_1 1 {} {} ss_100C_1v60 srdr_xor2_1 1 {} {} ss_100C_1v60 srdr_ao21_1 1 {} {}}
 
 test sdf-1.2 {unconditional specify paths, as first written, take none of the SDF's conditional IOPATHs} -body {
     set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 unconditional]]

@@ -32,9 +32,12 @@ proc fails {script pattern} {
 }
 
 proc limit {row key} {
-    set handle [open [file join $::root signoff skril.toml]]
-    set text [read $handle]
-    close $handle
+    set text ""
+    foreach name {skril.toml skril.cells.toml} {
+        set handle [open [file join $::root signoff $name]]
+        append text [read $handle]
+        close $handle
+    }
     foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
         if {[regexp -line "^name = \"$row\"$" $block] && [regexp -line "^$key = (\\S+)$" $block -> value]} {
             return $value
@@ -266,6 +269,22 @@ test figures-1.8 {a loop run whose output never pulses gives a width of 0, which
     set value [dict get [figures_of silent {} {} {} {loop_a_n 0}] loop_liberty_gap_ps]
     list [format %.1f $value] [expr {$value > [limit srdr_and2_1_loop_liberty_gap_ps max]}]
 } -result {210.0 1}
+
+# srdr_xor2_1 has the same pins and an arc from each input to both rails.
+# The case Liberty gives A and B 60 ps, A_N 65 and B_N 55.
+test figures-1.9 {an input with arcs to both rails fires from the wider of its scans, in either order} -body {
+    set saved [list $::cell $::liberty]
+    set ::cell srdr_xor2_1
+    set ::liberty [changed_liberty xor2 {{cell ("srdr_and2_1")} {cell ("srdr_xor2_1")} {srdr_and2_1:} {srdr_xor2_1:}}]
+    set found {}
+    set others {a_n_x 65 a_n_x_n 65 b_n_x 55 b_n_x_n 55}
+    foreach thresholds {{a_x 70 a_x_n 60} {a_x 60 a_x_n 70} {a_x 60 a_x_n 60}} {
+        set figures [figures_of xor2_gap {} {} [concat $thresholds $others]]
+        lappend found [format %.1f [dict get $figures fire_liberty_gap_ps]]
+    }
+    lassign $saved ::cell ::liberty
+    set found
+} -result {10.0 10.0 0.0}
 
 # Run as signoff runs it
 

@@ -126,14 +126,15 @@ test values-1.2 {a missing file, another header, a garbled value, a short line o
 
 # OpenSTA
 
-# Hand calculation for power_arcs.lib with the bench's activity: X switches
-# 0.25 times a ns and X_N 0.75, so their internal power is 31.5 fJ times
-# 0.25 GHz and 29 fJ times 0.75 GHz, 7.875 and 21.75 uW. Half of 2 fF times
+# Hand calculation for power_arcs.lib with the bench's activity: over 22
+# evaluations of 2 ns, X pulses 5 times and X_N 17, so X switches 10/44
+# times a ns and X_N 34/44. Their internal power is 31.5 fJ times 0.22727 GHz
+# and 29 fJ times 0.77273 GHz, 7.1591 and 22.4091 uW. Half of 2 fF times
 # 1.8 V squared at 1 GHz is 3.24 uW of switching power, and 35 pW leak.
 test sta-1.1 {OpenSTA's report_power with the bench's activity is the hand calculation} -body {
     set params [dict create t_period 2e-9 c_load 2e-15 t_edge 30e-12 w_in 150e-12]
     set total [power::report_power $arcs srdr_and2_1 $params [scratch sta]]
-    expr {abs($total / 32.865035e-6 - 1) < 0.001}
+    expr {abs($total / 32.808217e-6 - 1) < 0.001}
 } -result 1
 
 test sta-1.2 {the Total row of a whole report is read} -body {

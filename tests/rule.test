@@ -230,5 +230,47 @@ test rule-4.16 {more pfet paths than the walk follows give 0} -body {
     verdict [variant ladder [list {^\.ends} "[join $lines \n]\n.ends"]]
 } -result {0 {the pfets from VPWR branch into more than 256 paths, more than the rule walks}}
 
+# The merged xor pull-down and the split complement stack of ao21, on their
+# CDL, edited as the case netlist is.
+proc cdl_variant {cell name edits} {
+    set handle [open [file join $::root views cdl $cell.cdl]]
+    set text [read $handle]
+    close $handle
+    foreach {pattern replacement} $edits {
+        if {![regsub -all -line -- $pattern $text $replacement text]} {
+            error "the edit '$pattern' matches nothing"
+        }
+    }
+    set path [file join [scratch $name] $name.spice]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return [rule::check $cell [netlist::read $path $cell]]
+}
+
+test rule-5.1 {the CDL of srdr_xor2_1 and of srdr_ao21_1 pass, with every stack node precharged} -body {
+    list [cdl_variant srdr_xor2_1 xor2 {}] [cdl_variant srdr_ao21_1 ao21 {}]
+} -result {{1 {rstb is the NOR of X and X_N through 0 inverters and gates the precharge of dt, df, st1, sf1}} {1 {rstb is the NOR of X and X_N through 0 inverters and gates the precharge of dt, df, st1, sf1, sf2}}}
+
+test rule-5.2 {a keeper of the shared xor node st1 may hang off either rail, but a refill of st1 by A_N fails} -body {
+    list [lindex [cdl_variant srdr_xor2_1 keeper_xn {{^\.ends} "XMks st1 X_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1\n.ends"}] 0] \
+        [cdl_variant srdr_xor2_1 refill_an {{^XMra st1 A rf} {XMra st1 A_N rf}}]
+} -result {1 {0 {XMra on the path from VPWR to st1 through rb and rf is gated by A_N, not by rstb, X, X_N, A, B, B_N, VGND or VPWR}}}
+
+test rule-5.3 {in ao21, a keeper of sf1 gated by X fails, and so does a refill of sf2 by A1_N} -body {
+    list [cdl_variant srdr_ao21_1 keeper_x {{^\.ends} "XMks sf1 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1\n.ends"}] \
+        [cdl_variant srdr_ao21_1 refill_a1n {{^XMga2 g2 A2_N} {XMga2 g2 A1_N}}]
+} -result {{0 {XMks precharges sf1 from X, not from rstb}} {0 {XMga2 on the path from VPWR to sf2 through g2 is gated by A1_N, not by rstb, X_N, A2_N, B1_N, VGND or VPWR}}}
+
+test rule-5.4 {an entry that leaves a stack node out, or names a pin the cell lacks, fails} -body {
+    dict set cells::cells nokit_ao21 [cells::get srdr_ao21_1]
+    dict set bench::cells nokit_ao21 [dict replace [dict get $bench::cells srdr_ao21_1] stack_nodes {st1 {X {A1 A2}} sf1 {X_N {A1_N B1_N}}}]
+    dict set cells::cells nokit_xor [cells::get srdr_xor2_1]
+    dict set bench::cells nokit_xor [dict replace [dict get $bench::cells srdr_xor2_1] stack_nodes {st1 {{X X_N} {A B C}} sf1 {{X X_N} {A_N B B_N}}}]
+    set design [netlist::read [file join $root views cdl srdr_ao21_1.cdl] srdr_ao21_1]
+    set xor [netlist::read [file join $root views cdl srdr_xor2_1.cdl] srdr_xor2_1]
+    list [catch {rule::check nokit_ao21 $design} message] $message [catch {rule::check nokit_xor $xor} message] $message
+} -result {1 {rule: the bench entry of nokit_ao21 gives no rails and inputs for its stack node sf2} 1 {rule: the stack node st1 of nokit_xor names C, which is no pin of the cell}}
+
 file delete -force [file join [temporaryDirectory] rule_tests]
 cleanupTests

@@ -242,29 +242,43 @@ test missing-1.4 {unreadable GDS is caught by the helper as well} -body {
 source [file join $tests_dir lib magic.tcl]
 set run [file join $root build tests template]
 file delete -force $run
+set written [dict create]
+foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1} {
+    set gds [file join $run $cell $cell.gds]
+    dict set written $cell [list [catch {magic_script gds.tcl [file join $run $cell] [list CELL $cell GDS $gds]}] [file exists $gds]]
+}
 set ours srdr_and2_1
 set our_gds [file join $run $ours $ours.gds]
-set our_lef [file join $root views lef $ours.lef]
-set written [catch {magic_script gds.tcl [file join $run $ours] [list CELL $ours GDS $our_gds]} output]
 
 # Our cells carry full-width implant bands, which the hs cells notch.
-proc our_mismatches {values} {
-    concat [template_check::check_gds_cell $values $::our_gds $::ours {met1_rail li1_rail nwell bands}] \
-        [template_check::check_gds_labels $values $::our_gds $::ours]
+proc our_mismatches {values {cell ""}} {
+    if {$cell eq ""} {
+        set cell $::ours
+        set gds $::our_gds
+    } else {
+        set gds [file join $::run $cell $cell.gds]
+    }
+    concat [template_check::check_gds_cell $values $gds $cell {met1_rail li1_rail nwell bands}] \
+        [template_check::check_gds_labels $values $gds $cell]
 }
 
-test magic-1.1 {Magic writes srdr_and2_1's GDS from its .mag} -body {
-    list $written [file exists $our_gds]
-} -result {0 1}
+set index 0
+foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1} {
+    incr index
+    test magic-1.$index.1 "Magic writes $cell's GDS from its .mag" -body {
+        dict get $written $cell
+    } -result {0 1}
 
-test magic-1.2 {srdr_and2_1's rails, well, bands and pin labels follow the template} -body {
-    our_mismatches $values
-} -result {}
+    test magic-1.$index.2 "$cell's rails, well, bands and pin labels follow the template" -body {
+        our_mismatches $values $cell
+    } -result {}
 
-test magic-1.3 {srdr_and2_1's LEF has the template's size, rails and pin tracks} -body {
-    concat [template_check::check_lef_cell $values $our_lef $ours] \
-        [template_check::check_lef_pins $values $our_lef $ours]
-} -result {}
+    test magic-1.$index.3 "$cell's LEF has the template's size, rails and pin tracks" -body {
+        set lef [file join $root views lef $cell.lef]
+        concat [template_check::check_lef_cell $values $lef $cell] \
+            [template_check::check_lef_pins $values $lef $cell]
+    } -result {}
+}
 
 set expected [dict create \
     wrong_nsdm_top [list "$ours: nsdm y runs from -0.190 to 1.660, template -0.190 to 1.700"] \

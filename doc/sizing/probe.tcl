@@ -438,7 +438,7 @@ proc probe::misses {figures rows} {
 proc probe::rows_here {} {
     variable root
     variable benches
-    set rows [rows [list [file join $root signoff skril.limits.toml] [file join $root signoff skril.toml]]]
+    set rows [rows [list [file join $root signoff skril.limits.toml] [file join $root signoff skril.toml] [file join $root signoff skril.cells.toml]]]
     return [lmap row $rows {
         if {[lindex [split [lindex $row 1] .] 0] ni $benches} continue
         set row

@@ -82,7 +82,7 @@ proc waves::plan {cell params} {
         set entry [dict create window $window from $from pulses {} current 0 dips {}]
         if {[dict get $window kind] eq "eval"} {
             set rise [expr {$from + $cells::lead + $ramp / 2 + 100e-12}]
-            set rail [cells::expected $cell [dict get $window code]]
+            set rail [bench::window_rail $cell $window]
             dict set entry pulses [list [list $rail $rise 200e-12 $vdd 0]]
             dict set entry current 100e-6
         }

@@ -14,10 +14,12 @@ layout, LEF, Liberty at each corner, Verilog and benches.
 | cell | pins | function | state |
 |---|---|---|---|
 | srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its benches, every row of the cell met at both corners |
+| srdr_xor2_1 | A, A_N, B, B_N -> X, X_N | X = A·B_N + A_N·B, X_N = A·B + A_N·B_N | every view and its benches, every row of the cell met at both corners but four of its chain bench, listed in `signoff/pending` |
+| srdr_ao21_1 | A1, A1_N, A2, A2_N, B1, B1_N -> X, X_N | X = B1 + A1·A2, X_N = B1_N·(A1_N + A2_N) | every view and its benches, every row of the cell met at both corners but chain_energy_ratio, listed in `signoff/pending` |
 
-The other cells of the plan (xor2, ao21, the stretcher, the drive and entry
-cells, the capture latch and the clocked domino cell) and the 4-bit block are
-listed in `signoff/pending` until they are built.
+The other cells of the plan (the stretcher, the drive and entry cells, the
+capture latch and the clocked domino cell) and the 4-bit block are listed in
+`signoff/pending` until they are built.
 
 ## How srdr_and2_1 works
 
@@ -48,6 +50,53 @@ budget by node. The df keeper and the st1 refill answer the second review of
 the plan, whose cases and our simulations are in `doc/design_review.rst`. One
 pfet_01v8_hvt bin (W = 0.42 um with L from 0.45 to 0.6 um) fails the corner
 models' parameter check at ss, so no device uses those lengths.
+
+## How srdr_xor2_1 and srdr_ao21_1 differ
+
+Both cells copy the stage of srdr_and2_1: the same precharges, output
+inverters, reset NOR and keeper forms, with the pull-downs and the stack-node
+devices their functions need.
+
+srdr_xor2_1 is the p and sum gate, with the merged pull-down of the adder
+paper's sum gate (section 3, Figure 3). A and A_N are the bottom devices, and
+each of their drains, st1 and sf1, is shared by one path of each rail. B_N
+and B join dt to st1 and sf1, and B and B_N join df to them, so the cell has
+six pull-down devices where two separate rails would need eight. Both rails
+are two-high stacks, so both keepers take the weak form of the dt keeper of
+srdr_and2_1. st1 and sf1 each have a precharge gated by rstb and a refill
+that works only while A (or A_N) and both B and B_N are low. The two refills
+share their B and B_N devices, since only one of st1 and sf1 is ever
+discharged.
+
+srdr_ao21_1 is the carry and gg gate. X has B1 as a single device beside the
+stack A1 over A2, so B1 fires X on its own, which is how a carry completes
+on a generate without waiting for the lower carry. X_N is built as two
+stacks, A1_N over B1_N and A2_N over B1_N, each with its own stack node (sf1
+and sf2) and its own refill gated by both inputs of that stack. A single
+stack B1_N over A1_N and A2_N in parallel would need a refill of three series
+devices, one gated by each input, and in a schematic probe with lumped wiring
+such a refill left the stack node at 61% of vdd at ss 225 ps after a late
+A1_N. B1 is a single device against the dt keeper, so the keeper is
+stronger than in the other cells: its series device is 0.15 um long. With it
+at 0.4 um, the glitch on B1, A1 and A2 together took X to 15.1% of vdd at tt
+in the first drawing, and edits of that drawing's extracted netlist gave
+7.3% at 0.3 um and 1.8% at 0.15 um, while fire_width_ps at ss went from 100
+to 90 ps and no row of the cell got worse.
+
+| device | srdr_xor2_1 W/L (um) | srdr_ao21_1 W/L (um) |
+|---|---|---|
+| bottom devices | A, A_N 1.05/0.15 | A2 1.05/0.15, B1_N 1.05/0.15 twice |
+| top devices | B, B_N 0.84/0.15, two each | A1 0.84/0.15, A1_N and A2_N 0.84/0.15 |
+| single device | | B1 0.84/0.15 |
+| dt keeper | 0.42/0.15 by X in series with 0.42/0.75 by VGND | 0.42/0.15 by X in series with 0.42/0.15 by VGND |
+| df keeper | 0.42/0.15 by X_N in series with 0.42/0.75 by VGND | as srdr_xor2_1 |
+| stack-node precharges | st1, sf1 0.42/0.15 | st1, sf1, sf2 0.42/0.15 |
+| refills | B and B_N 1.68/0.15 in two fingers, then A or A_N 1.26/0.15 | st1: A1 then A2, 0.84/0.15; sf1, sf2: A1_N or A2_N then B1_N, 0.84/0.15 |
+| outputs, precharges of dt and df, reset NOR | as srdr_and2_1 | as srdr_and2_1 |
+
+The bench entries in `benches/bench.tcl` name each cell's stack nodes with the
+rails they feed and the inputs of their paths, which the reset rule reads, and
+the glitches and late cases of its case bench.
 
 ## Building and testing
 
@@ -339,10 +388,14 @@ missing, garbled or stops short fails the run, while an edge the cell never
 makes gives a failing value, so every figure always has a number.
 
 The main run applies every complete code in a de Bruijn order, so that each
-code follows every code once (17 evaluations on srdr_and2_1), then an idle
-window, the partial codes A alone and B alone, the charge-sharing pair (B
-without A, then A without B), and the vdd/2 glitch on A and B after an X
-evaluation. A rail counts in a window when it rises through half swing there,
+code follows every code once (17 evaluations on srdr_and2_1 and srdr_xor2_1,
+65 on srdr_ao21_1), then an idle window, the partial codes that decide no
+output (A alone and B alone on srdr_and2_1), the codes that decide one output
+before every pair has arrived (A_N alone and B_N alone on srdr_and2_1, B1
+alone and seven more on srdr_ao21_1), the charge-sharing pair (on srdr_and2_1
+B without A, then A without B), and the vdd/2 glitch on the deepest stack's
+inputs after an evaluation of that stack. The early codes count as
+evaluations, so each must fire its one rail. A rail counts in a window when it rises through half swing there,
 so a rail stuck high from the window before counts as nothing. Four more runs
 follow in the same session. The drive run replays the main run's first idle
 window and its 17 evaluations with 15 fF on each output, the load that the
@@ -374,11 +427,12 @@ the characterisation deck (`make`, `build/char/srdr_and2_1/tt_025C_1v80`).
 `benches/reset_rule.tcl`, the bench srdr_and2_1_rule, solves the extracted
 netlist at switch level and prints reset_rule = 1 only when rstb is the NOR of
 X and X_N, directly or through one non-inverting buffer, and every chain of
-pfets from VPWR to dt, df or st1 is one of four kinds. Devices gated by VGND
-count as always on and a device gated by VPWR turns its path off. Of the
-rest, a precharge's devices are all gated by rstb, a keeper's by the node's
-own output rail (X for dt and st1, X_N for df), and a refill's by inputs of
-the stack that the node belongs to. Any other gate fails the rule, and the
+pfets from VPWR to a dynamic or stack node is one of four kinds. Devices gated
+by VGND count as always on and a device gated by VPWR turns its path off. Of
+the rest, a precharge's devices are all gated by rstb, a keeper's by an
+output rail that the node feeds (X for dt and for st1 of srdr_and2_1, either
+rail for the shared st1 and sf1 of srdr_xor2_1), and a refill's by inputs of
+the paths through the node, as the cell's bench entry lists them. Any other gate fails the rule, and the
 line it prints names the device, its gate net and the path. So the dt keeper
 (gated by X, in series with a device gated by VGND) and the st1 refill (A in
 series with B) pass, while a series device gated from rstb through three or
