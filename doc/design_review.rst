@@ -137,6 +137,17 @@ The second review of the plan was done on paper. We ran the shortest
 simulation for each case, first on the planning sizes and then on the cell as
 built, with the deck ``benches/srdr_and2_1_cases.spice``.
 
+That deck is now written by ``benches/cases.tcl`` from each cell's entry in
+``benches/bench.tcl``, which lists the input sets to glitch and the late
+cases, and the same generator writes the decks of srdr_xor2_1 and
+srdr_ao21_1. Those glitch every pull-down path of both rails and each rail's
+parallel inputs together (all four inputs of srdr_xor2_1; B1, A1 and A2, and
+A1_N, A2_N and B1_N, of srdr_ao21_1), and hold the bottom input late on every
+stack node (st1 and sf1 of srdr_xor2_1, each opened onto both rails, and st1,
+sf1 and sf2 of srdr_ao21_1). On the extracted srdr_and2_1, the generated deck
+and the hand-written one it replaced gave the same figures at both corners
+(glitch_all_node_pct 99.886 and 99.955, late_internal_pct 98.952 and 91.917).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 30 30

@@ -132,6 +132,8 @@ built.
 | Liberty | extracted netlist | `char/` into `views/lib/skril__CORNER.lib` |
 | Verilog | typical Liberty | `char/verilog.tcl` into `views/verilog/`, each path under its arc's condition |
 | pulse bench | `benches/bench.tcl` | `benches/gen.tcl` into `benches/CELL_tb.spice` |
+| case bench | the cell's glitches and late cases in `benches/bench.tcl` | `benches/cases.tcl` into `benches/CELL_cases.spice` |
+| benches and rows of each cell in our configuration | `signoff/rows.tcl` | `signoff/rows.tcl` into `signoff/skril.cells.toml`, which `signoff/skril.toml` includes |
 | limits bench | the Liberty of the corner | `benches/limits.tcl`, written and run in signoff's run folder |
 
 ### Layout
@@ -199,31 +201,39 @@ that everything that failed is on the pending list `signoff/pending`, which
 CI prints on every run. The specification is the locked
 `signoff/skril.limits.toml`.
 
-On srdr_and2_1 the drc, abutment, lvs, pex, lef, original, liberty, logic,
-arcs, rebuilt and faults checks pass in the run that `make test` makes, and so
-does every spec row of its pulse bench, its limits bench, its reset rule and
-the project's own deck `benches/srdr_and2_1_cases.spice` (the second review's
-glitch and late-input cases) at both corners. Of its chain bench, every row
-passes but chain_energy_ratio, which stands open in `signoff/pending` with its
-values. Every row of the cells and block not built yet stands open there too.
+On srdr_and2_1, srdr_xor2_1 and srdr_ao21_1 the drc, abutment, lvs, pex,
+lef, original, liberty, logic, arcs, rebuilt and faults checks pass in the
+run that `make test` makes, and so does every spec row of their pulse
+benches, limits benches, reset rules and case benches
+(`benches/CELL_cases.spice`, the second review's glitch and late-input cases)
+at both corners. Of the chain benches, srdr_and2_1 and srdr_ao21_1 meet every
+row but chain_energy_ratio, and srdr_xor2_1 misses chain_peak_pct,
+chain_rest_pct, chain_slew_margin_ps and chain_energy_ratio, because its
+first stage drives more than max_capacitance in the wire run (see Chain
+bench below). Each miss stands open in `signoff/pending` with its values.
+Every row of the cells and block not built yet stands open there too.
 
 signoff compares our Liberty's energy and leakage with its own simulation
 from held-input ramps. On the first srdr_and2_1 those ramps gave about half
 of the pulse-mode tables, and `[models] differs` in `signoff/skril.toml`
-stopped the comparison. On the cell as sized now they come within its
+stopped the comparison. On the sized srdr_and2_1 they came within its
 tolerance (from A to X at 10 ps and 0.5 fF, 55.0 fJ at tt and 44.7 fJ at ss
-against 62.0 and 46.8 fJ in the Liberty, in a run of the arcs check without
-`differs`), so `differs` is gone and signoff compares both again. `make
-power`, the last step of `make test`, still holds each cell's power model to
-its own bench as well (see Power model below).
+against 62.0 and 46.8 fJ in the Liberty), and so they do on srdr_ao21_1, but
+not on srdr_xor2_1. There a held top device keeps a dynamic node joined to
+the shared stack node, and the ramps gave 43.8 fJ from A to X_N at tt against
+71.0 fJ in the Liberty, in a run of the arcs check without `differs`.
+`differs` names energy again with those numbers, and leakage is
+still compared. It applies to the whole library, so `make power`, the last
+step of `make test`, holds every cell's power model to its own bench (see
+Power model below).
 
 signoff's arcs check does not simulate the min_pulse_width entries of these
 cells. It tries a pulse width only where the pulse leaves a lasting change in
-the outputs, and a combinational model never shows one, so it lists the four
-entries as not simulated. The pending row
-`library:tool:min_pulse_width_unsimulated` keeps that open, and our own row
-srdr_and2_1_fire_liberty_gap_ps stands in for it by holding each entry to a
-second scan of the same input in the limits bench. signoff does not judge
+the outputs, and a combinational model never shows one, so it lists the
+fourteen entries as not simulated. The pending row
+`library:tool:min_pulse_width_unsimulated` keeps that open, and our own rows
+CELL_fire_liberty_gap_ps stand in for it by holding each entry to a second
+scan of the same input in the limits bench. signoff does not judge
 max_capacitance or max_transition either, and the limits bench holds both to
 a second simulation (see Limits bench below).
 
@@ -412,9 +422,9 @@ fire_width_ps is the worst over both kinds.
 | power_uw | mean VPWR power over the evaluation windows of the main run |
 | width_ps, delay_ps | narrowest output pulse at half swing, and the longest delay from the inputs' to the output's half-swing crossing |
 | drive_pct, drive_rest_pct | lowest peak of the firing rail over the evaluations of the drive run, and the highest output level at the end of their windows |
-| share_internal_pct | st1 as the first input of each evaluation passes 10% of vdd, lowest over all evaluations |
+| share_internal_pct | the stack nodes (st1, and sf1 and sf2 where the cell has them) as the first input of each evaluation passes 10% of vdd, lowest over all evaluations and nodes |
 | rstb_low_pct | lowest level of rstb in each evaluation of the main run, highest over the evaluations, which our own row holds to at most 10% of vdd so that the reset fully asserts |
-| glitch_node_pct | dt 1 ns after the glitch's inputs are back at 0 |
+| glitch_node_pct | the deepest stack's dynamic node (dt in all three cells) 1 ns after the glitch's inputs are back at 0 |
 | leak_pw | VPWR current at the all-low operating point |
 
 The bench also prints the energy of each code (energy_code00_fj and so on),
@@ -474,8 +484,9 @@ The values are those of the signoff run of `make test`, and the rows are in
 ### Chain bench
 
 No single-cell bench shows what a cell does to its neighbour's pulse, so
-`benches/chain.tcl`, the bench srdr_and2_1_chain, chains five copies of the
-extracted cell through A and A_N (X into the next A, X_N into the next A_N).
+`benches/chain.tcl`, the bench CELL_chain, chains five copies of the
+extracted cell through its first input pair. On srdr_and2_1 that is A and
+A_N (X into the next A, X_N into the next A_N).
 B is held high by a pulse that rises 300 ps before the first stage's input
 and falls after the last stage has reset, the side code under which X
 follows A and X_N follows A_N. Each stage has its own supply source. The
@@ -517,8 +528,34 @@ with B held from before A until after the reset, 64.0 fJ with the same
 stimulus and the st1 precharge's gate tied to VPWR, and 66.1 fJ with B pulsed
 as in code 11. In a block a stretched side input is held in just this way.
 
-A last run in the same deck drives one stage as the pulse bench drives code
-11, with 2 fF on each output, and prints chain_check_fj. `make power` holds it
+srdr_xor2_1_chain runs through A and A_N with B_N held, and srdr_ao21_1_chain
+through A1 and A1_N with A2 and B1_N held, the side codes under which X
+follows the chained input. srdr_ao21_1 meets every row but
+chain_energy_ratio: its stages fire at 97.2% of vdd or more, and draw 171.1
+to 287.2 fJ on X at tt with no wire against 90.8 fJ for code 110 on the pulse
+bench, since the held A2 and B1_N keep st1, sf1 and sf2 discharged while the
+precharges of all three and of dt pull against them. srdr_xor2_1's first
+stage fails in the wire run. Its X drives the wire and the next A, 3.45 fF at
+tt, so 16 fF against its max_capacitance of 15 fF, from the specification's
+150 ps pulse, while A's min_pulse_width into 15 fF is already 135 ps at tt and
+155 ps at ss. It peaks at 67.8% of vdd at tt and does not fire at ss, the
+stages after it see a runt or nothing, and with no wire its X at ss peaks at
+79.9%, while stages 2 to 5 of that run peak at 103 to 105% of vdd at both
+corners. These four rows of srdr_xor2_1 stand in `signoff/pending` with
+their values.
+
+| figure, signoff run of `make test` | srdr_xor2_1 tt | srdr_xor2_1 ss | srdr_ao21_1 tt | srdr_ao21_1 ss |
+|---|---|---|---|---|
+| chain_peak_pct | 67.8 | -0.0 | 97.2 | 97.8 |
+| chain_rest_pct | 0.0 | 17.9 | 0.0 | 0.2 |
+| chain_slew_margin_ps | -1650 | -1650 | 227.9 | 181.5 |
+| chain_energy_ratio | 1.35 | 1.53 | 1.69 | 1.81 |
+| chain_growth_ps | 67.7 | 106.5 | 73.9 | 137.1 |
+| energy of stages 1 and 5, no wire, X (fJ) | 93.2, 122.3 | 67.4, 103.3 | 171.1, 287.2 | 134.3, 238.6 |
+
+A last run in the same deck drives one stage as the pulse bench drives its
+deepest code (11 on srdr_and2_1), with 2 fF on each output, and prints
+chain_check_fj. `make power` holds it
 to the pulse bench's energy_code11_fj at tt within 5%, which ties the chain's
 energies to the pulse bench's, and `tests/chain.test` holds the chain's slew
 measure to an ngspice ramp of known slew within 1 ps.
@@ -562,8 +599,8 @@ file's rectangles change.
 | figure | srdr_and2_1 | hs and2_1 | run |
 |---|---|---|---|
 | area (um²) | 27.17 | 7.99 | `make compare`, from the LEF size |
-| rise delay A to X, 30 ps slew (20 to 80%), 2 fF, tt (ps) | 77.8 | 66.1 | `make compare`, from the typical Liberty |
-| fall delay A to X, same point (ps) | 162.9 | 75.5 | `make compare` |
+| rise delay A to X, 30 ps slew (20 to 80%), 2 fF, tt (ps) | 77.8 | 62.4 | `make compare`, from the typical Liberty |
+| fall delay A to X, same point (ps) | 162.9 | 69.3 | `make compare` |
 | input capacitance of A, tt (fF) | 2.57 | 2.40 | `make compare` |
 | leakage, all inputs low, tt (nW) | 0.047 | 0.138 | `make compare` |
 | max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | `make`, Liberty of each corner |
@@ -578,9 +615,34 @@ file's rectangles change.
 | energy of codes 00, 01, 10, 11 at tt (fJ) | 58.1, 65.1, 56.0, 66.1 | | the same run, srdr_and2_1_tb's post.log |
 | energy of codes 00, 01, 10, 11 at ss (fJ) | 44.4, 50.8, 43.5, 51.3 | | the same run |
 | output pulse width for a 150 ps input, tt and ss (ps) | 234, 376 | | the same run |
-| evaluation delay, 30 ps edges, tt (ps) | 86 | 66 | `make compare`; hs from its Liberty |
+| evaluation delay, 30 ps edges, tt (ps) | 86 | 62 | `make compare`; hs from its Liberty |
 | spacer leakage, tt (pW) | 47.0 | 138.5 | `make compare` |
 | fire_width_ps at tt and ss (ps) | 60, 85 | | the same run, against 110 |
+
+The hs delays of this table were 66.1 and 75.5 ps until this round, which
+were those of hs and2_1's arc from B. The kit writes related_pin after a
+timing group's delay tables, and the Verilog writer's reader, which
+`doc/compare.tcl` used, filed each group's tables under the pin of the group
+before. The comparison now reads the kit's delays with a reader of its own
+that files a group only once it ends (`tests/compare.test`). Our own Liberty
+writes related_pin first, so the Verilog models were not affected.
+
+| figure | srdr_xor2_1 | hs xor2_1 | srdr_ao21_1 | hs a21o_1 | run |
+|---|---|---|---|---|---|
+| area (um²) | 39.96 | 12.79 | 38.36 | 11.19 | `make compare`, from the LEF size |
+| energy per evaluation, worst code, tt (fJ) | 89.6 (code 01) | 38.5 | 90.8 (code 110) | 42.0 | `make compare`, from the pulse benches in the signoff run of `make test`; hs: one full output pulse |
+| the same at ss (fJ) | 69.3 | | 72.4 | | the same run |
+| energy of stages 1 to 5 in the chain, no wire, X, tt (fJ) | 93.2, 97.3, 105.2, 113.9, 122.3 | | 171.1, 200.5, 229.6, 258.8, 287.2 | | the same run, CELL_chain |
+| evaluation delay, 30 ps edges, tt (ps) | 107 | 91 | 90 | 72 | `make compare`; hs from its Liberty, A to X when B is low and A1 to X |
+| rise and fall delay A to X (A1 to X), 30 ps slew, 2 fF, tt (ps) | 104.2, 172.6 | 91.4, 101.7 | 81.6, 173.1 | 71.7, 107.2 | `make compare` |
+| output pulse width for a 150 ps input, tt and ss (ps) | 267, 419 | | 261, 417 | | the signoff run of `make test` |
+| spacer leakage, tt (pW) | 63.4 | 76.9 | 64.1 | 266.2 | `make compare` |
+| input capacitance, tt (fF) | A 3.45, B 4.12 | A 5.21 | A1 2.19, B1 1.43, B1_N 6.02 | A1 2.39 | the typical Liberty |
+| max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | 0.015 | | `make`, Liberty of each corner |
+| max_transition at tt and ss (ns) | A, A_N 0.35; B 0.159, 0.311; B_N 0.159, 0.319 | | 0.35 on every input | | `make`, Liberty of each corner |
+| loop width at tt and ss (ps) | 223.3, 373.3 | | 203.1, 349.3 | | `make`, Liberty of each corner |
+| drive_pct at tt and ss (% of vdd) | 95.1, 93.4 | | 97.8, 98.0 | | the signoff run of `make test`, against 90 |
+| fire_width_ps at tt and ss (ps) | 75, 110 | | 65, 90 | | the same run, against 110 |
 
 srdr_and2_1 gives both rails of its result, so it does the work of an AND and
 an OR, and its delay includes no clocking overhead. The sizing study of
@@ -588,6 +650,9 @@ an OR, and its delay includes no clocking overhead. The sizing study of
 at both corners and cut the worst code's energy from 69.2 to 66.1 fJ, which
 is still 2.4 times one static output pulse of hs and2_1. The study's target of
 48.2 fJ is not met and stands in `signoff/pending`, and the budget by node in
-`doc/sizing.rst` shows where the energy goes. The run times are in
+`doc/sizing.rst` shows where the energy goes. srdr_xor2_1 and srdr_ao21_1
+take 2.3 and 2.2 times one static output pulse of hs xor2_1 and a21o_1, and
+`doc/sizing.rst` sets each cell's worst code beside the budget that its
+stack predicts. The run times are in
 `reports/runtime.md`, and the review of the plan is in
 `doc/design_review.rst`.
