@@ -202,4 +202,5 @@ test rows-1.3 {a cell with no bench entry fails} -body {
     fails {rows::cell nokit_and2_1} {*no bench entry for nokit_and2_1*}
 } -result 1
 
+file delete -force [file join [temporaryDirectory] cells_tests]
 cleanupTests

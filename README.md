@@ -65,8 +65,8 @@ six pull-down devices where two separate rails would need eight. Both rails
 are two-high stacks, so both keepers take the weak form of the dt keeper of
 srdr_and2_1. st1 and sf1 each have a precharge gated by rstb and a refill
 that works only while A (or A_N) and both B and B_N are low. The two refills
-share their B and B_N devices, since only one of st1 and sf1 is ever
-discharged.
+share their B and B_N devices, since A and A_N never discharge st1 and sf1
+at the same time.
 
 srdr_ao21_1 is the carry and gg gate. X has B1 as a single device beside the
 stack A1 over A2, so B1 fires X on its own, which is how a carry completes
@@ -91,7 +91,7 @@ to 90 ps and no row of the cell got worse.
 | dt keeper | 0.42/0.15 by X in series with 0.42/0.75 by VGND | 0.42/0.15 by X in series with 0.42/0.15 by VGND |
 | df keeper | 0.42/0.15 by X_N in series with 0.42/0.75 by VGND | as srdr_xor2_1 |
 | stack-node precharges | st1, sf1 0.42/0.15 | st1, sf1, sf2 0.42/0.15 |
-| refills | B and B_N 1.68/0.15 in two fingers, then A or A_N 1.26/0.15 | st1: A1 then A2, 0.84/0.15; sf1, sf2: A1_N or A2_N then B1_N, 0.84/0.15 |
+| refills | B and B_N 1.68/0.15 in two fingers, then A or A_N 1.26/0.15 (drawn 1.255 um wide, the tallest diffusion that fits the row, within LVS's 1%) | st1: A1 then A2, 0.84/0.15; sf1, sf2: A1_N or A2_N then B1_N, 0.84/0.15 |
 | outputs, precharges of dt and df, reset NOR | as srdr_and2_1 | as srdr_and2_1 |
 
 The bench entries in `benches/bench.tcl` name each cell's stack nodes with the

@@ -13,13 +13,13 @@ below. Characterisation and the benches run one ngspice thread each, so their
 time hardly depends on the core count, and the two columns differ by the
 machine's run-to-run spread of about 10%.
 
-This round added the loop runs to characterisation, the max_transition
-search, the chain bench and two planted faults. It timed the stages that
-changed in our built working copy of commit 5b7f755, each command held to one
-core of 4 to 7 with `taskset` while the 2-core CI run used cores 0 and 1.
-Those rows have no 2-core figure of their own, since one thread gives the
-same time on either machine. The CDL, GDS, LEF, extraction, Liberty and
-power rows come from earlier rounds.
+This round added srdr_xor2_1 and srdr_ao21_1, whose characterisation,
+searches and benches are the new rows below. They were timed in our built
+working copy of commit f953931, each command held to one core of 4 to 7 with
+`taskset` (the unit tests to cores 4 and 5) while the 2-core CI run used
+cores 0 and 1. Those rows have no 2-core figure of their own, since one
+thread gives the same time on either machine. The srdr_and2_1 rows and the
+CDL, GDS, LEF, extraction, Liberty and power rows come from earlier rounds.
 
 | stage | command | 8 cores (s) | 2 cores (s) |
 |---|---|---|---|
@@ -31,11 +31,19 @@ power rows come from earlier rounds.
 | max_transition search at tt, one thread, two rounds | `tclsh char/transition.tcl srdr_and2_1 tt_025C_1v80 ...` | 26 | one thread |
 | unit tests' case files, schematic netlist at tt | `tclsh char/run.tcl ...` and `tclsh char/transition.tcl ...` on `build/cdl/srdr_and2_1.cdl` | 129 and 101 | one thread |
 | Liberty at both corners and Verilog | `make build/lib/... build/verilog/srdr_and2_1.v` | 0.7 | 0.6 |
-| unit tests, one file after another | `make unit`, held to cores 6 and 7 | 165 | one file at a time |
 | limits bench at tt, one thread | `signoff sim signoff/skril.toml srdr_and2_1_limits --corner tt_025C_1v80` | 29 | one thread |
 | chain bench at tt, one thread | `signoff sim signoff/skril.toml srdr_and2_1_chain --corner tt_025C_1v80` | 20 | one thread |
-| spec check, both corners | signoff's spec line in the CI log | 65 | 124 |
-| faults check, six planted faults | signoff's faults line in the CI log | 121 | 175 |
+| characterisation of srdr_xor2_1 at tt, one thread | `tclsh char/run.tcl srdr_xor2_1 tt_025C_1v80 build/extracted/srdr_xor2_1.spice FOLDER` | 331 | one thread |
+| characterisation of srdr_ao21_1 at tt, one thread | `tclsh char/run.tcl srdr_ao21_1 tt_025C_1v80 build/extracted/srdr_ao21_1.spice FOLDER` | 446 | one thread |
+| max_transition search of srdr_xor2_1 at tt, one thread | `tclsh char/transition.tcl srdr_xor2_1 tt_025C_1v80 ...`, bisecting B and B_N | 106 | one thread |
+| max_transition search of srdr_ao21_1 at tt, one thread | `tclsh char/transition.tcl srdr_ao21_1 tt_025C_1v80 ...`, two rounds | 58 | one thread |
+| pulse benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim signoff/skril.toml CELL_tb --corner tt_025C_1v80` | 113 and 204 | one thread each |
+| case benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_cases --corner tt_025C_1v80` | 14 and 15 | one thread each |
+| limits benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_limits --corner tt_025C_1v80` | 77 and 63 | one thread each |
+| chain benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_chain --corner tt_025C_1v80` | 30 and 33 | one thread each |
+| unit tests, one file after another, 387 tests | `make unit`, held to cores 4 and 5 | 195 | one file at a time |
+| spec check, both corners | signoff's spec line in the CI log | 218 | 653 |
+| faults check, six planted faults | signoff's faults line in the CI log | 126 | 209 |
 | power check and its two planted faults | `make power` | 1.6 | 1.3 |
 
 The search on the extracted cell ends in two rounds, since every input
@@ -47,14 +55,21 @@ the unit tests' case files the longest chain of the build.
 
 | machine | command | build (s) | whole run (s) |
 |---|---|---|---|
-| 8 cores | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of 5b7f755 | 178 | 510 |
-| 2 cores | the same under `taskset -c 0,1` in a fresh clone of the next commit | 311 | 779 |
+| 8 cores | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of f953931 | 655 | 1194 |
+| 2 cores | the same under `taskset -c 0,1` in a fresh clone of 967c5bb | 1292 | 2330 |
 
 Both runs ended SIGNOFF OPEN with only listed rows open, the power check
-passing and 354 unit tests passing. The second commit changed only the
-lowest level that rstb_low_pct starts from and README text. The projection
-for a 2-core machine is therefore about 13 minutes, against the 50-minute
-budget. Characterisation grows with the library by about 180 s for each
-corner of a two-input cell and the benches by about 100 s, and every planted
-fault adds about 30 to 45 s of bench time on two cores. The block bench will
-be the next large stage.
+passing its 30 items and 387 unit tests passing. The second commit changed
+only documents and `signoff/pending`. The projection for a 2-core machine is
+therefore about 39 minutes, against the 50-minute budget.
+
+srdr_xor2_1 and srdr_ao21_1 took the 2-core run from 13 to 39 minutes. The
+build grew from 311 to 1292 s, most of it characterisation: srdr_ao21_1 has
+six arcs in sixteen side states (its B1 arc alone in six) and eight codes,
+and takes 446 s a corner on one thread against 154 s for srdr_and2_1. The
+spec check grew from 124 to 653 s with six more benches a corner, of which
+the pulse bench of srdr_ao21_1, with 76 evaluations in its main run and 65 in
+its drive run, is the longest at 204 s. The faults check still plants its
+six faults in srdr_and2_1 only, and took 209 s. The next knobs, before the
+block bench arrives, are srdr_ao21_1's side states and the drive run's
+code order.
