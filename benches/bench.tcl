@@ -79,19 +79,27 @@ proc bench::node {pin} {
     return [string tolower $pin]
 }
 
-# Incomplete input states that decide no output: the stage must stay idle.
-proc bench::partial_codes {cell} {
-    set info [get $cell]
-    set partial {}
+# Legal input states in which some pair still rests at the spacer.
+proc bench::incomplete {cell} {
+    set pairs [dict get [get $cell] pairs]
+    set found {}
     foreach vector [cells::legal_vectors $cell] {
-        set spacer 0
-        foreach pair [dict get $info pairs] {
+        foreach pair $pairs {
             lassign $pair true complement
             if {![dict get $vector $true] && ![dict get $vector $complement]} {
-                set spacer 1
+                lappend found $vector
+                break
             }
         }
-        if {$spacer && [llength [cells::high $vector]] && ![llength [cells::firing $cell $vector]]} {
+    }
+    return $found
+}
+
+# Incomplete input states that decide no output: the stage must stay idle.
+proc bench::partial_codes {cell} {
+    set partial {}
+    foreach vector [incomplete $cell] {
+        if {[llength [cells::high $vector]] && ![llength [cells::firing $cell $vector]]} {
             lappend partial $vector
         }
     }
@@ -101,17 +109,9 @@ proc bench::partial_codes {cell} {
 # Incomplete input states that decide one output all the same, as B1 alone
 # does in srdr_ao21_1: the stage must fire that rail.
 proc bench::early_codes {cell} {
-    set info [get $cell]
     set early {}
-    foreach vector [cells::legal_vectors $cell] {
-        set spacer 0
-        foreach pair [dict get $info pairs] {
-            lassign $pair true complement
-            if {![dict get $vector $true] && ![dict get $vector $complement]} {
-                set spacer 1
-            }
-        }
-        if {$spacer && [llength [cells::firing $cell $vector]] == 1} {
+    foreach vector [incomplete $cell] {
+        if {[llength [cells::firing $cell $vector]] == 1} {
             lappend early $vector
         }
     }

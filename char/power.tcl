@@ -71,40 +71,42 @@ proc power::figure {values cell name corner} {
     return [dict get $values $row $corner]
 }
 
-# {related when {rise_power table fall_power table}} of one output pin of a
-# cell. In the kit's files the related pin and the when of an internal_power
-# group may come after its tables, so a group is read whole before it is
-# filed. Each table must carry its own index lines, as ours and the kit's do.
-proc power::energy_tables {path cell output} {
+# The trimmed lines of one pin of one cell in a Liberty file, with
+# continued lines joined.
+proc power::pin_lines {path cell output} {
     if {![file readable $path]} {
         error "power: cannot read the Liberty $path"
     }
     set handle [open $path]
     set text [string map {"\\\n" " "} [read $handle]]
     close $handle
-    set found [dict create]
+    set lines {}
     set inside 0
     set pin ""
-    set group ""
-    set table ""
-    set index_1 {}
-    set index_2 {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp {^cell\s*\("([^"]+)"\)} $line -> name]} {
             set inside [expr {$name eq $cell}]
             set pin ""
-            continue
+        } elseif {$inside && [regexp {^pin\s*\("([^"]+)"\)} $line -> pin]} {
+        } elseif {$inside && $pin eq $output} {
+            lappend lines $line
         }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^pin\s*\("([^"]+)"\)} $line -> pin]} {
-            continue
-        }
-        if {$pin ne $output} {
-            continue
-        }
+    }
+    return $lines
+}
+
+# {related when {rise_power table fall_power table}} of one output pin of a
+# cell. In the kit's files the related pin and the when of an internal_power
+# group may come after its tables, so a group is read whole before it is
+# filed. Each table must carry its own index lines, as ours and the kit's do.
+proc power::energy_tables {path cell output} {
+    set found [dict create]
+    set group ""
+    set table ""
+    set index_1 {}
+    set index_2 {}
+    foreach line [pin_lines $path $cell $output] {
         if {[regexp {^internal_power\s*\(} $line]} {
             set group [dict create related "" when ""]
         } elseif {$group eq ""} {

@@ -52,35 +52,13 @@ proc compare::figures {path} {
 # related_pin after some of a group's tables, so a group is filed only once
 # the next one starts or the file ends.
 proc compare::timing_tables {path cell output} {
-    set handle [open $path]
-    set text [string map {"\\\n" " "} [read $handle]]
-    close $handle
     set found [dict create]
     set groups {}
-    set inside 0
-    set pin ""
     set group ""
     set table ""
     set index_1 {}
     set index_2 {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^cell\s*\("([^"]+)"\)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-            set pin ""
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^pin\s*\("([^"]+)"\)} $line -> pin]} {
-            lappend groups $group
-            set group ""
-            continue
-        }
-        if {$pin ne $output} {
-            continue
-        }
+    foreach line [power::pin_lines $path $cell $output] {
         if {[regexp {^timing\s*\(} $line]} {
             lappend groups $group
             set group [dict create related "" when "" tables {}]
