@@ -385,9 +385,10 @@ nfets and of a refill. Its refill runs through three devices (B, B_N and then
 A or A_N), because a refill that did not wait for B and B_N would pull dt or
 df up through a held top device as soon as a narrow pulse on A ended, as
 ``r2_refill`` did on srdr_and2_1. So the refill is wide (1.68 um for the
-shared B and B_N devices, 1.26 um next to the node), and that width is the
-price of late_internal_pct: it reads 91.9% at ss. Both rails are two
-devices high, so both keepers take the weak series form of the dt keeper.
+shared B and B_N devices, 1.26 um next to the node) to fill st1 in the 225 ps
+that the late-input case leaves, where it reads 91.9% of vdd at ss against
+90. Both rails are two devices high, so both keepers take the weak series
+form of the dt keeper.
 
 srdr_ao21_1 builds X_N as two stacks, A1_N over B1_N and A2_N over B1_N, so
 that each stack node has a refill of two devices like st1's. B1 is a single
@@ -436,7 +437,7 @@ test`` at tt.
      - 90.8 (code 110)
 
 The node sums of srdr_xor2_1 and srdr_ao21_1 are larger than srdr_and2_1's
-because their drawings carry more wire: the whole capacitance of X, dt,
+because their nodes carry more capacitance: the whole capacitance of X, dt,
 the stack node and rstb, in the same netlists, is 4.44, 4.97, 1.88 and
 3.82 fF in srdr_and2_1, 5.91, 6.12, 3.25 and 5.85 fF in srdr_xor2_1, and
 3.91, 5.61, 1.90 and 6.30 fF in srdr_ao21_1, whose code 110 also swings sf1
