@@ -14,9 +14,9 @@ namespace eval bench {
     variable hold_max_step 1e-9
 }
 
-# Per cell: each output rail's dynamic node, the internal stack nodes, the
-# deepest pull-down path as its rail and its inputs from top to bottom, each
-# stack node with the rails it feeds and the inputs of its paths, the nets
+# Per cell: each output rail's dynamic node, the deepest pull-down path as
+# its rail and its inputs from top to bottom, each stack node with the rails
+# it feeds and the inputs of its paths, the nets
 # that swing once when the deepest path fires, for the hand calculation of
 # its energy, and the drive load on each output, F. The case bench takes the
 # input sets that it glitches, each pull-down path and each rail's parallel
@@ -24,7 +24,6 @@ namespace eval bench {
 # input held late, the next code, the stack node and the rail opened onto it.
 dict set bench::cells srdr_and2_1 {
     nodes {X dt X_N df}
-    internal {st1}
     stack {X {A B}}
     stack_nodes {st1 {X {A B}}}
     switched {X dt st1 rstb nor1 kt}
@@ -38,7 +37,6 @@ dict set bench::cells srdr_and2_1 {
 # through them, for the reset rule.
 dict set bench::cells srdr_xor2_1 {
     nodes {X dt X_N df}
-    internal {st1 sf1}
     stack {X {B_N A}}
     stack_nodes {st1 {{X X_N} {A B B_N}} sf1 {{X X_N} {A_N B B_N}}}
     switched {X dt st1 rstb nor1 kt}
@@ -54,7 +52,6 @@ dict set bench::cells srdr_xor2_1 {
 
 dict set bench::cells srdr_ao21_1 {
     nodes {X dt X_N df}
-    internal {st1 sf1 sf2}
     stack {X {A1 A2}}
     stack_nodes {st1 {X {A1 A2}} sf1 {X_N {A1_N B1_N}} sf2 {X_N {A2_N B1_N}}}
     switched {X dt st1 sf1 sf2 rstb nor1 kt}
@@ -67,12 +64,16 @@ dict set bench::cells srdr_ao21_1 {
     }
 }
 
+# An entry with its cell's characterisation entry, and its stack nodes as
+# the list internal.
 proc bench::get {cell} {
     variable cells
     if {![dict exists $cells $cell]} {
         error "bench: no bench entry for $cell"
     }
-    return [dict merge [cells::get $cell] [dict get $cells $cell]]
+    set info [dict merge [cells::get $cell] [dict get $cells $cell]]
+    dict set info internal [dict keys [dict get $info stack_nodes]]
+    return $info
 }
 
 proc bench::node {pin} {

@@ -188,21 +188,9 @@ proc cases::write {cell cdl path} {
         ".meas tran late_node_pct param='100 * [fold min $lows] / vdd'" \
         ".meas tran late_out_pct param='100 * [fold max $peaks] / vdd'" \
         .end
-
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    gen::spill $path $lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/cases.tcl CELL OUTPUT"
-        exit 2
-    }
-    lassign $argv cell output
-    if {[catch {cases::write $cell [file join $gen::root views cdl $cell.cdl] $output} message]} {
-        puts stderr $message
-        exit 1
-    }
+    gen::deck_main cases $argv
 }

@@ -223,24 +223,34 @@ proc gen::write {cell cdl path} {
     # Narrowest firing pulse
     lappend lines {*}[scan_lines $cell [bench::scans $cell]]
     lappend lines quit .endc .end
+    spill $path $lines
+}
 
+proc gen::spill {path lines} {
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/gen.tcl CELL OUTPUT"
+# The entry of a deck generator, tclsh benches/NAME.tcl CELL OUTPUT: it calls
+# NAME::write with the cell's committed CDL. Exits 2 on a wrong call and 1 on
+# any error.
+proc gen::deck_main {name arguments} {
+    variable root
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh benches/$name.tcl CELL OUTPUT"
         exit 2
     }
-    lassign $argv cell output
-    set root [file dirname $here]
-    if {[catch {gen::write $cell [file join $root views cdl $cell.cdl] $output} message]} {
+    lassign $arguments cell output
+    if {[catch {${name}::write $cell [file join $root views cdl $cell.cdl] $output} message]} {
         puts stderr $message
         exit 1
     }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    gen::deck_main gen $argv
 }
 
 # A bench that signoff runs as a command once for each corner, NAME.tcl

@@ -228,11 +228,8 @@ proc rule::check {cell design} {
         dict set rails $node [list $rail]
         dict set refills $node {}
     }
-    foreach node [dict get $info internal] {
-        if {![dict exists $info stack_nodes $node]} {
-            error "rule: the bench entry of $cell gives no rails and inputs for its stack node $node"
-        }
-        lassign [dict get $info stack_nodes $node] node_rails node_inputs
+    dict for {node entry} [dict get $info stack_nodes] {
+        lassign $entry node_rails node_inputs
         foreach name [concat $node_rails $node_inputs] {
             if {$name ni [concat [dict get $info outputs] [dict get $info inputs]]} {
                 error "rule: the stack node $node of $cell names $name, which is no pin of the cell"

@@ -262,15 +262,12 @@ test rule-5.3 {in ao21, a keeper of sf1 gated by X fails, and so does a refill o
         [cdl_variant srdr_ao21_1 refill_a1n {{^XMga2 g2 A2_N} {XMga2 g2 A1_N}}]
 } -result {{0 {XMks precharges sf1 from X, not from rstb}} {0 {XMga2 on the path from VPWR to sf2 through g2 is gated by A1_N, not by rstb, X_N, A2_N, B1_N, VGND or VPWR}}}
 
-test rule-5.4 {an entry that leaves a stack node out, or names a pin the cell lacks, fails} -body {
-    dict set cells::cells nokit_ao21 [cells::get srdr_ao21_1]
-    dict set bench::cells nokit_ao21 [dict replace [dict get $bench::cells srdr_ao21_1] stack_nodes {st1 {X {A1 A2}} sf1 {X_N {A1_N B1_N}}}]
+test rule-5.4 {an entry whose stack node names a pin the cell lacks fails} -body {
     dict set cells::cells nokit_xor [cells::get srdr_xor2_1]
     dict set bench::cells nokit_xor [dict replace [dict get $bench::cells srdr_xor2_1] stack_nodes {st1 {{X X_N} {A B C}} sf1 {{X X_N} {A_N B B_N}}}]
-    set design [netlist::read [file join $root views cdl srdr_ao21_1.cdl] srdr_ao21_1]
     set xor [netlist::read [file join $root views cdl srdr_xor2_1.cdl] srdr_xor2_1]
-    list [catch {rule::check nokit_ao21 $design} message] $message [catch {rule::check nokit_xor $xor} message] $message
-} -result {1 {rule: the bench entry of nokit_ao21 gives no rails and inputs for its stack node sf2} 1 {rule: the stack node st1 of nokit_xor names C, which is no pin of the cell}}
+    list [catch {rule::check nokit_xor $xor} message] $message
+} -result {1 {rule: the stack node st1 of nokit_xor names C, which is no pin of the cell}}
 
 file delete -force [file join [temporaryDirectory] rule_tests]
 cleanupTests
