@@ -113,6 +113,26 @@ test lefwrite-1.6 {a cell with no symbol fails naming the file} -body {
     failure lef.tcl nosymbol [list CELL nokit_1 LEF [file join $run nosymbol nokit_1.lef]]
 } -result "lef.tcl: cannot read [file join $root cells nokit_1 nokit_1.sym]"
 
+# A second Magic holding the .mag
+
+# make writes the GDS and the LEF of a cell at the same time, and a Magic that
+# finds the .mag locked by another used to open it read-only and fail.
+test locked-1.1 {the LEF is written while another Magic holds the .mag open} -body {
+    set folder [file join $run locked]
+    file mkdir $folder
+    set holder [file join $folder hold.tcl]
+    set channel [open $holder w]
+    puts $channel "load [file rootname $mag]\nafter 20000\nquit -noprompt"
+    close $channel
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set pid [exec magic -dnull -noconsole -rcfile $rcfile $holder > [file join $folder hold.log] 2>@1 &]
+    after 5000
+    set lef [file join $folder $cell.lef]
+    set status [catch {magic_script lef.tcl $folder [list CELL $cell LEF $lef]} output]
+    catch {exec kill $pid}
+    list $status [file exists $lef]
+} -result {0 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {[info script] eq $::argv0} {

@@ -30,6 +30,10 @@ proc load_cell {cell} {
     if {[file rootname [file tail $path]] ne $cell} {
         fail "$path does not hold cell $cell"
     }
+    # make writes a cell's GDS and LEF in parallel, and a second Magic that
+    # finds the .mag locked opens it read-only under another name, so we read
+    # without locks. Neither script writes the .mag.
+    locking disable
     load [file rootname $path]
     if {[cellname list self] ne $cell} {
         fail "$path gave no cell $cell"
