@@ -3,7 +3,9 @@
 # our power checks on signoff's bench figures.
 
 SHELL := /bin/bash
-CELLS := srdr_and2_1 srdr_xor2_1 srdr_ao21_1
+SRDR := srdr_and2_1 srdr_xor2_1 srdr_ao21_1
+STRETCH := srdr_stretch_1
+CELLS := $(SRDR) $(STRETCH)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 PYTHON_EXE ?= python3
@@ -13,12 +15,13 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.txt))
+RESULTS := $(foreach cell,$(SRDR),$(CORNERS:%=build/char/$(cell)/%/results.txt))
 TRANSITIONS := $(RESULTS:%/results.txt=%/transitions.txt)
+STRETCH_RESULTS := $(foreach cell,$(STRETCH),$(CORNERS:%=build/char/$(cell)/%/results.txt))
 LIB := $(CORNERS:%=build/lib/skril__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BENCHES := $(CELLS:%=build/benches/%_tb.spice)
-CASES := $(CELLS:%=build/benches/%_cases.spice)
+CASES := $(SRDR:%=build/benches/%_cases.spice)
 ROWS := build/signoff_rows/skril.cells.toml
 
 # The results and transitions files that the unit tests read, characterised
@@ -32,6 +35,7 @@ VALUES := build/signoff/skril/spec/values.csv
 
 BENCH := benches/gen.tcl benches/bench.tcl char/cells.tcl
 CHAR := char/cells.tcl char/corners.tcl char/deck.tcl char/run.tcl char/results.tcl signoff/skril.limits.toml
+STRETCH_CHAR := char/stretch.tcl $(CHAR)
 
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
@@ -61,17 +65,25 @@ define characterise
 build/char/$(1)/$(2)/results.txt: build/extracted/$(1).spice $(CHAR)
 	tclsh char/run.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2)
 endef
-$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+$(foreach cell,$(SRDR),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+
+define characterise_stretch
+build/char/$(1)/$(2)/results.txt: build/extracted/$(1).spice $(STRETCH_CHAR)
+	tclsh char/stretch.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2)
+endef
+$(foreach cell,$(STRETCH),$(foreach corner,$(CORNERS),$(eval $(call characterise_stretch,$(cell),$(corner)))))
 
 # max_transition takes its test pulse from the narrowest loop width of every
-# cell at the corner, so each cell's search waits for all of their results.
+# SRDR cell at the corner, so each cell's search waits for all of their
+# results. The stretcher's inputs are static gates, rated to the table's
+# heaviest slew.
 define search
-build/char/$(1)/$(2)/transitions.txt: $(foreach cell,$(CELLS),build/char/$(cell)/$(2)/results.txt) char/transition.tcl $(CHAR)
-	tclsh char/transition.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2) $(foreach cell,$(CELLS),build/char/$(cell)/$(2)/results.txt)
+build/char/$(1)/$(2)/transitions.txt: $(foreach cell,$(SRDR),build/char/$(cell)/$(2)/results.txt) char/transition.tcl $(CHAR)
+	tclsh char/transition.tcl $(1) $(2) build/extracted/$(1).spice build/char/$(1)/$(2) $(foreach cell,$(SRDR),build/char/$(cell)/$(2)/results.txt)
 endef
-$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call search,$(cell),$(corner)))))
+$(foreach cell,$(SRDR),$(foreach corner,$(CORNERS),$(eval $(call search,$(cell),$(corner)))))
 
-build/lib/skril__%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)/$$*/results.txt build/char/$$(cell)/$$*/transitions.txt) $(LEF) char/liberty.tcl char/transition.tcl $(CHAR)
+build/lib/skril__%.lib: $$(foreach cell,$(SRDR),build/char/$$(cell)/$$*/results.txt build/char/$$(cell)/$$*/transitions.txt) $$(foreach cell,$(STRETCH),build/char/$$(cell)/$$*/results.txt) $(LEF) char/liberty.tcl char/transition.tcl $(STRETCH_CHAR)
 	tclsh char/liberty.tcl $* $@ build/char $(CELLS)
 
 build/verilog/%.v: build/lib/skril__$(TYPICAL).lib char/verilog.tcl
@@ -89,11 +101,15 @@ build/cases/$(TRANSITIONS_CASE): build/cases/$(RESULTS_CASE) char/transition.tcl
 build/benches/%_tb.spice: views/cdl/%.cdl $(BENCH)
 	tclsh benches/gen.tcl $* $@
 
+# The stretcher's bench drives a stretcher pair into srdr_xor2_1.
+build/benches/srdr_stretch_1_tb.spice: views/cdl/srdr_stretch_1.cdl views/cdl/srdr_xor2_1.cdl benches/stretch.tcl $(BENCH)
+	tclsh benches/stretch.tcl srdr_stretch_1 $@
+
 build/benches/%_cases.spice: views/cdl/%.cdl benches/cases.tcl $(BENCH)
 	tclsh benches/cases.tcl $* $@
 
 $(ROWS): signoff/rows.tcl $(BENCH) Makefile
-	tclsh signoff/rows.tcl $@ $(CELLS)
+	tclsh signoff/rows.tcl $@ $(SRDR)
 
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog
@@ -121,7 +137,7 @@ signoff: all
 # the power check must catch.
 power:
 	tclsh char/power.tcl views/lib $(VALUES) $(CELLS)
-	tclsh tests/power_faults.tcl $(VALUES) $(CELLS)
+	tclsh tests/power_faults.tcl $(VALUES) $(SRDR)
 
 test: unit signoff power
 

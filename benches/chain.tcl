@@ -104,23 +104,6 @@ proc chain::alter {name points} {
     return "alter @$name\[pwl\] = \[ [join $points { }] \]"
 }
 
-proc chain::instance {name cell ports nets supply} {
-    set words [list $name]
-    foreach port $ports {
-        switch -regexp -- $port {
-            {^(VPWR|VPB)$} { lappend words $supply }
-            {^(VGND|VNB)$} { lappend words vgnd }
-            default {
-                if {![dict exists $nets $port]} {
-                    error "chain: $cell has a port $port that the bench does not drive"
-                }
-                lappend words [dict get $nets $port]
-            }
-        }
-    }
-    return [join [lappend words $cell] { }]
-}
-
 # Nets of the chain: stage k's outputs are x1, x_n1 and so on, stage 1's
 # pair is driven on a_in and a_n_in, and the side inputs share one net each.
 proc chain::net {pin stage} {
@@ -197,7 +180,7 @@ proc chain::write {cell pins params header netlist path} {
         }
         dict set nets $out [net $out $stage]
         dict set nets $out_n [net $out_n $stage]
-        lappend lines [instance xstage$stage $cell $ports $nets vpwr$stage]
+        lappend lines [gen::instance_on xstage$stage $cell $ports $nets vpwr$stage]
         foreach rail [list $out $out_n] {
             lappend lines "cwire_[net $rail $stage] [net $rail $stage] 0 0"
         }
@@ -216,7 +199,7 @@ proc chain::write {cell pins params header netlist path} {
     foreach pin [dict get $info outputs] {
         dict set nets $pin check_[bench::node $pin]
     }
-    lappend lines [instance xcheck $cell $ports $nets vpwr_check]
+    lappend lines [gen::instance_on xcheck $cell $ports $nets vpwr_check]
     foreach pin [dict get $info outputs] {
         lappend lines "ccheck_[bench::node $pin] check_[bench::node $pin] 0 {c_load}"
     }

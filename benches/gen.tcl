@@ -30,6 +30,25 @@ proc gen::at {window offset} {
     return "{$window * t_period + $offset}"
 }
 
+# An instance on a bench's nets in the CDL's port order, on its own supply
+# net, with every supply of the cell's bulk and ground on vgnd.
+proc gen::instance_on {name cell ports nets supply} {
+    set words [list $name]
+    foreach port $ports {
+        switch -regexp -- $port {
+            {^(VPWR|VPB)$} { lappend words $supply }
+            {^(VGND|VNB)$} { lappend words vgnd }
+            default {
+                if {![dict exists $nets $port]} {
+                    error "bench: $cell has a port $port that the bench does not drive"
+                }
+                lappend words [dict get $nets $port]
+            }
+        }
+    }
+    return [join [lappend words $cell] { }]
+}
+
 # PWL points of one input over the main run.
 proc gen::main_points {cell pin windows} {
     set points [list 0 0]

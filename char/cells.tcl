@@ -86,6 +86,24 @@ dict set cells::cells srdr_ao21_1 {
     }
 }
 
+# The pulse stretcher is a latch, characterised by char/stretch.tcl. X sets
+# on a rising edge of the clock pin A and clears while any clear pin is at
+# its active level. Each arc is {related output type}.
+dict set cells::cells srdr_stretch_1 {
+    kind stretch
+    inputs {A D D_N RESET_B}
+    outputs {X}
+    pairs {{D D_N}}
+    clock A
+    clears {D 1 D_N 1 RESET_B 0}
+    arcs {
+        {A X rising_edge}
+        {D X clear}
+        {D_N X clear}
+        {RESET_B X clear}
+    }
+}
+
 proc cells::get {cell} {
     variable cells
     if {![dict exists $cells $cell]} {

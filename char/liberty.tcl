@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here corners.tcl]
 source [file join $here results.tcl]
+source [file join $here stretch.tcl]
 
 namespace eval liberty {
     variable root [file dirname $::here]
@@ -241,6 +242,10 @@ proc liberty::write {corner_name output folder cells} {
         "    variable_2 : total_output_net_capacitance ;" \
         "    index_1 ([row $cells::slews]) ;" \
         "    index_2 ([row $cells::loads]) ;" \
+        "  \}" \
+        "  power_lut_template (\"input_energy_template\") \{" \
+        "    variable_1 : input_transition_time ;" \
+        "    index_1 ([row $cells::slews]) ;" \
         "  \}"]
 
     # Every cell's transition runs used the narrowest loop width of the
@@ -248,8 +253,17 @@ proc liberty::write {corner_name output folder cells} {
     set edge [deck::edge_slew $corner]
     set all [dict create]
     set loops [dict create]
+    set stretchers [dict create]
     foreach cell $cells {
         set path [file join $folder $cell $corner_name results.txt]
+        if {[dict exists [cells::get $cell] kind] && [dict get [cells::get $cell] kind] eq "stretch"} {
+            set figures [stretch::read $path $cell $vdd]
+            if {[dict get $figures corner] ne $corner_name} {
+                error "liberty: $path holds the corner [dict get $figures corner], not $corner_name"
+            }
+            dict set stretchers $cell $figures
+            continue
+        }
         set figures [results::read $path $cell $vdd]
         set transitions [file join $folder $cell $corner_name transitions.txt]
         set searched [results::read $transitions $cell $vdd]
@@ -264,20 +278,25 @@ proc liberty::write {corner_name output folder cells} {
         dict set all $cell $figures
         dict set loops $cell [results::loop_width $figures $cell]
     }
-    set width [results::test_pulse_width [dict values $loops]]
-    foreach cell $cells {
-        set used [dict get $all $cell test_pulse]
-        if {$used eq "" || [dict get $used width] != $width} {
-            error "liberty: the transition runs of $cell used a test pulse of [expr {$used eq "" ? "no" : [dict get $used width]}] ps, not $width ps, the narrowest loop width of the cells written here"
+    if {[dict size $loops]} {
+        set width [results::test_pulse_width [dict values $loops]]
+        dict for {cell figures} $all {
+            set used [dict get $figures test_pulse]
+            if {$used eq "" || [dict get $used width] != $width} {
+                error "liberty: the transition runs of $cell used a test pulse of [expr {$used eq "" ? "no" : [dict get $used width]}] ps, not $width ps, the narrowest loop width of the cells written here"
+            }
         }
+        dict for {cell loop} $loops {
+            lappend lines "  /* Loop width of $cell: [format %.1f $loop] ps at half swing. */"
+        }
+        lappend lines "  /* Each max_transition run pulses its inputs $width ps wide at half swing, the narrowest loop width above. */"
     }
-
-    dict for {cell loop} $loops {
-        lappend lines "  /* Loop width of $cell: [format %.1f $loop] ps at half swing. */"
-    }
-    lappend lines "  /* Each max_transition run pulses its inputs $width ps wide at half swing, the narrowest loop width above. */"
-    dict for {cell figures} $all {
-        lappend lines {*}[indent [cell $cell $figures $vdd $edge] 1]
+    foreach cell $cells {
+        if {[dict exists $all $cell]} {
+            lappend lines {*}[indent [cell $cell [dict get $all $cell] $vdd $edge] 1]
+        } else {
+            lappend lines {*}[indent [stretch::liberty_cell $cell [dict get $stretchers $cell] $vdd] 1]
+        }
     }
     lappend lines "\}"
 

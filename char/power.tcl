@@ -5,6 +5,9 @@
 # load's C V2 must match energy_fj. cell_leakage_power must match leak_pw at
 # every corner, and OpenSTA's report_power of a one-cell netlist, given the
 # bench's activity, must match the bench's mean power at the typical corner.
+# The stretcher's set and release energies, with the falls of A and D and
+# the load's C V2, must match its bench's energy_fj, and its release delay
+# from D the bench's.
 #
 #   tclsh char/power.tcl LIBERTY_FOLDER VALUES CELL ...
 
@@ -25,6 +28,7 @@ namespace eval power {
         energy 0.10
         leakage 0.10
         report_power 0.20
+        release 0.15
     }
 
     variable typical tt_025C_1v80
@@ -297,6 +301,75 @@ proc power::check {cell corner liberty values folder} {
     return $items
 }
 
+# One table of one internal_power or timing group of a pin, the group chosen
+# by its related pin, as {index_1 index_2 grid}.
+proc power::pin_table {path cell output related table} {
+    set group ""
+    set name ""
+    set index_1 {}
+    set index_2 {}
+    foreach line [pin_lines $path $cell $output] {
+        if {[regexp {^(internal_power|timing)\s*\(} $line]} {
+            set group ""
+            set name ""
+        } elseif {[regexp {^related_pin\s*:\s*"([^"]+)"} $line -> group]} {
+        } elseif {[regexp {^([a-z_]+)\s*\("[a-z_]+"\)\s*\{} $line -> name]} {
+            set index_1 {}
+            set index_2 {}
+        } elseif {$group eq $related && $name eq $table && [set grid [verilog::table_line $line index_1 index_2]] ne ""} {
+            if {![llength $index_1] || ![llength $index_2]} {
+                error "power: the $table table of $cell pin $output in $path gives no index of its own"
+            }
+            return [list $index_1 $index_2 $grid]
+        }
+    }
+    error "power: $path gives $cell pin $output no $table table related to $related"
+}
+
+# The fall_power of an input pin's own internal_power, a table over slew
+# alone, at one slew.
+proc power::input_energy {path cell pin slew} {
+    set inside 0
+    set index_1 {}
+    set index_2 {}
+    foreach line [pin_lines $path $cell $pin] {
+        if {[regexp {^fall_power\s*\(} $line]} {
+            set inside 1
+        } elseif {$inside && [set grid [verilog::table_line $line index_1 index_2]] ne ""} {
+            set row [lindex $grid 0]
+            if {[llength $grid] != 1 || [llength $row] != [llength $index_1] || [llength $index_1] < 2} {
+                error "power: the fall_power table of $cell pin $pin in $path is not one row over its slews"
+            }
+            lassign [verilog::bracket $index_1 $slew] at share
+            return [expr {((1 - $share) * [lindex $row $at] + $share * [lindex $row [expr {$at + 1}]]) * 1e-12}]
+        }
+    }
+    error "power: $path gives $cell pin $pin no fall_power of its own"
+}
+
+# The stretcher's items: a set from A and a release from D, the falls of A
+# and D that follow them, and the load's C V2, against the bench's
+# energy_fj, and the release from D against the bench's, at the bench's slew
+# and load.
+proc power::stretch_check {cell corner liberty values} {
+    variable root
+    set settings [corners::get [file join $root signoff skril.limits.toml] $corner]
+    set params [dict get $settings params]
+    set vdd [dict get $settings vdd]
+    set slew [expr {[dict get $params t_edge] * 0.6 / 0.8 * 1e9}]
+    set load [expr {[dict get $params c_load] * 1e12}]
+    set output [lindex [dict get [cells::get $cell] outputs] 0]
+    set set_energy [expr {[verilog::lookup [pin_table $liberty $cell $output A rise_power] $slew $load] * 1e-12}]
+    set release_energy [expr {[verilog::lookup [pin_table $liberty $cell $output D fall_power] $slew $load] * 1e-12}]
+    set falls [expr {[input_energy $liberty $cell A $slew] + [input_energy $liberty $cell D $slew]}]
+    set load_energy [expr {[dict get $params c_load] * $vdd * $vdd}]
+    set release [expr {[verilog::lookup [pin_table $liberty $cell $output D cell_fall] $slew $load] * 1e-9}]
+    return [list \
+        [item energy $cell $corner [expr {$set_energy + $release_energy + $falls + $load_energy}] [expr {[figure $values $cell energy_fj $corner] * 1e-15}] fJ 1e15] \
+        [item leakage $cell $corner [leakage $liberty $cell] [expr {[figure $values $cell leak_pw $corner] * 1e-12}] pW 1e12] \
+        [item release $cell $corner $release [expr {[figure $values $cell release_d_ps $corner] * 1e-12}] ps 1e12]]
+}
+
 # The chain bench's calibration stage against the pulse bench's energy of the
 # same code, both from signoff's values. Each bench builds its own deck, so
 # this ties the chain's stage energies to the figures that the Liberty is
@@ -360,7 +433,12 @@ proc power::main {liberty_folder values_path cells} {
     foreach cell $cells {
         foreach corner [dict keys [corners::read [file join $root signoff skril.limits.toml]]] {
             set liberty [file join $liberty_folder skril__$corner.lib]
-            lappend items {*}[check $cell $corner $liberty $values [file join $root build power]]
+            set info [cells::get $cell]
+            if {[dict exists $info kind] && [dict get $info kind] eq "stretch"} {
+                lappend items {*}[stretch_check $cell $corner $liberty $values]
+            } else {
+                lappend items {*}[check $cell $corner $liberty $values [file join $root build power]]
+            }
         }
     }
     set failed [report $items $listed]

@@ -49,13 +49,24 @@ First review
    * - DR4
      - A stretcher released while A is still high sets again and oscillates.
      - high
-     - An arming latch lets the stretcher set once per A pulse.
-     - Not built yet (``library:cell:srdr_stretch_1``).
+     - An arming latch lets the stretcher set once per A pulse, and the
+       Liberty models the cell as an ff clocked on A with next_state 1 and
+       clear D, D_N or !RESET_B.
+     - Covered. srdr_stretch_1_tb holds A high for 1.2 ns while D or
+       D_N or RESET_B releases X, and the pair's xor2 releases its stretched
+       operands while they are still high. extra and pair_extra are 0 at
+       both corners in the signoff run of ``make test``, and signoff's
+       logic check passes on srdr_stretch_1 with the ff model against the
+       extracted cell at both corners.
    * - DR5
      - Both stretcher latches of a pair power up set.
      - high
      - RESET_B on srdr_stretch_1 and srdr_cap_1.
-     - Not built yet (``library:cell:srdr_stretch_1``).
+     - Covered for srdr_stretch_1. Its bench runs every window twice, once
+       with the latch set at power-up and once clear, each starting with
+       RESET_B low, and idle_pct (X after RESET_B has risen) passes at both
+       corners in the signoff run of ``make test``. srdr_cap_1 is not built
+       yet (``library:cell:srdr_cap_1``).
    * - DR6
      - The reset NOR replaced by an inverter keeps X_N high between codes,
        and no window shows two rails.
@@ -75,7 +86,11 @@ First review
        hold_pct passing.
      - medium
      - The patch opens the feedback into the set side and ties it to VGND.
-     - Not built yet (``library:fault:stretch_loop_cut``).
+     - Covered. ``tests/faults/stretch_loop_cut.patch`` ties the gates of
+       the hold branch (Ms3 and Mh3, driven by xf) to VGND in the
+       schematic, the CDL and the layout, so X follows A. The
+       ``stretch_loop_cut`` entry of the faults check fails
+       spec:srdr_stretch_1_hold_pct in the signoff run of ``make test``.
    * - DR8
      - 512 block codes take 45 minutes to 2.7 hours a corner.
      - high
@@ -225,12 +240,15 @@ the changed plan found these faults.
      - medium
      - Our own checks hold the energy and leakage of every cell against its
        own bench.
-     - Covered for srdr_and2_1, the only cell built: ``make power`` runs
-       ``char/power.tcl`` for every cell in ``CELLS`` at both corners, and
-       all nine items pass in the CI run. Each later cell joins it with its
-       bench. After the stage study signoff's own energy and leakage
-       comparison passes on srdr_and2_1, so ``[models] differs`` was taken
-       out and signoff compares every cell again.
+     - Covered for the four cells built: ``make power`` runs
+       ``char/power.tcl`` for every cell in ``CELLS`` at both corners.
+       ``[models] differs`` names energy again since srdr_xor2_1 (README,
+       Sign-off), and leakage is still compared by signoff. For
+       srdr_stretch_1 signoff does not simulate the energy of X at all, and
+       the power check holds the set, the release, the falls of A and D and
+       the load's C·V² to the bench's energy_fj (105.0 against 103.9 fJ at
+       tt, 84.1 against 80.6 fJ at ss), with its leakage and its release
+       from D, in the run of ``make test``; all 36 items pass.
    * - DR16
      - OpenSTA gave the same power for one srdr_and2_1 with its rise and fall
        tables swapped and nearly the same with its leakage 1000 times higher,

@@ -447,3 +447,202 @@ three nfet drains and the refill's. In srdr_ao21_1 rstb reaches five
 precharge gates at both ends of the cell. The rest of each code
 is the precharge fight against held inputs, which grows with the number of
 precharged nodes a held input keeps discharged.
+
+srdr_stretch_1
+--------------
+
+The stretcher is static CMOS rather than an SRDR stage. A reset inverter
+makes rst from RESET_B, and a release NOR makes clrb = !(D | D_N | rst). The
+arming latch is two NAND2s, arm = !(A & armb) and armb = !(arm & clrb), so
+arm is high while A is low and falls once a release comes while A is high.
+The set-reset gate makes xb = !(clrb & (A & arm | xf)), and X = !xb through
+the output inverter, while a feedback inverter makes xf for the gate's hold
+branch. The feedback comes from xf and not from X, so the load on X cannot
+slow the latch: in a schematic probe that fed X back directly, a 150 ps A
+pulse into 15 fF at ss ended before X had risen far enough to hold, and the
+set was lost.
+
+Every device started at 0.42 um in a schematic probe, and the paths that the
+bench times grew by measurement on the extracted cell, over three drawings.
+The set must latch within the specification's 150 ps A pulse at every
+corner, the release from D must reach X within 300 ps, and the recovery must
+leave the bench's latest release time to recover before the next A.
+
+The release runs from D through the NOR to clrb, through the pull-up Mc1 to
+xb, and through the output inverter to X. The recovery is the time clrb
+needs to rise again after D falls, because a rising A that finds clrb still
+low disarms the latch and is lost. That is the Liberty's recovery of D
+against A, and its removal is the same offset with the sign turned.
+
+The first drawing (18 sites) had the set stack at 0.64 um, the output
+inverter at 1.26 um in two fingers over 0.64 um, every NOR device at
+0.42 um and Mc1 at 0.84 um. Its release from D took 202 to 210 ps at tt into
+2 fF and about 320 ps at ss, over the bench's 300 ps, and clrb took 390 ps
+to reach half swing at tt, which made the recovery 425 ps at tt and 790 ps
+at ss.
+
+The release runs from D through the NOR to clrb, through the pull-up Mc1 to
+xb, and through the output inverter to X. The recovery is the time clrb
+needs to rise again after D falls, because a rising A that finds clrb still
+low disarms the latch and is lost. That is the Liberty's recovery of D
+against A, and its removal is the same offset with the sign turned. On the
+first drawing (18 sites, every NOR device at 0.42 um and Mc1 at 0.84 um) the
+release from D took 202 to 210 ps at tt into 2 fF and about 320 ps at ss,
+over the bench's 300 ps, and clrb took 390 ps to reach half swing at tt,
+which made the recovery 425 ps at tt and 790 ps at ss.
+
+We resized with ``doc/sizing/stretch_probe.tcl``, which edits the device
+widths of an extracted netlist with their junctions and measures each step
+at both corners. Each step of the first round below lists its change from
+the first drawing, on that drawing's extracted netlist. The first two
+drawings are not kept in the repository, so the tables of the first two
+rounds stand as those probe runs gave them.
+Times are in ps; the release is into 2 fF with A low and with A high, and
+its energy is the supply energy of the release with A low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - change
+     - recovery tt / ss
+     - release tt / ss
+     - narrowest D pulse tt / ss
+     - release energy tt (fJ)
+   * - drawn
+     - none
+     - 425 / over 1100
+     - 202 to 210 / not run
+     - 103 / not run
+     - 37.5
+   * - nor_top
+     - rst's pfet 1.26, D's and D_N's pfets 0.64
+     - 243 / 401
+     - 204 to 212 / 316 to 326
+     - 117 / 192
+     - 37.4
+   * - release
+     - nor_top, D's and D_N's nfets 0.64, Mc1 1.26
+     - 273 / 452
+     - 151 to 156 / 224 to 232
+     - 89 / 138
+     - 39.3
+   * - arm_nand
+     - release, the armb NAND's nfets 0.64
+     - 263 / 417
+     - 153 to 158 / 227 to 234
+     - 95 / 155
+     - 40.3
+   * - nor_wide
+     - release with D's and D_N's pfets 0.84
+     - 227 / 369
+     - 152 to 157 / 226 to 233
+     - 93 / 150
+     - 39.2
+   * - pull_up_narrow
+     - release with Mc1 0.84
+     - 256 / 424
+     - 184 to 192 / 275 to 285
+     - 92 / 139
+     - 37.6
+   * - nor_wide_pull_up_narrow
+     - nor_wide with Mc1 0.84
+     - 213 / 347
+     - 185 to 193 / 277 to 287
+     - 98 / 154
+     - 37.5
+   * - nor_widest
+     - rst's pfet 1.68, D's and D_N's pfets 1.05, Mc1 1.05
+     - 180 / 291
+     - 167 to 173 / 248 to 257
+     - 98 / 166
+     - 38.2
+
+At ss the first drawing's probe could not set the latch for its release
+runs, 1.1 ns after RESET_B had risen, since RESET_B's recovery was longer
+than that. We redrew the cell with the release step (20 sites, 31.97 um²).
+
+On that second drawing the bench failed at ss in another way. A 150 ps A
+pulse, the specification's, no longer set the latch, because the narrowest A
+pulse that sets it had grown to 204 ps at ss: xb now carried the junctions of
+Mc1's two fingers, and xf must rise through the feedback inverter before A
+falls, or the hold branch is not on when the set branch lets go. The second
+round of probes ran on the extracted netlist of the second drawing, each step
+listed against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - change
+     - narrowest A pulse tt / ss
+     - set tt / ss
+     - release tt / ss
+     - recovery tt / ss
+   * - drawn
+     - none
+     - 127 / 204
+     - 139 / 230
+     - 165 to 170 / up to 261
+     - 308 / 512
+   * - set_wide
+     - set stack 0.84
+     - 102 / 157
+     - 113 / 183
+     - 171 to 178 / 263 to 273
+     - 313 / 519
+   * - set_wide_feedback
+     - set_wide, feedback pfet 0.64
+     - 98 / 146
+     - 114 / 186
+     - 173 to 180 / 266 to 276
+     - 313 / 519
+   * - set_widest
+     - set stack 1.05, feedback pfet 0.84
+     - 84 / 121
+     - 100 / 161
+     - 181 to 190 / 278 to 291
+     - 317 / 526
+   * - small_out
+     - output inverter 0.42 over 0.42
+     - 119 / 189
+     - 143 / 246
+     - 167 to 172 / 262 to 269
+     - 308 / 512
+   * - set_widest_out_084
+     - set_widest, output inverter 0.84 over 0.55
+     - 80 / 116
+     - 108 / 182
+     - 178 to 188 / 274 to 287
+     - 317 / 526
+   * - balanced
+     - set_widest_out_084 with the clrb device of the set stack at 0.84, and the release NOR's D and D_N pfets 0.84
+     - 84 / 123
+     - 114 / 193
+     - 177 to 186 / 272 to 285
+     - 256 / 419
+   * - balanced_release
+     - balanced, with the release NOR's D and D_N nfets 0.84
+     - 84 / 123
+     - 114 / 193
+     - 164 to 173 / 251 to 264
+     - 265 / 436
+
+Widening the set stack helps the set only up to a point, since every
+device on xb adds its junction to the release as well. balanced_release
+lets a 150 ps A pulse set the latch at ss with 27 ps to spare, keeps the
+release 36 ps inside its row at ss, and shortens the recovery by 15%. It
+costs the set 24.8 fJ and the release 42.8 fJ at tt into 2 fF, against 24.8
+and 41.4 fJ in the second drawing, and it puts 1.68 um of gate on each of D
+and D_N. We took it, and it is the drawn cell (20 sites, 31.97 um²). On that
+third drawing the probe's drawn step gives a narrowest A pulse of 84 ps at
+tt and 122 ps at ss, a set of 113 and 182 ps, a release of 164 to 173 and
+250 to 263 ps, and a recovery of 265 and 436 ps, within 1 ps of
+balanced_release everywhere but the set at ss, which the shorter xb wiring
+of the third drawing brought from 193 to 182 ps.
+
+The largest terms of the release are xb with its junctions and the output
+and feedback inverters' gates, armb, and the crowbar of the output inverter
+while xb rises through Mc1. The bench's energy_fj is the set and the release
+together with the D pulse's fall and the recovery of clrb, and its
+energy_hand_ratio holds it to the C·V² of the nets that swing.

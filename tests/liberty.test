@@ -398,7 +398,30 @@ test sdf-1.1 {the SDF that OpenSTA writes from each corner's Liberty annotates e
         }
     }
     set report
-} -result {tt_025C_1v80 srdr_and2_1 1 {} {} tt_025C_1v80 srdr_xor2_1 1 {} {} tt_025C_1v80 srdr_ao21_1 1 {} {} ss_100C_1v60 srdr_and2_1 1 {} {} ss_100C_1v60 srdr_xor2_1 1 {} {} ss_100C_1v60 srdr_ao21_1 1 {} {}}
+} -result {tt_025C_1v80 srdr_and2_1 1 {} {} tt_025C_1v80 srdr_xor2_1 1 {} {} tt_025C_1v80 srdr_ao21_1 1 {} {} tt_025C_1v80 srdr_stretch_1 1 {} {} ss_100C_1v60 srdr_and2_1 1 {} {} ss_100C_1v60 srdr_xor2_1 1 {} {} ss_100C_1v60 srdr_ao21_1 1 {} {} ss_100C_1v60 srdr_stretch_1 1 {} {}}
+
+test sdf-1.1b {every timing check that OpenSTA writes for the stretcher has its check in the model, and no other} -body {
+    set report {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        set sdf [sdf::timing_checks [sdf_of [file join $root views lib skril__$corner.lib] srdr_stretch_1 checks_$corner]]
+        set model [sdf::specify_checks [file join $root views verilog srdr_stretch_1.v]]
+        lappend report [llength $sdf] [lsort $sdf] eq [lsort $model]
+    }
+    list [lindex $report 0] [expr {[lindex $report 1] eq [lindex $report 3]}] [lindex $report 4] [expr {[lindex $report 5] eq [lindex $report 7]}]
+} -result {11 1 11 1}
+
+test sdf-1.1c {a model without one of the stretcher's width checks differs from the SDF} -body {
+    set sdf [sdf::timing_checks [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_stretch_1 checks_missing]]
+    set handle [open [file join $root views verilog srdr_stretch_1.v]]
+    set text [read $handle]
+    close $handle
+    set path [file join $scratch stretch_missing.v]
+    set handle [open $path w]
+    puts $handle [regsub {\n\s*\$width\(negedge A[^\n]*} $text {}]
+    close $handle
+    set model [sdf::specify_checks $path]
+    list [llength $sdf] [llength $model] [expr {[lsort $sdf] eq [lsort $model]}]
+} -result {11 10 0}
 
 test sdf-1.2 {unconditional specify paths, as first written, take none of the SDF's conditional IOPATHs} -body {
     set iopaths [sdf::iopaths [sdf_of [file join $root views lib skril__tt_025C_1v80.lib] srdr_and2_1 unconditional]]

@@ -51,7 +51,7 @@ test limits-1.1 {each figure fails just past its share either way and passes jus
         lappend found $name $verdicts
     }
     set found
-} -result {rise_power {0 1 1 0} fall_power {0 1 1 0} energy {0 1 1 0} leakage {0 1 1 0} report_power {0 1 1 0}}
+} -result {rise_power {0 1 1 0} fall_power {0 1 1 0} energy {0 1 1 0} leakage {0 1 1 0} report_power {0 1 1 0} release {0 1 1 0}}
 
 test limits-1.2 {a bench figure of nothing or less fails whatever the model says} -body {
     list [dict get [power::item energy srdr_and2_1 tt_025C_1v80 0.0 0.0 fJ 1] pass] \
@@ -214,4 +214,45 @@ test chain-1.3 {a missing figure on either side fails} -body {
 } -result {1 1}
 
 file delete -force [file join [temporaryDirectory] power_tests]
+# The stretcher
+
+set stretch_lib [file join $cases stretch_power.lib]
+
+proc stretch_values {energy leak release} {
+    set values [dict create]
+    dict set values srdr_stretch_1_energy_fj tt_025C_1v80 $energy
+    dict set values srdr_stretch_1_leak_pw tt_025C_1v80 $leak
+    dict set values srdr_stretch_1_release_d_ps tt_025C_1v80 $release
+    return $values
+}
+
+test stretch-1.1 {the set from A, the release from D, their falls and the load's C V2 against energy_fj, and D's delay against release_d_ps} -body {
+    # 20 + 30 + 5 + 15.3 fJ, D's fall read at the bench's 22.5 ps slew
+    # between 15 fJ at 10 ps and 25 fJ at 350 ps, + 2 fF * 1.8 V * 1.8 V
+    # = 76.85 fJ; 0.05 nW; 200 ps
+    set items [power::stretch_check srdr_stretch_1 tt_025C_1v80 $stretch_lib [stretch_values 76.85 50 200]]
+    lmap item $items {list [dict get $item name] [format %.2f [dict get $item model]] [dict get $item pass]}
+} -result {{srdr_stretch_1/tt_025C_1v80/energy 76.85 1} {srdr_stretch_1/tt_025C_1v80/leakage 50.00 1} {srdr_stretch_1/tt_025C_1v80/release 200.00 1}}
+
+test stretch-1.2 {D_N's larger release energy and slower delay are not taken for D's} -body {
+    set items [power::stretch_check srdr_stretch_1 tt_025C_1v80 $stretch_lib [stretch_values 86.85 50 250]]
+    lmap item $items {dict get $item pass}
+} -result {0 1 0}
+
+test stretch-1.3 {a Liberty without D's clear delay fails} -body {
+    set path [variant $stretch_lib nodelay {cell_fall cell_fell}]
+    fails {power::stretch_check srdr_stretch_1 tt_025C_1v80 $path [stretch_values 76.85 50 200]} {*no cell_fall table related to D}
+} -result 1
+
+test stretch-1.4 {a bench without release_d_ps fails} -body {
+    set values [stretch_values 76.85 50 200]
+    dict unset values srdr_stretch_1_release_d_ps
+    fails {power::stretch_check srdr_stretch_1 tt_025C_1v80 $stretch_lib $values} {*no srdr_stretch_1_release_d_ps at tt_025C_1v80}
+} -result 1
+
+test stretch-1.5 {a Liberty without D's own fall energy fails} -body {
+    set path [variant $stretch_lib nofall {"0.015, 0.025" "0.015"}]
+    fails {power::stretch_check srdr_stretch_1 tt_025C_1v80 $path [stretch_values 76.85 50 200]} {*is not one row over its slews}
+} -result 1
+
 cleanupTests

@@ -243,7 +243,7 @@ source [file join $tests_dir lib magic.tcl]
 set run [file join $root build tests template]
 file delete -force $run
 set written [dict create]
-foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1} {
+foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1 srdr_stretch_1} {
     set gds [file join $run $cell $cell.gds]
     dict set written $cell [list [catch {magic_script gds.tcl [file join $run $cell] [list CELL $cell GDS $gds]}] [file exists $gds]]
 }
@@ -263,7 +263,7 @@ proc our_mismatches {values {cell ""}} {
 }
 
 set index 0
-foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1} {
+foreach cell {srdr_and2_1 srdr_xor2_1 srdr_ao21_1 srdr_stretch_1} {
     incr index
     test magic-1.$index.1 "Magic writes $cell's GDS from its .mag" -body {
         dict get $written $cell

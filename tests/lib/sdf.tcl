@@ -131,6 +131,11 @@ proc sdf::specify_paths {path} {
                 lappend found [list $module [squeeze $condition] $from $to]
             } elseif {[regexp {^\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=} $line -> from to]} {
                 lappend found [list $module {} $from $to]
+            } elseif {[regexp {^\(\s*(?:posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*1'b[01]\s*\)\s*\)\s*=} $line -> from to]} {
+                # An edge-sensitive path takes an IOPATH of its ports
+                lappend found [list $module {} $from $to]
+            } elseif {[regexp {^\$(width|recrem)\s*\(} $line]} {
+                continue
             } else {
                 error "sdf: cannot read the specify line '$line' of $path"
             }
@@ -154,4 +159,40 @@ proc sdf::unmatched {iopaths paths} {
         set iopath
     }]
     return [list $lonely_paths $lonely_iopaths]
+}
+
+# Every timing check of an SDF file as {celltype kind event ...}, the events
+# squeezed, such as {srdr_stretch_1 WIDTH (posedgeA)}.
+proc sdf::timing_checks {path} {
+    set text [contents $path]
+    set found {}
+    set starts [lmap block [regexp -all -inline -indices {\(CELL\s} $text] {lindex $block 0}]
+    lappend starts [string length $text]
+    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        set body [string range $text $start [expr {$next - 1}]]
+        regexp {^\(CELL\s*\(CELLTYPE\s+"([^"]+)"\)} $body -> celltype
+        foreach {- kind events} [regexp -all -inline {\((WIDTH|RECOVERY|REMOVAL)\s+((?:\((?:posedge|negedge)\s+\w+\)\s*)+)} $body] {
+            lappend found [list $celltype $kind {*}[lmap event [regexp -all -inline {\([^)]*\)} $events] {squeeze $event}]]
+        }
+    }
+    return $found
+}
+
+# The timing checks of a Verilog model in the same form: $width gives one
+# WIDTH, and $recrem gives a RECOVERY and a REMOVAL of the same events.
+proc sdf::specify_checks {path} {
+    set text [contents $path]
+    set found {}
+    foreach {- module body} [regexp -all -inline {module\s+(\w+)\s*\(.*?specify(.*?)endspecify} $text] {
+        foreach line [split $body \n] {
+            set line [string trim $line]
+            if {[regexp {^\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin]} {
+                lappend found [list $module WIDTH "($edge$pin)"]
+            } elseif {[regexp {^\$recrem\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin clock_edge clock]} {
+                lappend found [list $module RECOVERY "($edge$pin)" "($clock_edge$clock)"] \
+                    [list $module REMOVAL "($edge$pin)" "($clock_edge$clock)"]
+            }
+        }
+    }
+    return $found
 }

@@ -16,8 +16,9 @@ layout, LEF, Liberty at each corner, Verilog and benches.
 | srdr_and2_1 | A, A_N, B, B_N -> X, X_N | X = A·B, X_N = A_N + B_N | every view and its benches, every row of the cell met at both corners |
 | srdr_xor2_1 | A, A_N, B, B_N -> X, X_N | X = A·B_N + A_N·B, X_N = A·B + A_N·B_N | every view and its benches, every row of the cell met at both corners but four of its chain bench, listed in `signoff/pending` |
 | srdr_ao21_1 | A1, A1_N, A2, A2_N, B1, B1_N -> X, X_N | X = B1 + A1·A2, X_N = B1_N·(A1_N + A2_N) | every view and its benches, every row of the cell met at both corners but chain_energy_ratio, listed in `signoff/pending` |
+| srdr_stretch_1 | A, D, D_N, RESET_B -> X | X sets on a rising edge of A, and clears on a pulse of D or D_N or while RESET_B is low | every view and its bench |
 
-The other cells of the plan (the stretcher, the drive and entry cells, the
+The other cells of the plan (the drive and entry cells, the
 capture latch and the clocked domino cell) and the 4-bit block are listed in
 `signoff/pending` until they are built.
 
@@ -97,6 +98,50 @@ to 90 ps and no row of the cell got worse.
 The bench entries in `benches/bench.tcl` name each cell's stack nodes with the
 rails they feed and the inputs of their paths, which the reset rule reads, and
 the glitches and late cases of its case bench.
+
+## How srdr_stretch_1 works
+
+The stretcher holds an early operand for a consumer whose other inputs come
+late, as in the adder paper's Figure 4. A rising edge of A sets X, and X
+stays high until the consumer's output pair, wired to D and D_N, fires and
+releases it. RESET_B clears it at power-up. It is static CMOS: a latch with
+an arming latch in front, not an SRDR stage.
+
+| pin | direction | function |
+|---|---|---|
+| A | input | sets X on its rising edge, once per pulse |
+| D, D_N | input | a pulse on either clears X (the consumer's outputs) |
+| RESET_B | input | clears X while low |
+| X | output | the stretched operand |
+
+The release NOR makes clrb, which is low while D, D_N or the inverse of
+RESET_B is high. The arming latch is a pair of NAND2s. arm is high while A is
+low, and falls if a release comes while A is still high, so the cell sets
+only once per A pulse (DR4). The set-reset gate pulls xb low through A, arm
+and clrb, holds it through the feedback inverter's xf and clrb, and lets clrb
+pull it high, so the clear wins over the set. X is xb inverted.
+
+| device | W/L (um) | why |
+|---|---|---|
+| set stack A, arm, clrb (nfet_01v8) | 1.05/0.15, 1.05/0.15, 0.84/0.15 | a three-high stack that must latch within a 150 ps A pulse at ss |
+| feedback inverter | pfet 0.84/0.15, nfet 0.42/0.15 | xf must turn the hold branch on before A falls |
+| release pull-up Mc1, gated by clrb | 1.26/0.15 in two fingers | the release from D within 300 ps at ss |
+| release NOR pfets: rst, D_N, D | 1.26/0.15 in two fingers, 0.84/0.15, 0.84/0.15 | clrb must rise quickly after a release, or the next A is lost (the recovery) |
+| release NOR nfets on D and D_N | 0.84/0.15 | the release |
+| output inverter | pfet 0.84/0.15, nfet 0.55/0.15 | X into an SRDR input with its wire, with little load on xb |
+| reset inverter, the rst nfet of the NOR, arming NANDs, hold branch | 0.42/0.15 | minimum |
+
+The Liberty model is an ff group clocked on A with next_state "1" and clear
+"D|D_N|!RESET_B", which is what the circuit does in every DC state. Before
+the layout was drawn we tried it in signoff, OpenSTA and Yosys, and
+`reports/stretch_model_trial.md` records what each said. The Liberty gives
+the set from A (rising_edge), the clears from D, D_N and RESET_B, the
+minimum pulse widths of A (high and low), D, D_N and RESET_B, and the
+recovery and removal of each clear pin against A. A rising A is ignored
+until clrb has risen again after a clear, so each recovery is a few hundred
+ps and each removal is the same offset with the sign turned, negative. The
+Verilog model writes the pair in one `$recrem`. `doc/sizing.rst` tells how
+the devices were sized.
 
 ## Building and testing
 
@@ -201,10 +246,12 @@ that everything that failed is on the pending list `signoff/pending`, which
 CI prints on every run. The specification is the locked
 `signoff/skril.limits.toml`.
 
-On srdr_and2_1, srdr_xor2_1 and srdr_ao21_1 the drc, abutment, lvs, pex,
-lef, original, liberty, logic, arcs, rebuilt and faults checks pass in the
-run that `make test` makes, and so does every spec row of their pulse
-benches, limits benches, reset rules and case benches
+On srdr_and2_1, srdr_xor2_1, srdr_ao21_1 and srdr_stretch_1 the drc,
+abutment, lvs, pex, lef, original, liberty, logic, arcs, rebuilt and faults
+checks pass in the run that `make test` makes, and every row of the
+stretcher's bench passes at both corners. The stretcher's faults entry
+`stretch_loop_cut` is caught by hold_pct. On the SRDR cells every spec row
+of their pulse benches, limits benches, reset rules and case benches passes
 (`benches/CELL_cases.spice`, the second review's glitch and late-input cases)
 at both corners. Of the chain benches, srdr_and2_1 and srdr_ao21_1 meet every
 row but chain_energy_ratio, and srdr_xor2_1 misses chain_peak_pct,
@@ -227,8 +274,15 @@ still compared. It applies to the whole library, so `make power`, the last
 step of `make test`, holds every cell's power model to its own bench (see
 Power model below).
 
-signoff's arcs check does not simulate the min_pulse_width entries of these
-cells. It tries a pulse width only where the pulse leaves a lasting change in
+On the stretcher, signoff's arcs check simulates every recovery, removal
+and pulse width of the Liberty and finds the cell working at each. Where it
+also tries a value 30% short, the cell fails there, as it should. It does not simulate the energy of X ("no allowed
+input sequence shows them"), and `make power` holds the stretcher's set,
+release and input-fall energies, with the load's C·V², to the bench's
+energy_fj instead.
+
+signoff's arcs check does not simulate the min_pulse_width entries of the
+SRDR cells. It tries a pulse width only where the pulse leaves a lasting change in
 the outputs, and a combinational model never shows one, so it lists the
 fourteen entries as not simulated. The pending row
 `library:tool:min_pulse_width_unsimulated` keeps that open, and our own rows
@@ -312,6 +366,21 @@ falls on its own through the cell's reset, width_ps after it rose (234 ps at
 tt for a 150 ps input in the signoff run of `make test`). The falling arc
 gives the output's fall only for an input held high past that reset, and then
 the output falls that delay after the input.
+
+### Stretcher
+
+`char/stretch.tcl` characterises srdr_stretch_1 in one ngspice session and
+its leakage in a second. Each run first releases RESET_B and, for the clear
+arcs, sets the latch with an A pulse, then times the measured edge over the
+table's slews and loads. A clear arc keeps the slower of its two side
+states, A low or A high. The set (A rising) and the release (D or D_N
+rising) give the internal power on X, and the falls of A and D, which X does
+not follow, give the input pins' own internal power. Leakage comes from an
+operating point with each latch state held by `.nodeset`. Each pulse width,
+recovery and removal is bisected inside ngspice at the 50 ps quick slew down
+to 1 ps, from an end where the cell fails to one where it works, and written
+5% above the edge found, at least 2 ps. A search that is not bracketed at its
+two ends stops the characterisation.
 
 ### Power model
 
@@ -560,6 +629,40 @@ to the pulse bench's energy_code11_fj at tt within 5%, which ties the chain's
 energies to the pulse bench's, and `tests/chain.test` holds the chain's slew
 measure to an ngspice ramp of known slew within 1 ps.
 
+### Stretcher bench
+
+`benches/stretch.tcl` writes `benches/srdr_stretch_1_tb.spice`, and
+`benches/stretch_measure.tcl` reads its waveforms back. One stretcher, xdut,
+runs a fixed list of 2 ns windows twice, once with its latch set at power-up
+and once clear by `.ic`, each starting with RESET_B low for 1 ns. The
+windows set X with the specification's 150 ps A pulse and release it by D,
+by D_N and by RESET_B, hold A high for 1.2 ns while D or D_N releases X,
+bring an A pulse while a clear is held across it, release with no A, and
+release at 300 ps, 1 and 1.3 ns after A. Beside it, two stretchers feed A
+and A_N of an srdr_xor2_1 whose outputs are their D and D_N, and B or B_N
+comes 600 ps after the operand, over every code twice and again with the
+operand held past the xor's evaluation.
+
+| figure | meaning |
+|---|---|
+| evals | A pulses on xdut |
+| wrong | events after which X is not the stretched value |
+| hold_pct | lowest X from its first crossing of 90% of vdd until the release |
+| release_ps | greatest delay from D or D_N crossing half swing to X below half swing |
+| idle_pct, rest_pct | highest X with no A pulse after RESET_B, and at the end of each window |
+| extra | settings of X beyond one per A pulse |
+| pair_wrong, pair_extra | xor2 evaluations that disagree with the function, and its extra pulses |
+| energy_fj | supply energy of a set and a release into 2 fF, less leakage |
+| energy_hand_fj, energy_hand_ratio | C·V² of the nets that swing once in that window, and energy_fj over it |
+| leak_pw | leakage with X low |
+| release_d_ps, release_d_n_ps, release_reset_b_ps | each release pin's greatest delay |
+
+RESET_B is the power-up clear, so its low pulses here are 700 ps wide and
+its delay is printed on its own rather than taken into release_ps, which
+times the release by the consumer's pair. The narrowest RESET_B pulse is in
+the Liberty (242 ps at tt, 418 ps at ss), well over the 150 ps of a
+release.
+
 ### Planted faults
 
 Each fault is a patch under `tests/faults/` that changes the schematic, the
@@ -574,6 +677,7 @@ plants it in a copy and expects a row to fail.
 | the same | rails_min | 0 |
 | pfet of the reset NOR gated by VGND instead of X, a ratioed NOR | reset_rule | 0 |
 | dt precharge 0.3 um long instead of 0.15 | chain_rest_pct at ss | 41.3% |
+| srdr_stretch_1's hold branch (Ms3 and Mh3) gated by VGND instead of xf, so X follows A | srdr_stretch_1_hold_pct | 0.004% at tt (97.6% or more drawn) |
 
 The last two come from a random draw of single-device faults on the
 extracted cell, whose survivors met every row at both corners. The ratioed
@@ -643,6 +747,32 @@ writes related_pin first, so the Verilog models were not affected.
 | loop width at tt and ss (ps) | 223.3, 373.3 | | 203.1, 349.3 | | `make`, Liberty of each corner |
 | drive_pct at tt and ss (% of vdd) | 95.1, 93.4 | | 97.8, 98.0 | | the signoff run of `make test`, against 90 |
 | fire_width_ps at tt and ss (ps) | 75, 110 | | 65, 90 | | the same run, against 110 |
+
+The stretcher's figures come from the typical and slow Liberty (delays at
+22.5 ps input slew into 2 fF, as the Verilog models take them) and from its
+bench in the signoff run of `make test`.
+
+| figure | tt | ss | run |
+|---|---|---|---|
+| area (um²) | 31.97 | | the LEF size, 20 sites |
+| set, A to X (ps) | 112 | 181 | `make`, Liberty of each corner |
+| release, D and D_N to X (ps) | 172, 175 | 262, 267 | `make`, Liberty of each corner |
+| clear, RESET_B to X (ps) | 356 | 582 | `make`, Liberty of each corner |
+| input capacitance, A, D, D_N, RESET_B (fF) | 4.56, 2.70, 2.68, 2.06 | 4.48, 2.56, 2.54, 2.03 | `make`, Liberty of each corner |
+| narrowest pulse, A high, A low, D, D_N, RESET_B low (ps) | 88, 201, 90, 92, 242 | 128, 319, 140, 136, 418 | `make`, Liberty of each corner |
+| recovery and removal of D against A (ps) | 279, -250 | 458, -411 | `make`, Liberty of each corner |
+| recovery and removal of D_N against A (ps) | 306, -275 | 498, -446 | `make`, Liberty of each corner |
+| recovery and removal of RESET_B against A (ps) | 355, -319 | 582, -523 | `make`, Liberty of each corner |
+| hold_pct (% of vdd) | 99.99 | 97.57 | the signoff run of `make test`, srdr_stretch_1_tb, against 90 |
+| release_ps (ps) | 174.8 | 267.4 | the same run, against 300 |
+| energy per stretched operand, 2 fF (fJ) | 103.9 | 80.6 | the same run |
+| leakage with X low (pW) | 54.3 | 62.8 | the same run |
+
+A stretched operand costs more than an SRDR evaluation of srdr_and2_1, and
+most of it is the release: xb with its junctions and the gates of both
+inverters swings on every operand, and clrb swings twice. `doc/sizing.rst`
+gives the trade of each device against the set, the release and the
+recovery.
 
 srdr_and2_1 gives both rails of its result, so it does the work of an AND and
 an OR, and its delay includes no clocking overhead. The sizing study of
