@@ -8,18 +8,20 @@ on this page was taken that way.
 
 ## Stages
 
-The spec and faults rows are signoff's own times in the two whole CI runs
-below. Characterisation and the benches run one ngspice thread each, so their
+The arcs, spec and faults rows are signoff's own times in the two whole CI
+runs of e33b76d below. Characterisation and the benches run one ngspice thread each, so their
 time hardly depends on the core count, and the two columns differ by the
 machine's run-to-run spread of about 10%.
 
-This round added srdr_xor2_1 and srdr_ao21_1, whose characterisation,
-searches and benches are the new rows below. They were timed in our built
-working copy of commit f953931, each command held to one core of 4 to 7 with
-`taskset` (the unit tests to cores 4 and 5) while the 2-core CI run used
-cores 0 and 1. Those rows have no 2-core figure of their own, since one
-thread gives the same time on either machine. The srdr_and2_1 rows and the
-CDL, GDS, LEF, extraction, Liberty and power rows come from earlier rounds.
+This round added srdr_stretch_1, whose characterisation and bench are the
+last rows below. They were timed in our built working copy of commit e33b76d,
+each command held to one core of 4 to 7 with `taskset` (the unit tests to
+cores 6 and 7) while the 2-core CI run used cores 0 and 1. The srdr_xor2_1
+and srdr_ao21_1 rows were timed the same way in the round before, in a copy
+of commit f953931, and the srdr_and2_1 rows and the CDL, GDS, LEF,
+extraction, Liberty and power rows come from earlier rounds. Rows timed on
+one thread have no 2-core figure of their own, since one thread gives the
+same time on either machine.
 
 | stage | command | 8 cores (s) | 2 cores (s) |
 |---|---|---|---|
@@ -41,9 +43,12 @@ CDL, GDS, LEF, extraction, Liberty and power rows come from earlier rounds.
 | case benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_cases --corner tt_025C_1v80` | 14 and 15 | one thread each |
 | limits benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_limits --corner tt_025C_1v80` | 77 and 63 | one thread each |
 | chain benches of srdr_xor2_1 and srdr_ao21_1 at tt | `signoff sim ... CELL_chain --corner tt_025C_1v80` | 30 and 33 | one thread each |
-| unit tests, one file after another, 387 tests | `make unit`, held to cores 4 and 5 | 195 | one file at a time |
-| spec check, both corners | signoff's spec line in the CI log | 218 | 653 |
-| faults check, six planted faults | signoff's faults line in the CI log | 126 | 209 |
+| characterisation of srdr_stretch_1 at tt, one thread, both decks | `tclsh char/stretch.tcl srdr_stretch_1 tt_025C_1v80 build/extracted/srdr_stretch_1.spice FOLDER` | 189 | one thread |
+| pulse bench of srdr_stretch_1 at tt | `signoff sim signoff/skril.toml srdr_stretch_1_tb --corner tt_025C_1v80` | 82 | one thread |
+| unit tests, one file after another, 463 tests | `make unit`, held to cores 6 and 7 | 238 | one file at a time |
+| arcs check, four cells | signoff's arcs line in the CI log | 73 | 347 |
+| spec check, both corners | signoff's spec line in the CI log | 216 | 738 |
+| faults check, seven planted faults | signoff's faults line in the CI log | 109 | 288 |
 | power check and its two planted faults | `make power` | 1.6 | 1.3 |
 
 The search on the extracted cell ends in two rounds, since every input
@@ -55,16 +60,28 @@ the unit tests' case files the longest chain of the build.
 
 | machine | command | build (s) | whole run (s) |
 |---|---|---|---|
-| 8 cores | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of f953931 | 655 | 1194 |
-| 2 cores | the same under `taskset -c 0,1` in a fresh clone of 967c5bb | 1292 | 2330 |
+| 8 cores | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of e33b76d | 721 | 1257 |
+| 2 cores | the same under `taskset -c 0,1` in a fresh clone of e33b76d | 1382 | 2615 |
 
 Both runs ended SIGNOFF OPEN with only listed rows open, the power check
-passing its 30 items and 387 unit tests passing. The second commit changed
-only documents and `signoff/pending`. The projection for a 2-core machine is
-therefore about 39 minutes, against the 50-minute budget.
+passing its 36 items and 463 unit tests passing. The commit after e33b76d
+changes only this page. The projection for a 2-core machine is therefore
+about 44 minutes, against the 50-minute budget.
 
-srdr_xor2_1 and srdr_ao21_1 took the 2-core run from 13 to 39 minutes. The
-build grew from 311 to 1292 s, most of it characterisation: srdr_ao21_1 has
+srdr_stretch_1 took the 2-core run from 39 to 44 minutes. Its
+characterisation is 189 s a corner on one thread and runs beside the others
+in the build, which grew from 1292 to 1382 s. Its bench adds 82 s a corner
+to the spec check, its loop-cut fault re-simulates the bench at both corners
+in the faults check, and 76 unit tests came with it. The block bench of the
+next issue cannot fit in the 6 minutes left under the budget at this rate,
+so the characterisation of srdr_ao21_1 and the arcs check, 347 s on two
+cores, are the first places to look for time.
+
+The 2-core run before this round, of commit 967c5bb, took 2330 s with a
+1292 s build.
+
+In the round before, srdr_xor2_1 and srdr_ao21_1 took the 2-core run from 13
+to 39 minutes. The build grew from 311 to 1292 s, most of it characterisation: srdr_ao21_1 has
 six arcs in sixteen side states (its B1 arc alone in six) and eight codes,
 and takes 446 s a corner on one thread against 154 s for srdr_and2_1. The
 spec check grew from 124 to 653 s with six more benches a corner, of which
