@@ -477,27 +477,20 @@ against A, and its removal is the same offset with the sign turned.
 The first drawing (18 sites) had the set stack at 0.64 um, the output
 inverter at 1.26 um in two fingers over 0.64 um, every NOR device at
 0.42 um and Mc1 at 0.84 um. Its release from D took 202 to 210 ps at tt into
-2 fF and about 320 ps at ss, over the bench's 300 ps, and clrb took 390 ps
-to reach half swing at tt, which made the recovery 425 ps at tt and 790 ps
-at ss.
-
-The release runs from D through the NOR to clrb, through the pull-up Mc1 to
-xb, and through the output inverter to X. The recovery is the time clrb
-needs to rise again after D falls, because a rising A that finds clrb still
-low disarms the latch and is lost. That is the Liberty's recovery of D
-against A, and its removal is the same offset with the sign turned. On the
-first drawing (18 sites, every NOR device at 0.42 um and Mc1 at 0.84 um) the
-release from D took 202 to 210 ps at tt into 2 fF and about 320 ps at ss,
-over the bench's 300 ps, and clrb took 390 ps to reach half swing at tt,
-which made the recovery 425 ps at tt and 790 ps at ss.
+2 fF, and clrb rose so slowly through the NOR's three series 0.42 um pfets
+that the recovery of D was 425 ps at tt and 793 ps at ss (the probe's drawn
+step at tt, and char/stretch.tcl's search on that drawing at ss). At ss the
+bench's 150 ps A pulses lost their sets (hold_pct 8.8%, in a signoff sim
+run of the bench on that drawing), and the nor_top step below, which leaves
+the release devices as drawn, releases in 316 to 326 ps, over the bench's
+300 ps.
 
 We resized with ``doc/sizing/stretch_probe.tcl``, which edits the device
 widths of an extracted netlist with their junctions and measures each step
 at both corners. Each step of the first round below lists its change from
 the first drawing, on that drawing's extracted netlist. The first two
 drawings are not kept in the repository, so the tables of the first two
-rounds stand as those probe runs gave them.
-Times are in ps; the release is into 2 fF with A low and with A high, and
+rounds stand as those probe runs gave them. Times are in ps; the release is into 2 fF with A low and with A high, and
 its energy is the supply energy of the release with A low.
 
 .. list-table::
