@@ -383,19 +383,26 @@ proc measure::print {figures} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/measure.tcl CELL"
+# The entry of a post script: CELL on the command line, signoff's folder and
+# netlist in the environment, and every figure that figures gives printed.
+# Exits 2 on a wrong call and 1 on any error.
+proc measure::post {name figures arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh benches/$name.tcl CELL"
         exit 2
     }
     foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST} {
-        if {![info exists env($variable)]} {
+        if {![info exists ::env($variable)]} {
             puts stderr "measure: $variable is not set"
             exit 2
         }
     }
-    if {[catch {measure::print [measure::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST)]} message]} {
+    if {[catch {print [$figures [lindex $arguments 0] $::env(SIGNOFF_DIR) [parameters] $::env(SIGNOFF_NETLIST)]} message]} {
         puts stderr $message
         exit 1
     }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    measure::post measure measure::figures $argv
 }

@@ -301,18 +301,5 @@ proc stretch::figures {cell folder params netlist} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/stretch_measure.tcl CELL"
-        exit 2
-    }
-    foreach variable {SIGNOFF_DIR SIGNOFF_NETLIST} {
-        if {![info exists env($variable)]} {
-            puts stderr "measure: $variable is not set"
-            exit 2
-        }
-    }
-    if {[catch {measure::print [stretch::figures [lindex $argv 0] $env(SIGNOFF_DIR) [measure::parameters] $env(SIGNOFF_NETLIST)]} message]} {
-        puts stderr $message
-        exit 1
-    }
+    measure::post stretch_measure stretch::figures $argv
 }

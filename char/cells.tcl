@@ -112,6 +112,11 @@ proc cells::get {cell} {
     return [dict get $cells $cell]
 }
 
+proc cells::is_stretch {cell} {
+    set info [get $cell]
+    return [expr {[dict exists $info kind] && [dict get $info kind] eq "stretch"}]
+}
+
 proc cells::names {} {
     variable cells
     return [dict keys $cells]

@@ -256,7 +256,7 @@ proc liberty::write {corner_name output folder cells} {
     set stretchers [dict create]
     foreach cell $cells {
         set path [file join $folder $cell $corner_name results.txt]
-        if {[dict exists [cells::get $cell] kind] && [dict get [cells::get $cell] kind] eq "stretch"} {
+        if {[cells::is_stretch $cell]} {
             set figures [stretch::read $path $cell $vdd]
             if {[dict get $figures corner] ne $corner_name} {
                 error "liberty: $path holds the corner [dict get $figures corner], not $corner_name"
@@ -278,24 +278,23 @@ proc liberty::write {corner_name output folder cells} {
         dict set all $cell $figures
         dict set loops $cell [results::loop_width $figures $cell]
     }
-    if {[dict size $loops]} {
-        set width [results::test_pulse_width [dict values $loops]]
-        dict for {cell figures} $all {
-            set used [dict get $figures test_pulse]
-            if {$used eq "" || [dict get $used width] != $width} {
-                error "liberty: the transition runs of $cell used a test pulse of [expr {$used eq "" ? "no" : [dict get $used width]}] ps, not $width ps, the narrowest loop width of the cells written here"
-            }
+    set width [results::test_pulse_width [dict values $loops]]
+    dict for {cell figures} $all {
+        set used [dict get $figures test_pulse]
+        if {$used eq "" || [dict get $used width] != $width} {
+            error "liberty: the transition runs of $cell used a test pulse of [expr {$used eq "" ? "no" : [dict get $used width]}] ps, not $width ps, the narrowest loop width of the cells written here"
         }
-        dict for {cell loop} $loops {
-            lappend lines "  /* Loop width of $cell: [format %.1f $loop] ps at half swing. */"
-        }
-        lappend lines "  /* Each max_transition run pulses its inputs $width ps wide at half swing, the narrowest loop width above. */"
     }
+
+    dict for {cell loop} $loops {
+        lappend lines "  /* Loop width of $cell: [format %.1f $loop] ps at half swing. */"
+    }
+    lappend lines "  /* Each max_transition run pulses its inputs $width ps wide at half swing, the narrowest loop width above. */"
     foreach cell $cells {
         if {[dict exists $all $cell]} {
             lappend lines {*}[indent [cell $cell [dict get $all $cell] $vdd $edge] 1]
         } else {
-            lappend lines {*}[indent [stretch::liberty_cell $cell [dict get $stretchers $cell] $vdd] 1]
+            lappend lines {*}[indent [stretch::liberty_cell $cell [dict get $stretchers $cell]] 1]
         }
     }
     lappend lines "\}"

@@ -274,19 +274,27 @@ proc power::total_power {log} {
     return [lindex $words 3]
 }
 
-# Every item of one cell at one corner, each with its verdict.
-proc power::check {cell corner liberty values folder} {
+# The bench's point at a corner: its params and vdd, its slew (20 to 80%,
+# ns) and load (pF), and the load's C V2 (J).
+proc power::bench_point {corner} {
     variable root
-    variable typical
     set settings [corners::get [file join $root signoff skril.limits.toml] $corner]
     set params [dict get $settings params]
     set vdd [dict get $settings vdd]
-    set slew [expr {[dict get $params t_edge] * 0.6 / 0.8 * 1e9}]
-    set load [expr {[dict get $params c_load] * 1e12}]
+    return [dict create params $params vdd $vdd \
+        slew [expr {[dict get $params t_edge] * 0.6 / 0.8 * 1e9}] \
+        load [expr {[dict get $params c_load] * 1e12}] \
+        load_energy [expr {[dict get $params c_load] * $vdd * $vdd}]]
+}
+
+# Every item of one cell at one corner, each with its verdict.
+proc power::check {cell corner liberty values folder} {
+    variable typical
+    set point [bench_point $corner]
+    dict with point {}
 
     set items {}
     lassign [costliest $liberty $cell $slew $load] related output rise fall
-    set load_energy [expr {[dict get $params c_load] * $vdd * $vdd}]
     lappend items [item rise_power $cell $corner $rise [expr {[figure $values $cell energy_fire_fj $corner] * 1e-15}] fJ 1e15]
     lappend items [item fall_power $cell $corner $fall [expr {[figure $values $cell energy_reset_fj $corner] * 1e-15}] fJ 1e15]
     lappend items [item energy $cell $corner [expr {$rise + $fall + $load_energy}] [expr {[figure $values $cell energy_fj $corner] * 1e-15}] fJ 1e15]
@@ -352,17 +360,12 @@ proc power::input_energy {path cell pin slew} {
 # energy_fj, and the release from D against the bench's, at the bench's slew
 # and load.
 proc power::stretch_check {cell corner liberty values} {
-    variable root
-    set settings [corners::get [file join $root signoff skril.limits.toml] $corner]
-    set params [dict get $settings params]
-    set vdd [dict get $settings vdd]
-    set slew [expr {[dict get $params t_edge] * 0.6 / 0.8 * 1e9}]
-    set load [expr {[dict get $params c_load] * 1e12}]
+    set point [bench_point $corner]
+    dict with point {}
     set output [lindex [dict get [cells::get $cell] outputs] 0]
     set set_energy [expr {[verilog::lookup [pin_table $liberty $cell $output A rise_power] $slew $load] * 1e-12}]
     set release_energy [expr {[verilog::lookup [pin_table $liberty $cell $output D fall_power] $slew $load] * 1e-12}]
     set falls [expr {[input_energy $liberty $cell A $slew] + [input_energy $liberty $cell D $slew]}]
-    set load_energy [expr {[dict get $params c_load] * $vdd * $vdd}]
     set release [expr {[verilog::lookup [pin_table $liberty $cell $output D cell_fall] $slew $load] * 1e-9}]
     return [list \
         [item energy $cell $corner [expr {$set_energy + $release_energy + $falls + $load_energy}] [expr {[figure $values $cell energy_fj $corner] * 1e-15}] fJ 1e15] \
@@ -433,8 +436,7 @@ proc power::main {liberty_folder values_path cells} {
     foreach cell $cells {
         foreach corner [dict keys [corners::read [file join $root signoff skril.limits.toml]]] {
             set liberty [file join $liberty_folder skril__$corner.lib]
-            set info [cells::get $cell]
-            if {[dict exists $info kind] && [dict get $info kind] eq "stretch"} {
+            if {[cells::is_stretch $cell]} {
                 lappend items {*}[stretch_check $cell $corner $liberty $values]
             } else {
                 lappend items {*}[check $cell $corner $liberty $values [file join $root build power]]

@@ -31,7 +31,7 @@ namespace eval stretch {
     variable arc_start 2.7
     variable settle 1.0
     variable energy_settle 3.0
-    variable scan_settle 0.8
+    variable search_settle 0.8
 
     # Constraint searches, in ps: the ends of each kind's bisection and the
     # step at which it stops.
@@ -44,9 +44,10 @@ namespace eval stretch {
     }
     variable fine_step 1
 
-    # A constraint is written this much above the edge that the scan found,
-    # at least min_margin ps, so that the cell still works at the written
-    # value with each netlist that differs from ours by the scan's step.
+    # A constraint is written this much above the edge that the search
+    # found, at least min_margin ps, so that the cell still works at the
+    # written value with a netlist that differs from ours by the search's
+    # step.
     variable margin 0.05
     variable min_margin 2
 }
@@ -158,10 +159,6 @@ proc stretch::arc_runs {cell corner} {
                 if {$related eq "RESET_B"} {
                     dict set waves RESET_B [list {*}[reset_until $vdd $stretch::release] $start $vdd [expr {$start + $ramp}] 0]
                 } else {
-                    set base [dict get $waves $related]
-                    if {[lindex $base end] != 0} {
-                        error "stretch: the $related edge of a $state run must start low"
-                    }
                     dict set waves $related [edge_wave $vdd $in $start $ramp]
                 }
                 set stop [expr {$start + $ramp + $settle}]
@@ -217,8 +214,9 @@ proc stretch::input_energy_runs {cell corner} {
     return $runs
 }
 
-# Supply energy of a set (from A) and of a release (from D, D_N or RESET_B)
-# at each grid point, with A low when the release comes.
+# Supply energy of a set (from A) and of a release (from D or D_N) at each
+# grid point, with A low when the release comes. RESET_B clears only at
+# power-up, so the Liberty gives it no energy.
 proc stretch::energy_runs {cell corner} {
     variable arc_start
     variable energy_settle
@@ -357,6 +355,15 @@ proc stretch::probe_pulse {start ramp vdd} {
         "let u1 = $vdd - v1"]
 }
 
+# The probe pulse's points after its start: high, or low for an inverted
+# pulse on a pin that rests high.
+proc stretch::probe_points {sense vdd} {
+    if {$sense eq "high"} {
+        return [list {$&t1} {$&v1} {$&t2} {$&v1} {$&t3} 0]
+    }
+    return [list {$&t1} {$&u1} {$&t2} {$&u1} {$&t3} $vdd]
+}
+
 proc stretch::constant {points} {
     set words {}
     foreach {time volts} $points {
@@ -367,12 +374,12 @@ proc stretch::constant {points} {
 
 # The control lines of one probe of a search: the waves at the width or
 # offset in the vector probe (ps), the run, and the vector ok, 1 where the
-# cell works. The scanned pin's points are vectors, the others constants.
+# cell works. The searched pin's points are vectors, the others constants.
 proc stretch::probe_run {cell corner entry} {
     variable start
     variable arm
     variable release
-    variable scan_settle
+    variable search_settle
     lassign $entry name pin edge what
     set vdd [dict get $corner vdd]
     set ramp [quick_ramp]
@@ -387,22 +394,22 @@ proc stretch::probe_run {cell corner entry} {
     switch -- $what {
         pulse_high {
             lappend lines {*}[probe_pulse $start $ramp $vdd]
-            dict set fixed A [list 0 0 $s 0 {$&t1} {$&v1} {$&t2} {$&v1} {$&t3} 0]
+            dict set fixed A [list 0 0 $s 0 {*}[probe_points high $vdd]]
         }
         pulse_low {
             # Set, released while A stays high, then A low for the width
             set low [expr {$stretch::low_start * 1e-9}]
             lappend lines {*}[probe_pulse $stretch::low_start $ramp $vdd]
-            dict set fixed A [list {*}[constant [rise_at $vdd $arm $ramp]] $low $vdd {$&t1} {$&u1} {$&t2} {$&u1} {$&t3} $vdd]
+            dict set fixed A [list {*}[constant [rise_at $vdd $arm $ramp]] $low $vdd {*}[probe_points low $vdd]]
             dict set waves D [high $vdd [expr {$arm + 0.4}] [expr {$arm + 0.6}]]
         }
         pulse_clear {
             lappend lines {*}[probe_pulse $start $ramp $vdd]
             dict set waves A [rise_at $vdd $arm $ramp]
             if {[dict get $info clears $pin]} {
-                dict set fixed $pin [list 0 0 $s 0 {$&t1} {$&v1} {$&t2} {$&v1} {$&t3} 0]
+                dict set fixed $pin [list 0 0 $s 0 {*}[probe_points high $vdd]]
             } else {
-                dict set fixed $pin [list {*}[constant [reset_until $vdd $release]] $s $vdd {$&t1} {$&u1} {$&t2} {$&u1} {$&t3} $vdd]
+                dict set fixed $pin [list {*}[constant [reset_until $vdd $release]] $s $vdd {*}[probe_points low $vdd]]
             }
         }
         recovery - removal {
@@ -421,7 +428,7 @@ proc stretch::probe_run {cell corner entry} {
             error "stretch: no search kind '$what'"
         }
     }
-    lappend lines "let stop = t3 + $r + [expr {$scan_settle * 1e-9}]" "let to = stop - 1e-12"
+    lappend lines "let stop = t3 + $r + [expr {$search_settle * 1e-9}]" "let to = stop - 1e-12"
     dict for {wave points} $waves {
         if {![dict exists $fixed $wave]} {
             lappend lines "alter @[deck::driver $wave]\[pwl\] = \[ [join [constant $points] { }] \]"
@@ -433,7 +440,7 @@ proc stretch::probe_run {cell corner entry} {
     }
 
     # The peak is read from just after the release of RESET_B, before any
-    # edge of a search
+    # edge of the search
     set from [deck::number [expr {($release + 2 * $ramp) * 1e-9}]]
     set full [deck::number [expr {$cells::full_pulse * $vdd}]]
     set rest [deck::number [expr {$cells::rest_level * $vdd}]]
@@ -469,7 +476,7 @@ proc stretch::search_run {cell corner entry lo hi} {
     lappend lines "let probe = hi" {*}$probe "let hi_works = ok"
     lappend lines "while hi - lo > $fine_step" "let probe = (lo + hi) / 2" {*}$probe \
         "if ok > 0.5" "  let hi = probe" "else" "  let lo = probe" "end" "end"
-    lappend lines "echo RESULT scan $name $pin $edge lo=\$&lo hi=\$&hi lo_works=\$&lo_works hi_works=\$&hi_works"
+    lappend lines "echo RESULT search $name $pin $edge lo=\$&lo hi=\$&hi lo_works=\$&lo_works hi_works=\$&hi_works"
     return $lines
 }
 
@@ -494,12 +501,6 @@ proc stretch::edge {cell key search} {
         }
     }
     return [dict get $search hi]
-}
-
-proc stretch::write_results {path header lines} {
-    set handle [open $path w]
-    puts $handle [join [concat [list $header] $lines [list "end [llength $lines]"]] \n]
-    close $handle
 }
 
 proc stretch::characterise {cell corner_name netlist folder} {
@@ -533,7 +534,7 @@ proc stretch::read {path cell vdd} {
     if {![regexp {^# (\S+) (\S+) } [lindex $lines 0] -> named corner] || $named ne $cell} {
         results::fail $path $cell "the first line does not name the cell"
     }
-    set figures [dict create corner $corner arcs {} energies {} input_energies {} capacitance {} leakage {} scans {}]
+    set figures [dict create corner $corner arcs {} energies {} input_energies {} capacitance {} leakage {} searches {}]
     set count 0
     set ended 0
     set number 1
@@ -597,12 +598,12 @@ proc stretch::read {path cell vdd} {
                     dict set figures leakage X=$state [dict get $values power$state]
                 }
             }
-            scan {
+            search {
                 if {[llength $words] != 8} {
-                    results::fail $path $cell "line $number: a scan line has 8 words"
+                    results::fail $path $cell "line $number: a search line has 8 words"
                 }
                 lassign $words - name pin edge
-                dict set figures scans "$name $pin $edge" \
+                dict set figures searches "$name $pin $edge" \
                     [results::fields $path $cell $number [lrange $words 4 end] {lo hi lo_works hi_works}]
             }
             end {
@@ -648,15 +649,15 @@ proc stretch::constraint {found} {
 }
 
 # Every constraint of the cell in ps, keyed "name pin edge".
-proc stretch::constraint_values {cell figures vdd} {
+proc stretch::constraint_values {cell figures} {
     set values [dict create]
     foreach entry [constraints $cell] {
         lassign $entry name pin edge what
         set key "$name $pin $edge"
-        if {![dict exists $figures scans $key]} {
+        if {![dict exists $figures searches $key]} {
             error "stretch: no $key search of $cell"
         }
-        dict set values $key [constraint [edge $cell $key [dict get $figures scans $key]]]
+        dict set values $key [constraint [edge $cell $key [dict get $figures searches $key]]]
     }
     return $values
 }
@@ -746,10 +747,10 @@ proc stretch::ff_group {cell} {
         "    clear : \"[join $terms |]\" ;" "  \}"]
 }
 
-proc stretch::liberty_cell {cell figures vdd} {
+proc stretch::liberty_cell {cell figures} {
     set info [cells::get $cell]
     set clock [dict get $info clock]
-    set constraints [constraint_values $cell $figures $vdd]
+    set constraints [constraint_values $cell $figures]
     set lines [list "cell (\"$cell\") \{" "  area : [liberty::format_number [liberty::area $cell]] ;" "  dont_use : true ;"]
 
     foreach state {X=0 X=1} {

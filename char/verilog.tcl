@@ -257,8 +257,7 @@ proc verilog::write {liberty folder cells} {
     set tables [read_liberty $liberty]
     file mkdir $folder
     foreach cell $cells {
-        set info [cells::get $cell]
-        if {[dict exists $info kind] && [dict get $info kind] eq "stretch"} {
+        if {[cells::is_stretch $cell]} {
             set lines [stretch_module $cell $tables $liberty]
         } else {
             set lines [module $cell $tables $liberty]

@@ -41,7 +41,7 @@ test read-1.1 {the small file reads into its arcs, energy, charges, leakage and 
         [format %.1f [expr {[dict get $figures energies {A 0.01 0.002}] * 1e15}]] \
         [lmap farads [dict get $figures capacitance A] {format %.2f [expr {$farads * 1e15}]}] \
         [format %.1f [expr {[dict get $figures leakage X=0] * 1e12}]] \
-        [dict get $figures scans {pulse A rise} hi]
+        [dict get $figures searches {pulse A rise} hi]
 } -result {3 11.5 {2.00 1.78} 58.0 81.25}
 
 test read-1.2 {a missing file fails} -body {
@@ -69,7 +69,7 @@ test read-1.7 {an operating point that holds X away from its state fails} -body 
 } -returnCodes error -match glob -result {*meant to hold X=0 has X at 0.9 V}
 
 test read-1.8 {a search line without a verdict fails} -body {
-    stretch::read [edited verdict 7 {scan pulse A rise lo=80 hi=81 lo_works=0 hi=1}] srdr_stretch_1 1.8
+    stretch::read [edited verdict 7 {search pulse A rise lo=80 hi=81 lo_works=0 hi=1}] srdr_stretch_1 1.8
 } -returnCodes error -match glob -result {*line 8*}
 
 test energy-1.1 {the energy of a run is the supply charge less the standing current and the load's charge} -body {

@@ -140,7 +140,7 @@ proc stretch_probe::run {step corner_name extracted folder} {
     set figures {}
     foreach line [run_ngspice srdr_stretch_1 $corner $deck $count] {
         set words [split $line]
-        if {[lindex $words 0] eq "scan"} {
+        if {[lindex $words 0] eq "search"} {
             set values [results::fields $deck srdr_stretch_1 0 [lrange $words 4 end] {lo hi lo_works hi_works}]
             lappend figures [lindex $words 1]_[lindex $words 2]_ps [stretch::edge srdr_stretch_1 [lrange $words 1 3] $values]
         } else {

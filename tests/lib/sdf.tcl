@@ -89,6 +89,21 @@ proc sdf::condition {before} {
     return [squeeze $expression]
 }
 
+# The CELL entries of an SDF text as celltype and body, one after another.
+proc sdf::cells {path text} {
+    set starts [lmap block [regexp -all -inline -indices {\(CELL\s} $text] {lindex $block 0}]
+    lappend starts [string length $text]
+    set found {}
+    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        set body [string range $text $start [expr {$next - 1}]]
+        if {![regexp {^\(CELL\s*\(CELLTYPE\s+"([^"]+)"\)} $body -> celltype]} {
+            error "sdf: a CELL of $path has no CELLTYPE"
+        }
+        lappend found $celltype $body
+    }
+    return $found
+}
+
 # Every IOPATH of an SDF file as {celltype condition from to}, the condition
 # empty where there is no COND.
 proc sdf::iopaths {path} {
@@ -100,14 +115,8 @@ proc sdf::iopaths {path} {
         error "sdf: the parentheses of $path do not balance"
     }
 
-    set starts [lmap block [regexp -all -inline -indices {\(CELL\s} $text] {lindex $block 0}]
-    lappend starts [string length $text]
     set found {}
-    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
-        set body [string range $text $start [expr {$next - 1}]]
-        if {![regexp {^\(CELL\s*\(CELLTYPE\s+"([^"]+)"\)} $body -> celltype]} {
-            error "sdf: a CELL of $path has no CELLTYPE"
-        }
+    foreach {celltype body} [cells $path $text] {
         foreach {whole from to} [regexp -all -inline -indices {\(IOPATH\s+(\S+)\s+(\S+)\s} $body] {
             set at [lindex $whole 0]
             lappend found [list $celltype [condition [string range $body 0 [expr {$at - 1}]]] \
@@ -117,28 +126,36 @@ proc sdf::iopaths {path} {
     return $found
 }
 
-# Every specify path of a Verilog file as {module condition from to}.
-proc sdf::specify_paths {path} {
-    set text [contents $path]
+# The non-empty lines of every specify block of a Verilog file, each after
+# the name of its module.
+proc sdf::specify_lines {path} {
     set found {}
-    foreach {- module body} [regexp -all -inline {module\s+(\w+)\s*\(.*?specify(.*?)endspecify} $text] {
+    foreach {- module body} [regexp -all -inline {module\s+(\w+)\s*\(.*?specify(.*?)endspecify} [contents $path]] {
         foreach line [split $body \n] {
             set line [string trim $line]
-            if {$line eq ""} {
-                continue
+            if {$line ne ""} {
+                lappend found $module $line
             }
-            if {[regexp {^if\s*\((.*)\)\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=} $line -> condition from to]} {
-                lappend found [list $module [squeeze $condition] $from $to]
-            } elseif {[regexp {^\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=} $line -> from to]} {
-                lappend found [list $module {} $from $to]
-            } elseif {[regexp {^\(\s*(?:posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*1'b[01]\s*\)\s*\)\s*=} $line -> from to]} {
-                # An edge-sensitive path takes an IOPATH of its ports
-                lappend found [list $module {} $from $to]
-            } elseif {[regexp {^\$(width|recrem)\s*\(} $line]} {
-                continue
-            } else {
-                error "sdf: cannot read the specify line '$line' of $path"
-            }
+        }
+    }
+    return $found
+}
+
+# Every specify path of a Verilog file as {module condition from to}.
+proc sdf::specify_paths {path} {
+    set found {}
+    foreach {module line} [specify_lines $path] {
+        if {[regexp {^if\s*\((.*)\)\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=} $line -> condition from to]} {
+            lappend found [list $module [squeeze $condition] $from $to]
+        } elseif {[regexp {^\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=} $line -> from to]} {
+            lappend found [list $module {} $from $to]
+        } elseif {[regexp {^\(\s*(?:posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*1'b[01]\s*\)\s*\)\s*=} $line -> from to]} {
+            # An edge-sensitive path takes an IOPATH of its ports
+            lappend found [list $module {} $from $to]
+        } elseif {[regexp {^\$(width|recrem)\s*\(} $line]} {
+            continue
+        } else {
+            error "sdf: cannot read the specify line '$line' of $path"
         }
     }
     if {![llength $found]} {
@@ -164,13 +181,8 @@ proc sdf::unmatched {iopaths paths} {
 # Every timing check of an SDF file as {celltype kind event ...}, the events
 # squeezed, such as {srdr_stretch_1 WIDTH (posedgeA)}.
 proc sdf::timing_checks {path} {
-    set text [contents $path]
     set found {}
-    set starts [lmap block [regexp -all -inline -indices {\(CELL\s} $text] {lindex $block 0}]
-    lappend starts [string length $text]
-    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
-        set body [string range $text $start [expr {$next - 1}]]
-        regexp {^\(CELL\s*\(CELLTYPE\s+"([^"]+)"\)} $body -> celltype
+    foreach {celltype body} [cells $path [contents $path]] {
         foreach {- kind events} [regexp -all -inline {\((WIDTH|RECOVERY|REMOVAL)\s+((?:\((?:posedge|negedge)\s+\w+\)\s*)+)} $body] {
             lappend found [list $celltype $kind {*}[lmap event [regexp -all -inline {\([^)]*\)} $events] {squeeze $event}]]
         }
@@ -181,17 +193,13 @@ proc sdf::timing_checks {path} {
 # The timing checks of a Verilog model in the same form: $width gives one
 # WIDTH, and $recrem gives a RECOVERY and a REMOVAL of the same events.
 proc sdf::specify_checks {path} {
-    set text [contents $path]
     set found {}
-    foreach {- module body} [regexp -all -inline {module\s+(\w+)\s*\(.*?specify(.*?)endspecify} $text] {
-        foreach line [split $body \n] {
-            set line [string trim $line]
-            if {[regexp {^\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin]} {
-                lappend found [list $module WIDTH "($edge$pin)"]
-            } elseif {[regexp {^\$recrem\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin clock_edge clock]} {
-                lappend found [list $module RECOVERY "($edge$pin)" "($clock_edge$clock)"] \
-                    [list $module REMOVAL "($edge$pin)" "($clock_edge$clock)"]
-            }
+    foreach {module line} [specify_lines $path] {
+        if {[regexp {^\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin]} {
+            lappend found [list $module WIDTH "($edge$pin)"]
+        } elseif {[regexp {^\$recrem\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,} $line -> edge pin clock_edge clock]} {
+            lappend found [list $module RECOVERY "($edge$pin)" "($clock_edge$clock)"] \
+                [list $module REMOVAL "($edge$pin)" "($clock_edge$clock)"]
         }
     }
     return $found
