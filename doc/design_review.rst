@@ -6,7 +6,7 @@ handled. The first table is the design review of the architecture (findings
 DR1 to DR13), the second the cases of the second review of the plan (R1 to R3),
 the third the review of the change after the first cell (DR14 to DR18), the
 fourth the review of the drive requirement (DR19 to DR22), and the fifth the
-review of the chain behaviour (DR23 to DR27).
+review of the chain behaviour (DR23 to DR28).
 A row says *covered* only where the test or run it names exists and has been
 run; every other row says what is still missing, and the missing part stands
 in ``signoff/pending``.
@@ -454,3 +454,9 @@ found these faults.
        energy_code11_fj within 5% at tt. The datasheets and the block's
        power comparison are not built yet (``library:datasheets``,
        ``library:block:srdr_cla4``).
+   * - DR28
+     - Pairs of one code that arrive apart can overlap too briefly to fire,
+       and STA does not check the overlap.
+     - high
+     - The README states the overlap rule.
+     - Documented. No bench runs pairs that overlap briefly.

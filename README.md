@@ -303,6 +303,12 @@ state that the `when` allows. Tables are 5 slews (10 to 350 ps, 20 to 80%) by
 5 loads (0.5, 2, 5, 15 and 30 fF), so that the drive loads of the _1 and _2
 cells are grid points.
 
+A cell evaluates only while its whole code is present, so the pulses of one
+code must all be high together for at least the min_pulse_width of each of
+its inputs. Pulses that overlap by less can give a runt or no pulse. The
+arcs hold the side inputs, and STA does not check this overlap, so an
+operand that arrives early is held with srdr_stretch_1.
+
 The pin limits all count a full pulse, which is a firing rail that passes 90%
 of vdd and outputs that are back under 10% of vdd at the end of the 2 ns
 period. A pulse that only completes the cycle at a lower peak does not count,
