@@ -1,6 +1,7 @@
 # SKRIL: every view from source into build/, then `make views` copies the
-# views that are committed. `make test` runs the unit tests, signoff, and
-# our power checks on signoff's bench figures.
+# views that are committed. `make test` runs the unit tests, signoff, our
+# power checks on signoff's bench figures, and the kit rules that signoff's
+# deck lacks.
 
 SHELL := /bin/bash
 SRDR := srdr_and2_1 srdr_xor2_1 srdr_ao21_1
@@ -38,7 +39,7 @@ STRETCH_CHAR := char/stretch.tcl $(CHAR)
 
 HS_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
-.PHONY: all views cases compare test unit signoff power clean
+.PHONY: all views cases compare test unit signoff power rules clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -138,7 +139,11 @@ power:
 	tclsh char/power.tcl views/lib $(VALUES) $(CELLS)
 	tclsh tests/power_faults.tcl $(VALUES) $(SRDR)
 
-test: unit signoff power
+# The kit rules that signoff's KLayout deck does not code, on every cell.
+rules: $(GDS)
+	tclsh tech/kit_rules.tcl build/rules $(GDS)
+
+test: unit signoff power rules
 
 clean:
 	rm -rf build

@@ -386,7 +386,7 @@ A or A_N), because a refill that did not wait for B and B_N would pull dt or
 df up through a held top device as soon as a narrow pulse on A ended, as
 ``r2_refill`` did on srdr_and2_1. So the refill is wide (1.68 um for the
 shared B and B_N devices, 1.26 um next to the node) to fill st1 in the 225 ps
-that the late-input case leaves, where it reads 91.9% of vdd at ss against
+that the late-input case leaves, where it reads 92.0% of vdd at ss against
 90. Both rails are two devices high, so both keepers take the weak series
 form of the dt keeper.
 
@@ -425,10 +425,10 @@ test`` at tt.
      - 66.1 (code 11)
    * - srdr_xor2_1
      - 10
-     - 76.7
-     - 89.1
-     - 12.4
-     - 89.6 (code 01)
+     - 76.6
+     - 88.9
+     - 12.3
+     - 89.5 (code 01)
    * - srdr_ao21_1
      - 110
      - 79.4
@@ -439,7 +439,7 @@ test`` at tt.
 The node sums of srdr_xor2_1 and srdr_ao21_1 are larger than srdr_and2_1's
 because their nodes carry more capacitance: the whole capacitance of X, dt,
 the stack node and rstb, in the same netlists, is 4.44, 4.97, 1.88 and
-3.82 fF in srdr_and2_1, 5.91, 6.12, 3.25 and 5.85 fF in srdr_xor2_1, and
+3.82 fF in srdr_and2_1, 5.91, 6.13, 3.23 and 5.84 fF in srdr_xor2_1, and
 3.91, 5.61, 1.90 and 6.30 fF in srdr_ao21_1, whose code 110 also swings sf1
 and sf2 (2.12 and 2.09 fF). In srdr_xor2_1 the reset NOR sits at the right
 end of the cell, so X runs across the whole cell in metal1, and st1 carries

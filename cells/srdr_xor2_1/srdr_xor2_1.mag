@@ -1,42 +1,42 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797817854
+timestamp 1798123880
 << nwell >>
 rect -38 332 2438 704
 << pwell >>
-rect 87 21 275 157
-rect 637 21 1030 283
-rect 1095 21 1488 283
+rect 87 21 284 157
+rect 646 21 1030 283
+rect 1095 21 1479 283
 rect 1936 21 2325 157
 << scnmos >>
 rect 166 47 196 131
-rect 716 47 746 257
-rect 811 47 841 215
-rect 921 47 951 215
-rect 1174 47 1204 215
-rect 1284 47 1314 215
-rect 1379 47 1409 257
+rect 725 47 755 257
+rect 820 47 850 215
+rect 930 47 960 215
+rect 1165 47 1195 215
+rect 1275 47 1305 215
+rect 1370 47 1400 257
 rect 2015 47 2045 131
 rect 2130 47 2160 131
 rect 2216 47 2246 131
 << scpmoshvt >>
 rect 80 451 110 619
 rect 166 451 196 619
-rect 252 535 282 619
-rect 324 535 474 619
-rect 530 535 560 619
-rect 616 535 646 619
-rect 716 368 746 619
-rect 811 451 841 619
-rect 921 451 951 619
-rect 1174 451 1204 619
-rect 1284 451 1314 619
-rect 1379 368 1409 619
-rect 1479 535 1509 619
-rect 1565 535 1595 619
-rect 1651 535 1801 619
-rect 1843 535 1873 619
+rect 261 535 291 619
+rect 333 535 483 619
+rect 539 535 569 619
+rect 625 535 655 619
+rect 725 368 755 619
+rect 820 451 850 619
+rect 930 451 960 619
+rect 1165 451 1195 619
+rect 1275 451 1305 619
+rect 1370 368 1400 619
+rect 1470 535 1500 619
+rect 1556 535 1586 619
+rect 1642 535 1792 619
+rect 1834 535 1864 619
 rect 1929 451 1959 619
 rect 2015 451 2045 619
 rect 2130 535 2160 619
@@ -50,41 +50,41 @@ rect 196 93 249 131
 rect 196 59 207 93
 rect 241 59 249 93
 rect 196 47 249 59
-rect 663 93 716 257
-rect 663 59 671 93
-rect 705 59 716 93
-rect 663 47 716 59
-rect 746 215 796 257
-rect 1329 215 1379 257
-rect 746 119 811 215
-rect 746 85 757 119
-rect 791 85 811 119
-rect 746 47 811 85
-rect 841 119 921 215
-rect 841 85 852 119
-rect 886 85 921 119
-rect 841 47 921 85
-rect 951 119 1004 215
-rect 951 85 962 119
-rect 996 85 1004 119
-rect 951 47 1004 85
-rect 1121 119 1174 215
-rect 1121 85 1130 119
-rect 1164 85 1174 119
-rect 1121 47 1174 85
-rect 1204 119 1284 215
-rect 1204 85 1216 119
-rect 1250 85 1284 119
-rect 1204 47 1284 85
-rect 1314 119 1379 215
-rect 1314 85 1324 119
-rect 1358 85 1379 119
-rect 1314 47 1379 85
-rect 1409 93 1462 257
+rect 672 93 725 257
+rect 672 59 680 93
+rect 714 59 725 93
+rect 672 47 725 59
+rect 755 215 805 257
+rect 1320 215 1370 257
+rect 755 119 820 215
+rect 755 85 766 119
+rect 800 85 820 119
+rect 755 47 820 85
+rect 850 119 930 215
+rect 850 85 861 119
+rect 895 85 930 119
+rect 850 47 930 85
+rect 960 119 1013 215
+rect 960 85 971 119
+rect 1005 85 1013 119
+rect 960 47 1013 85
+rect 1112 119 1165 215
+rect 1112 85 1121 119
+rect 1155 85 1165 119
+rect 1112 47 1165 85
+rect 1195 119 1275 215
+rect 1195 85 1207 119
+rect 1241 85 1275 119
+rect 1195 47 1275 85
+rect 1305 119 1370 215
+rect 1305 85 1315 119
+rect 1349 85 1370 119
+rect 1305 47 1370 85
+rect 1400 93 1453 257
 rect 1962 119 2015 131
-rect 1409 59 1419 93
-rect 1453 59 1462 93
-rect 1409 47 1462 59
+rect 1400 59 1410 93
+rect 1444 59 1453 93
+rect 1400 47 1453 59
 rect 1962 85 1970 119
 rect 2004 85 2015 119
 rect 1962 47 2015 85
@@ -112,67 +112,67 @@ rect 110 497 166 531
 rect 110 463 121 497
 rect 155 463 166 497
 rect 110 451 166 463
-rect 196 607 252 619
+rect 196 607 261 619
 rect 196 573 207 607
-rect 241 573 252 607
-rect 196 535 252 573
-rect 282 535 324 619
-rect 474 607 530 619
-rect 474 573 485 607
-rect 519 573 530 607
-rect 474 535 530 573
-rect 560 607 616 619
-rect 560 573 571 607
-rect 605 573 616 607
-rect 560 535 616 573
-rect 646 535 716 619
-rect 196 451 237 535
-rect 661 414 716 535
-rect 661 380 669 414
-rect 703 380 716 414
-rect 661 368 716 380
-rect 746 497 811 619
-rect 746 463 757 497
-rect 791 463 811 497
-rect 746 451 811 463
-rect 841 571 921 619
-rect 841 537 852 571
-rect 886 537 921 571
-rect 841 451 921 537
-rect 951 607 1174 619
-rect 951 573 962 607
-rect 996 573 1129 607
-rect 1163 573 1174 607
-rect 951 451 1174 573
-rect 1204 571 1284 619
-rect 1204 537 1215 571
-rect 1249 537 1284 571
-rect 1204 451 1284 537
-rect 1314 497 1379 619
-rect 1314 463 1324 497
-rect 1358 463 1379 497
-rect 1314 451 1379 463
-rect 746 368 796 451
-rect 1329 368 1379 451
-rect 1409 535 1479 619
-rect 1509 607 1565 619
-rect 1509 573 1520 607
-rect 1554 573 1565 607
-rect 1509 535 1565 573
-rect 1595 607 1651 619
-rect 1595 573 1606 607
-rect 1640 573 1651 607
-rect 1595 535 1651 573
-rect 1801 535 1843 619
-rect 1873 607 1929 619
-rect 1873 573 1884 607
+rect 241 573 261 607
+rect 196 535 261 573
+rect 291 535 333 619
+rect 483 607 539 619
+rect 483 573 494 607
+rect 528 573 539 607
+rect 483 535 539 573
+rect 569 607 625 619
+rect 569 573 580 607
+rect 614 573 625 607
+rect 569 535 625 573
+rect 655 535 725 619
+rect 196 451 246 535
+rect 670 414 725 535
+rect 670 380 678 414
+rect 712 380 725 414
+rect 670 368 725 380
+rect 755 497 820 619
+rect 755 463 766 497
+rect 800 463 820 497
+rect 755 451 820 463
+rect 850 571 930 619
+rect 850 537 861 571
+rect 895 537 930 571
+rect 850 451 930 537
+rect 960 607 1165 619
+rect 960 573 971 607
+rect 1005 573 1120 607
+rect 1154 573 1165 607
+rect 960 451 1165 573
+rect 1195 571 1275 619
+rect 1195 537 1206 571
+rect 1240 537 1275 571
+rect 1195 451 1275 537
+rect 1305 497 1370 619
+rect 1305 463 1315 497
+rect 1349 463 1370 497
+rect 1305 451 1370 463
+rect 755 368 805 451
+rect 1320 368 1370 451
+rect 1400 535 1470 619
+rect 1500 607 1556 619
+rect 1500 573 1511 607
+rect 1545 573 1556 607
+rect 1500 535 1556 573
+rect 1586 607 1642 619
+rect 1586 573 1597 607
+rect 1631 573 1642 607
+rect 1586 535 1642 573
+rect 1792 535 1834 619
+rect 1864 607 1929 619
+rect 1864 573 1884 607
 rect 1918 573 1929 607
-rect 1873 535 1929 573
-rect 1409 414 1464 535
-rect 1409 380 1420 414
-rect 1454 380 1464 414
-rect 1409 368 1464 380
-rect 1888 451 1929 535
+rect 1864 535 1929 573
+rect 1400 414 1455 535
+rect 1400 380 1411 414
+rect 1445 380 1455 414
+rect 1400 368 1455 380
+rect 1879 451 1929 535
 rect 1959 565 2015 619
 rect 1959 531 1970 565
 rect 2004 531 2015 565
@@ -193,14 +193,14 @@ rect 2045 451 2115 535
 << ndiffc >>
 rect 121 85 155 119
 rect 207 59 241 93
-rect 671 59 705 93
-rect 757 85 791 119
-rect 852 85 886 119
-rect 962 85 996 119
-rect 1130 85 1164 119
-rect 1216 85 1250 119
-rect 1324 85 1358 119
-rect 1419 59 1453 93
+rect 680 59 714 93
+rect 766 85 800 119
+rect 861 85 895 119
+rect 971 85 1005 119
+rect 1121 85 1155 119
+rect 1207 85 1241 119
+rect 1315 85 1349 119
+rect 1410 59 1444 93
 rect 1970 85 2004 119
 rect 2072 59 2106 93
 rect 2171 85 2205 119
@@ -210,19 +210,19 @@ rect 35 573 69 607
 rect 121 531 155 565
 rect 121 463 155 497
 rect 207 573 241 607
-rect 485 573 519 607
-rect 571 573 605 607
-rect 669 380 703 414
-rect 757 463 791 497
-rect 852 537 886 571
-rect 962 573 996 607
-rect 1129 573 1163 607
-rect 1215 537 1249 571
-rect 1324 463 1358 497
-rect 1520 573 1554 607
-rect 1606 573 1640 607
+rect 494 573 528 607
+rect 580 573 614 607
+rect 678 380 712 414
+rect 766 463 800 497
+rect 861 537 895 571
+rect 971 573 1005 607
+rect 1120 573 1154 607
+rect 1206 537 1240 571
+rect 1315 463 1349 497
+rect 1511 573 1545 607
+rect 1597 573 1631 607
 rect 1884 573 1918 607
-rect 1420 380 1454 414
+rect 1411 380 1445 414
 rect 1970 531 2004 565
 rect 1970 463 2004 497
 rect 2078 573 2112 607
@@ -230,20 +230,20 @@ rect 2257 573 2291 607
 << poly >>
 rect 80 619 110 645
 rect 166 619 196 645
-rect 252 619 282 645
-rect 324 619 474 645
-rect 530 619 560 645
-rect 616 619 646 645
-rect 716 619 746 645
-rect 811 619 841 645
-rect 921 619 951 645
-rect 1174 619 1204 645
-rect 1284 619 1314 645
-rect 1379 619 1409 645
-rect 1479 619 1509 645
-rect 1565 619 1595 645
-rect 1651 619 1801 645
-rect 1843 619 1873 645
+rect 261 619 291 645
+rect 333 619 483 645
+rect 539 619 569 645
+rect 625 619 655 645
+rect 725 619 755 645
+rect 820 619 850 645
+rect 930 619 960 645
+rect 1165 619 1195 645
+rect 1275 619 1305 645
+rect 1370 619 1400 645
+rect 1470 619 1500 645
+rect 1556 619 1586 645
+rect 1642 619 1792 645
+rect 1834 619 1864 645
 rect 1929 619 1959 645
 rect 2015 619 2045 645
 rect 2130 619 2160 645
@@ -251,84 +251,84 @@ rect 2216 619 2246 645
 rect 80 436 110 451
 rect 166 436 196 451
 rect 80 406 196 436
-rect 252 411 282 535
-rect 324 509 474 535
-rect 530 509 560 535
-rect 616 509 646 535
+rect 261 411 291 535
+rect 333 509 483 535
+rect 539 509 569 535
+rect 625 509 655 535
 rect 166 213 196 406
-rect 240 395 294 411
-rect 240 361 250 395
-rect 284 361 294 395
-rect 240 345 294 361
+rect 249 395 303 411
+rect 249 361 259 395
+rect 293 361 303 395
+rect 249 345 303 361
 rect 166 203 239 213
 rect 166 169 189 203
 rect 223 169 239 203
 rect 166 159 239 169
 rect 166 131 196 159
-rect 384 97 414 509
-rect 530 479 646 509
-rect 561 463 615 479
-rect 561 429 571 463
-rect 605 429 615 463
-rect 561 413 615 429
-rect 716 314 746 368
-rect 591 280 746 314
-rect 591 193 621 280
-rect 716 257 746 280
-rect 811 337 841 451
-rect 811 321 879 337
-rect 811 287 835 321
-rect 869 287 879 321
-rect 811 271 879 287
-rect 581 177 635 193
-rect 581 143 591 177
-rect 625 143 635 177
-rect 581 127 635 143
-rect 372 81 426 97
-rect 372 47 382 81
-rect 416 47 426 81
-rect 811 215 841 271
-rect 921 260 951 451
+rect 393 97 423 509
+rect 539 479 655 509
+rect 570 463 624 479
+rect 570 429 580 463
+rect 614 429 624 463
+rect 570 413 624 429
+rect 725 314 755 368
+rect 600 280 755 314
+rect 600 193 630 280
+rect 725 257 755 280
+rect 820 337 850 451
+rect 820 321 888 337
+rect 820 287 844 321
+rect 878 287 888 321
+rect 820 271 888 287
+rect 590 177 644 193
+rect 590 143 600 177
+rect 634 143 644 177
+rect 590 127 644 143
+rect 381 81 435 97
+rect 381 47 391 81
+rect 425 47 435 81
+rect 820 215 850 271
+rect 930 260 960 451
 rect 1028 274 1094 284
 rect 1028 260 1044 274
-rect 921 240 1044 260
+rect 930 240 1044 260
 rect 1078 260 1094 274
-rect 1174 260 1204 451
-rect 1284 337 1314 451
-rect 1479 509 1509 535
-rect 1565 509 1595 535
-rect 1651 509 1801 535
-rect 1479 479 1595 509
-rect 1510 463 1564 479
-rect 1510 429 1520 463
-rect 1554 429 1564 463
-rect 1510 413 1564 429
-rect 1247 321 1314 337
-rect 1247 287 1257 321
-rect 1291 287 1314 321
-rect 1247 271 1314 287
-rect 1078 240 1204 260
-rect 921 230 1204 240
-rect 921 215 951 230
-rect 1174 215 1204 230
-rect 1284 215 1314 271
-rect 1379 314 1409 368
-rect 1379 280 1534 314
-rect 1379 257 1409 280
-rect 1504 193 1534 280
-rect 1490 177 1544 193
-rect 1490 143 1500 177
-rect 1534 143 1544 177
-rect 1490 127 1544 143
-rect 1708 97 1738 509
-rect 1843 411 1873 535
+rect 1165 260 1195 451
+rect 1275 337 1305 451
+rect 1470 509 1500 535
+rect 1556 509 1586 535
+rect 1642 509 1792 535
+rect 1470 479 1586 509
+rect 1501 463 1555 479
+rect 1501 429 1511 463
+rect 1545 429 1555 463
+rect 1501 413 1555 429
+rect 1238 321 1305 337
+rect 1238 287 1248 321
+rect 1282 287 1305 321
+rect 1238 271 1305 287
+rect 1078 240 1195 260
+rect 930 230 1195 240
+rect 930 215 960 230
+rect 1165 215 1195 230
+rect 1275 215 1305 271
+rect 1370 314 1400 368
+rect 1370 280 1525 314
+rect 1370 257 1400 280
+rect 1495 193 1525 280
+rect 1481 177 1535 193
+rect 1481 143 1491 177
+rect 1525 143 1535 177
+rect 1481 127 1535 143
+rect 1699 97 1729 509
+rect 1834 411 1864 535
 rect 1929 436 1959 451
 rect 2015 436 2045 451
-rect 1831 395 1885 411
+rect 1822 395 1876 411
 rect 1929 406 2045 436
-rect 1831 361 1841 395
-rect 1875 361 1885 395
-rect 1831 345 1885 361
+rect 1822 361 1832 395
+rect 1866 361 1876 395
+rect 1822 345 1876 361
 rect 2015 213 2045 406
 rect 2130 357 2160 535
 rect 2216 465 2246 535
@@ -347,37 +347,37 @@ rect 2015 159 2088 169
 rect 2015 131 2045 159
 rect 2130 131 2160 291
 rect 2216 131 2246 399
-rect 1696 81 1750 97
-rect 1696 47 1706 81
-rect 1740 47 1750 81
+rect 1687 81 1741 97
+rect 1687 47 1697 81
+rect 1731 47 1741 81
 rect 166 21 196 47
-rect 372 31 426 47
-rect 716 21 746 47
-rect 811 21 841 47
-rect 921 21 951 47
-rect 1174 21 1204 47
-rect 1284 21 1314 47
-rect 1379 21 1409 47
-rect 1696 31 1750 47
+rect 381 31 435 47
+rect 725 21 755 47
+rect 820 21 850 47
+rect 930 21 960 47
+rect 1165 21 1195 47
+rect 1275 21 1305 47
+rect 1370 21 1400 47
+rect 1687 31 1741 47
 rect 2015 21 2045 47
 rect 2130 21 2160 47
 rect 2216 21 2246 47
 << polycont >>
-rect 250 361 284 395
+rect 259 361 293 395
 rect 189 169 223 203
-rect 571 429 605 463
-rect 835 287 869 321
-rect 591 143 625 177
-rect 382 47 416 81
+rect 580 429 614 463
+rect 844 287 878 321
+rect 600 143 634 177
+rect 391 47 425 81
 rect 1044 240 1078 274
-rect 1520 429 1554 463
-rect 1257 287 1291 321
-rect 1500 143 1534 177
-rect 1841 361 1875 395
+rect 1511 429 1545 463
+rect 1248 287 1282 321
+rect 1491 143 1525 177
+rect 1832 361 1866 395
 rect 2212 415 2246 449
 rect 2128 307 2162 341
 rect 2038 169 2072 203
-rect 1706 47 1740 81
+rect 1697 47 1731 81
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -407,87 +407,87 @@ rect 2273 649 2335 683
 rect 2369 649 2400 683
 rect 35 607 69 649
 rect 207 607 241 649
-rect 571 607 605 649
+rect 580 607 614 649
 rect 35 557 69 573
 rect 121 565 155 581
-rect 469 573 485 607
-rect 519 573 535 607
-rect 962 607 996 649
+rect 478 573 494 607
+rect 528 573 544 607
+rect 971 607 1005 649
 rect 207 557 241 573
 rect 121 497 155 531
 rect 121 395 155 463
-rect 250 395 284 411
-rect 121 361 250 395
+rect 259 395 293 411
+rect 121 361 259 395
 rect 121 341 155 361
-rect 250 345 284 361
+rect 259 345 293 361
 rect 121 119 155 307
 rect 189 267 223 273
 rect 189 203 223 233
 rect 189 153 223 169
-rect 485 267 519 573
-rect 571 557 605 573
-rect 852 571 910 587
-rect 886 537 910 571
-rect 962 557 996 573
-rect 1129 607 1163 649
-rect 1520 607 1554 649
+rect 494 267 528 573
+rect 580 557 614 573
+rect 861 571 919 587
+rect 895 537 919 571
+rect 971 557 1005 573
+rect 1120 607 1154 649
+rect 1511 607 1545 649
 rect 1884 607 1918 649
-rect 1129 557 1163 573
-rect 1215 571 1249 587
-rect 852 521 910 537
-rect 1590 573 1606 607
-rect 1520 557 1554 573
-rect 1215 521 1249 537
-rect 757 497 791 513
-rect 571 463 605 479
-rect 757 447 791 463
-rect 1324 497 1358 513
-rect 1324 447 1358 463
-rect 1520 463 1554 479
-rect 571 415 605 429
-rect 669 414 703 430
-rect 485 119 519 233
-rect 591 177 630 193
-rect 625 143 630 177
-rect 669 177 703 380
-rect 1420 414 1454 430
-rect 1520 415 1554 429
-rect 835 321 1291 342
-rect 869 308 1257 321
-rect 835 271 869 287
+rect 1120 557 1154 573
+rect 1206 571 1240 587
+rect 861 521 919 537
+rect 1581 573 1597 607
+rect 1511 557 1545 573
+rect 1206 521 1240 537
+rect 766 497 800 513
+rect 580 463 614 479
+rect 766 447 800 463
+rect 1315 497 1349 513
+rect 1315 447 1349 463
+rect 1511 463 1545 479
+rect 580 415 614 429
+rect 678 414 712 430
+rect 494 119 528 233
+rect 600 177 639 193
+rect 634 143 639 177
+rect 678 177 712 380
+rect 1411 414 1445 430
+rect 1511 415 1545 429
+rect 844 321 1282 342
+rect 878 308 1248 321
+rect 844 271 878 287
 rect 1026 240 1044 274
 rect 1078 240 1110 274
-rect 1183 253 1217 308
-rect 1257 271 1291 287
-rect 757 193 791 199
-rect 669 159 757 177
-rect 669 143 791 159
-rect 591 127 630 143
+rect 1174 253 1208 308
+rect 1248 271 1282 287
+rect 766 193 800 199
+rect 678 159 766 177
+rect 678 143 800 159
+rect 600 127 639 143
 rect 121 69 155 85
 rect 207 93 241 109
 rect 207 17 241 59
-rect 382 81 416 97
-rect 757 119 791 143
-rect 1130 193 1164 199
-rect 485 69 519 85
-rect 671 93 705 109
-rect 382 17 416 47
-rect 757 69 791 85
-rect 852 119 910 135
-rect 886 85 910 119
-rect 852 69 910 85
-rect 962 119 996 135
-rect 962 69 996 85
-rect 1130 119 1164 159
-rect 1130 69 1164 85
-rect 1216 193 1250 199
-rect 1420 177 1454 380
-rect 1216 119 1250 159
-rect 1216 69 1250 85
-rect 1324 143 1454 177
-rect 1500 237 1590 271
-rect 1500 177 1534 237
-rect 1640 193 1674 607
+rect 391 81 425 97
+rect 766 119 800 143
+rect 1121 193 1155 199
+rect 494 69 528 85
+rect 680 93 714 109
+rect 391 17 425 47
+rect 766 69 800 85
+rect 861 119 919 135
+rect 895 85 919 119
+rect 861 69 919 85
+rect 971 119 1005 135
+rect 971 69 1005 85
+rect 1121 119 1155 159
+rect 1121 69 1155 85
+rect 1207 193 1241 199
+rect 1411 177 1445 380
+rect 1207 119 1241 159
+rect 1207 69 1241 85
+rect 1315 143 1445 177
+rect 1491 237 1590 271
+rect 1491 177 1525 237
+rect 1631 193 1665 607
 rect 2078 607 2112 649
 rect 1884 557 1918 573
 rect 1970 565 2004 581
@@ -498,15 +498,15 @@ rect 1956 463 1970 497
 rect 1970 449 2004 463
 rect 2212 449 2246 465
 rect 1970 415 2212 449
-rect 1841 395 1875 411
+rect 1832 395 1866 411
 rect 1970 395 2004 415
 rect 2212 399 2246 415
 rect 2291 415 2325 607
-rect 1875 361 2004 395
-rect 1841 345 1875 361
-rect 1640 153 1674 159
-rect 1324 119 1358 143
-rect 1500 127 1534 143
+rect 1866 361 2004 395
+rect 1832 345 1866 361
+rect 1631 153 1665 159
+rect 1315 119 1349 143
+rect 1491 127 1525 143
 rect 1970 119 2004 361
 rect 2128 341 2162 357
 rect 2128 291 2162 307
@@ -514,15 +514,15 @@ rect 2291 250 2325 381
 rect 2038 203 2072 219
 rect 2038 153 2072 159
 rect 2171 216 2325 250
-rect 1324 69 1358 85
-rect 1419 93 1453 109
-rect 671 17 705 59
-rect 1419 17 1453 59
-rect 1706 81 1740 97
+rect 1315 69 1349 85
+rect 1410 93 1444 109
+rect 680 17 714 59
+rect 1410 17 1444 59
+rect 1697 81 1731 97
 rect 2171 119 2205 216
 rect 1970 69 2004 85
 rect 2072 93 2106 109
-rect 1706 17 1740 47
+rect 1697 17 1731 47
 rect 2171 69 2205 85
 rect 2256 93 2290 109
 rect 2072 17 2106 59
@@ -581,21 +581,21 @@ rect 2239 649 2273 683
 rect 2335 649 2369 683
 rect 121 307 155 341
 rect 189 233 223 267
-rect 852 537 886 571
-rect 1215 537 1249 571
-rect 757 463 791 497
-rect 1324 463 1358 497
-rect 571 381 605 415
-rect 485 233 519 267
-rect 1520 381 1554 415
-rect 757 159 791 193
-rect 485 85 519 119
-rect 1130 159 1164 193
-rect 852 85 886 119
-rect 962 85 996 119
-rect 1216 159 1250 193
-rect 1640 159 1674 193
-rect 1324 85 1358 119
+rect 861 537 895 571
+rect 1206 537 1240 571
+rect 766 463 800 497
+rect 1315 463 1349 497
+rect 580 381 614 415
+rect 494 233 528 267
+rect 1511 381 1545 415
+rect 766 159 800 193
+rect 494 85 528 119
+rect 1121 159 1155 193
+rect 861 85 895 119
+rect 971 85 1005 119
+rect 1207 159 1241 193
+rect 1631 159 1665 193
+rect 1315 85 1349 119
 rect 2291 381 2325 415
 rect 2128 307 2162 341
 rect 2038 169 2072 193
@@ -654,53 +654,53 @@ rect 2177 649 2239 683
 rect 2273 649 2335 683
 rect 2369 649 2400 683
 rect 0 617 2400 649
-rect 840 571 1285 577
-rect 840 537 852 571
-rect 886 537 1215 571
-rect 1249 537 1285 571
-rect 840 531 1285 537
-rect 745 497 1370 503
-rect 745 463 757 497
-rect 791 463 1324 497
-rect 1358 463 1370 497
-rect 745 457 1370 463
-rect 559 415 2337 421
-rect 559 381 571 415
-rect 605 381 1520 415
-rect 1554 381 2291 415
+rect 849 571 1276 577
+rect 849 537 861 571
+rect 895 537 1206 571
+rect 1240 537 1276 571
+rect 849 531 1276 537
+rect 754 497 1361 503
+rect 754 463 766 497
+rect 800 463 1315 497
+rect 1349 463 1361 497
+rect 754 457 1361 463
+rect 568 415 2337 421
+rect 568 381 580 415
+rect 614 381 1511 415
+rect 1545 381 2291 415
 rect 2325 381 2337 415
-rect 559 375 2337 381
+rect 568 375 2337 381
 rect 109 341 2174 347
 rect 109 307 121 341
 rect 155 307 2128 341
 rect 2162 307 2174 341
 rect 109 301 2174 307
-rect 177 267 531 273
+rect 177 267 540 273
 rect 177 233 189 267
-rect 223 233 485 267
-rect 519 233 531 267
-rect 177 227 531 233
-rect 745 193 1176 199
-rect 745 159 757 193
-rect 791 159 1130 193
-rect 1164 159 1176 193
-rect 745 153 1176 159
-rect 1204 193 2084 199
-rect 1204 159 1216 193
-rect 1250 159 1640 193
-rect 1674 159 2038 193
+rect 223 233 494 267
+rect 528 233 540 267
+rect 177 227 540 233
+rect 754 193 1167 199
+rect 754 159 766 193
+rect 800 159 1121 193
+rect 1155 159 1167 193
+rect 754 153 1167 159
+rect 1195 193 2084 199
+rect 1195 159 1207 193
+rect 1241 159 1631 193
+rect 1665 159 2038 193
 rect 2072 159 2084 193
-rect 1204 153 2084 159
-rect 473 119 922 125
-rect 473 85 485 119
-rect 519 85 852 119
-rect 886 85 922 119
-rect 473 79 922 85
-rect 950 119 1370 125
-rect 950 85 962 119
-rect 996 85 1324 119
-rect 1358 85 1370 119
-rect 950 79 1370 85
+rect 1195 153 2084 159
+rect 482 119 931 125
+rect 482 85 494 119
+rect 528 85 861 119
+rect 895 85 931 119
+rect 482 79 931 85
+rect 959 119 1361 125
+rect 959 85 971 119
+rect 1005 85 1315 119
+rect 1349 85 1361 119
+rect 959 79 1361 85
 rect 0 17 2400 49
 rect 0 -17 31 17
 rect 65 -17 127 17

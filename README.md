@@ -153,7 +153,7 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (for the sky130hs platform files).
 
 ```
 make          # every view from source into build/
-make test     # the unit tests, signoff run signoff/skril.toml, then our power checks
+make test     # the unit tests, signoff run signoff/skril.toml, our power checks, then make rules
 ```
 
 `make views` copies the built CDL, LEF, Liberty and Verilog into `views/` and
@@ -226,6 +226,15 @@ and the kit's KLayout deck, and it runs DRC on each cell between the row's tap
 cells. Magic's own DRC (style drc(full)) on a cell alone reports only the tap
 rules nwell.4, LU.2 and LU.3, since our cells have no taps of their own.
 
+The kit's deck that signoff runs, sky130A_mr.drc, does not code rule poly.7,
+which wants diffusion to reach 0.25 um beyond each side of a gate. The kit's
+other KLayout deck, sky130A.lydrc, codes it among rules that it leaves off by
+default. `make rules` runs poly.7 as that deck writes it on the GDS of every
+cell (`tech/kit_rules.drc` and `tech/kit_rules.tcl`), and `make test` ends
+with it. Any marker fails the cell, and so does a run that sees no gate or
+writes no report for the rule. Every cell passes it in the run that `make
+test` makes.
+
 The Liberty cells carry `dont_use`, since a synthesis tool would otherwise map
 ordinary AND gates onto pulse-mode cells.
 
@@ -267,8 +276,8 @@ stopped the comparison. On the sized srdr_and2_1 they came within its
 tolerance (from A to X at 10 ps and 0.5 fF, 55.0 fJ at tt and 44.7 fJ at ss
 against 62.0 and 46.8 fJ in the Liberty), and so they do on srdr_ao21_1, but
 not on srdr_xor2_1. There a held top device keeps a dynamic node joined to
-the shared stack node, and the ramps gave 43.8 fJ from A to X_N at tt against
-71.0 fJ in the Liberty, in a run of the arcs check without `differs`.
+the shared stack node, and the ramps gave 43.7 fJ from A to X_N at tt against
+70.9 fJ in the Liberty, in a run of the arcs check without `differs`.
 `differs` names energy again with those numbers, and leakage is
 still compared. It applies to the whole library, so `make power`, the last
 step of `make test`, holds every cell's power model to its own bench (see
@@ -625,8 +634,8 @@ their values.
 | chain_rest_pct | 0.0 | 17.9 | 0.0 | 0.2 |
 | chain_slew_margin_ps | -1650 | -1650 | 227.9 | 181.5 |
 | chain_energy_ratio | 1.35 | 1.53 | 1.69 | 1.81 |
-| chain_growth_ps | 67.7 | 106.5 | 73.9 | 137.1 |
-| energy of stages 1 and 5, no wire, X (fJ) | 93.2, 122.3 | 67.4, 103.3 | 171.1, 287.2 | 134.3, 238.6 |
+| chain_growth_ps | 67.6 | 106.5 | 73.9 | 137.1 |
+| energy of stages 1 and 5, no wire, X (fJ) | 93.1, 122.2 | 67.3, 103.2 | 171.1, 287.2 | 134.3, 238.6 |
 
 A last run in the same deck drives one stage as the pulse bench drives its
 deepest code (11 on srdr_and2_1), with 2 fF on each output, and prints
@@ -740,17 +749,17 @@ writes related_pin first, so the Verilog models were not affected.
 | figure | srdr_xor2_1 | hs xor2_1 | srdr_ao21_1 | hs a21o_1 | run |
 |---|---|---|---|---|---|
 | area (um²) | 39.96 | 12.79 | 38.36 | 11.19 | `make compare`, from the LEF size |
-| energy per evaluation, worst code, tt (fJ) | 89.6 (code 01) | 38.5 | 90.8 (code 110) | 42.0 | `make compare`, from the pulse benches in the signoff run of `make test`; hs: one full output pulse |
-| the same at ss (fJ) | 69.3 | | 72.4 | | the same run |
-| energy of stages 1 to 5 in the chain, no wire, X, tt (fJ) | 93.2, 97.3, 105.2, 113.9, 122.3 | | 171.1, 200.5, 229.6, 258.8, 287.2 | | the same run, CELL_chain |
+| energy per evaluation, worst code, tt (fJ) | 89.5 (code 01) | 38.5 | 90.8 (code 110) | 42.0 | `make compare`, from the pulse benches in the signoff run of `make test`; hs: one full output pulse |
+| the same at ss (fJ) | 69.2 | | 72.4 | | the same run |
+| energy of stages 1 to 5 in the chain, no wire, X, tt (fJ) | 93.1, 97.2, 105.0, 113.7, 122.2 | | 171.1, 200.5, 229.6, 258.8, 287.2 | | the same run, CELL_chain |
 | evaluation delay, 30 ps edges, tt (ps) | 107 | 91 | 90 | 72 | `make compare`; hs from its Liberty, A to X when B is low and A1 to X |
-| rise and fall delay A to X (A1 to X), 30 ps slew, 2 fF, tt (ps) | 104.2, 172.6 | 91.4, 101.7 | 81.6, 173.1 | 71.7, 107.2 | `make compare` |
-| output pulse width for a 150 ps input, tt and ss (ps) | 267, 419 | | 261, 417 | | the signoff run of `make test` |
+| rise and fall delay A to X (A1 to X), 30 ps slew, 2 fF, tt (ps) | 104.1, 172.6 | 91.4, 101.7 | 81.6, 173.1 | 71.7, 107.2 | `make compare` |
+| output pulse width for a 150 ps input, tt and ss (ps) | 267, 420 | | 261, 417 | | the signoff run of `make test` |
 | spacer leakage, tt (pW) | 63.4 | 76.9 | 64.1 | 266.2 | `make compare` |
-| input capacitance, tt (fF) | A 3.45, B 4.12 | A 5.21 | A1 2.19, B1 1.43, B1_N 6.02 | A1 2.39 | the typical Liberty |
+| input capacitance, tt (fF) | A 3.45, B 4.10 | A 5.21 | A1 2.19, B1 1.43, B1_N 6.02 | A1 2.39 | the typical Liberty |
 | max_capacitance of X and X_N at tt and ss (pF) | 0.015 | | 0.015 | | `make`, Liberty of each corner |
 | max_transition at tt and ss (ns) | A, A_N 0.35; B 0.159, 0.311; B_N 0.159, 0.319 | | 0.35 on every input | | `make`, Liberty of each corner |
-| loop width at tt and ss (ps) | 223.3, 373.3 | | 203.1, 349.3 | | `make`, Liberty of each corner |
+| loop width at tt and ss (ps) | 223.1, 373.0 | | 203.1, 349.3 | | `make`, Liberty of each corner |
 | drive_pct at tt and ss (% of vdd) | 95.1, 93.4 | | 97.8, 98.0 | | the signoff run of `make test`, against 90 |
 | fire_width_ps at tt and ss (ps) | 75, 110 | | 65, 90 | | the same run, against 110 |
 

@@ -7,7 +7,7 @@ Typical corner, 30 ps input slew (20 to 80%) and 2 fF load. The evaluation delay
 |---|---|---|---|---|---|
 | srdr_and2_1 | 27.17 | 2.57 | 77.8 | 162.9 | 0.047 |
 | sky130_fd_sc_hs__and2_1 | 7.99 | 2.40 | 62.4 | 69.3 | 0.138 |
-| srdr_xor2_1 | 39.96 | 3.45 | 104.2 | 172.6 | 0.0634 |
+| srdr_xor2_1 | 39.96 | 3.45 | 104.1 | 172.6 | 0.0634 |
 | sky130_fd_sc_hs__xor2_1 | 12.79 | 5.21 | 91.4 | 101.7 | 0.0769 |
 | srdr_ao21_1 | 38.36 | 2.19 | 81.6 | 173.1 | 0.0641 |
 | sky130_fd_sc_hs__a21o_1 | 11.19 | 2.39 | 71.7 | 107.2 | 0.266 |
@@ -20,7 +20,7 @@ Typical corner. The SKRIL figures are those of the cell's pulse bench in the sig
 |---|---|---|---|---|
 | srdr_and2_1 | 66.1 | 234 | 86 | 47.0 |
 | sky130_fd_sc_hs__and2_1 | 27.8 | | 62 | 138.5 |
-| srdr_xor2_1 | 89.6 | 267 | 107 | 63.4 |
+| srdr_xor2_1 | 89.5 | 267 | 107 | 63.4 |
 | sky130_fd_sc_hs__xor2_1 | 38.5 | | 91 | 76.9 |
 | srdr_ao21_1 | 90.8 | 261 | 90 | 64.1 |
 | sky130_fd_sc_hs__a21o_1 | 42.0 | | 72 | 266.2 |
