@@ -43,7 +43,7 @@ proc kit_rules::check {gds folder} {
     set found {}
     foreach {item body} [regexp -all -inline {<item>(.*?)</item>} $text] {
         if {![regexp {<category>'([^']+)'</category>} $body -> rule]
-                || ![regexp {<value>(?:polygon|edge-pair|box): ([^<]+)</value>} $body -> shape]} {
+                || ![regexp {<value>(?:polygon|edge-pair|box): (\([^<]*[0-9.],-?[0-9.][^<]*)</value>} $body -> shape]} {
             error "unparsed item in the report for $gds: [string trim $body]"
         }
         set xs {}
@@ -51,9 +51,6 @@ proc kit_rules::check {gds folder} {
         foreach {-> x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} $shape] {
             lappend xs $x
             lappend ys $y
-        }
-        if {![llength $xs]} {
-            error "no coordinates in the report for $gds: $shape"
         }
         set xs [lsort -real $xs]
         set ys [lsort -real $ys]
